@@ -1,0 +1,97 @@
+# Drawing helpers: every coordinate in microns, snapped to the manufacturing grid
+
+namespace eval pontoon {
+
+    proc snap {value} {
+        set grid [rule grid]
+        return [format %.3f [expr {round($value / $grid) * $grid}]]
+    }
+
+    proc box_um {x1 y1 x2 y2} {
+        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    }
+
+    proc rect {layer x1 y1 x2 y2} {
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            error "empty $layer rectangle $x1 $y1 $x2 $y2"
+        }
+        box_um $x1 $y1 $x2 $y2
+        paint $layer
+    }
+
+    # A closed band of one layer between an outer box and the same box shrunk by width
+    proc band {layer x1 y1 x2 y2 width} {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+        rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+        rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+    }
+
+    # li to met1 through an mcon column, met1 wider by met1.4 on the sides and met1.5 at the ends
+    proc mcon_column {x1 y1 x2 y2} {
+        rect li $x1 $y1 $x2 $y2
+        rect mcon $x1 $y1 $x2 $y2
+        set side [rule met1.4]
+        set end [rule met1.5]
+        if {$x2 - $x1 >= $y2 - $y1} {
+            rect metal1 [expr {$x1 - $end}] [expr {$y1 - $side}] [expr {$x2 + $end}] [expr {$y2 + $side}]
+        } else {
+            rect metal1 [expr {$x1 - $side}] [expr {$y1 - $end}] [expr {$x2 + $side}] [expr {$y2 + $end}]
+        }
+    }
+
+    # met1 to met2 through a via1 array; Magic's via1 area carries its own border of via.4a
+    proc via1_box {x1 y1 x2 y2} {
+        rect via1 $x1 $y1 $x2 $y2
+        set extra [expr {[rule via.5a] - [rule via.4a]}]
+        set extra2 [expr {[rule met2.5] - [rule met2.4]}]
+        rect metal1 [expr {$x1 - $extra}] $y1 [expr {$x2 + $extra}] $y2
+        rect metal2 $x1 [expr {$y1 - $extra2}] $x2 [expr {$y2 + $extra2}]
+    }
+
+    # A label on metal, made a port of the cell in the given order
+    proc pin {name layer x1 y1 x2 y2 index} {
+        box_um $x1 $y1 $x2 $y2
+        label $name center $layer
+        port make $index
+        port class inout
+    }
+}
+
+namespace eval pontoon {
+    # Drawing choices that are not rules
+    variable choice
+    array set choice {
+        bus_width      0.8
+        island_margin  0.5
+        guard_gap      0.5
+        device_y       0.0
+    }
+
+    proc new_cell {name} {
+        if {[cellname list exists $name] ne "0"} {
+            cellname delete $name
+        }
+        cellname create $name
+        load $name -silent
+        units microns
+    }
+
+    # Writes the layout, its GDS and the netlist, all under out; the timestamp is fixed so
+    # that two builds of the same parameters give the same .mag
+    proc write_cell {name out netlist} {
+        foreach folder {mag gds netlist} {
+            file mkdir [file join $out $folder]
+        }
+        select top cell
+        cellname timestamp $name 1
+        set here [pwd]
+        cd [file join $out mag]
+        save $name
+        cd $here
+        gds write [file join $out gds $name.gds]
+        set handle [open [file join $out netlist $name.spice] w]
+        puts -nonewline $handle $netlist
+        close $handle
+    }
+}

@@ -1,0 +1,108 @@
+# Helpers shared by the tests
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+proc expect {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A fresh folder for one test's files, emptied first
+proc scratch {name} {
+    global project
+    set folder [file join $project build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Runs a Magic Tcl script with the library loaded, in batch; returns what it printed
+proc run_magic {folder script} {
+    global project env
+    foreach tool {magic} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not installed"
+        }
+    }
+    set path [file join $folder run.tcl]
+    write_file $path "source [list [file join $project layout pontoon.tcl]]\n$script\nexit 0\n"
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} output]} {
+        error "magic failed: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
+# The devices and resistors of one emitted subcircuit; every line must parse
+proc read_netlist {path} {
+    if {![file readable $path]} {
+        error "netlist $path is missing"
+    }
+    set devices {}
+    set resistors {}
+    set subckt 0
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp {^\.subckt (\S+)} $line]} {
+            incr subckt
+        } elseif {[regexp {^\.ends} $line]} {
+        } elseif {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sky130_fd_pr__nfet_01v8) W=(\S+) L=(\S+) m=(\d+)$} $line -> model width length count]} {
+            lappend devices [list $model $width $length $count]
+        } elseif {[regexp {^X\S+ \S+ \S+ \S+ (sky130_fd_pr__res_xhigh_po_0p35) L=(\S+)$} $line -> model length]} {
+            lappend resistors [list $model $length]
+        } else {
+            error "netlist $path line $number is not understood: $line"
+        }
+    }
+    if {$subckt != 1} {
+        error "netlist $path holds $subckt subcircuits, not one"
+    }
+    return [dict create devices $devices resistors $resistors]
+}
+
+# Runs an ngspice deck in its own folder on one thread and returns the printed "name = value" pairs
+proc run_ngspice {folder deck} {
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    write_file [file join $folder deck.sp] $deck
+    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    set here [pwd]
+    cd $folder
+    set env(OMP_NUM_THREADS) 1
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed: [lindex [split $output \n] end]"
+    }
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}

@@ -1,0 +1,31 @@
+# Emitted netlists of the three switch_stack sets against counts written out here
+
+proc check_stack_netlist {set devices width length fingers resistors} {
+    global project
+    set netlist [read_netlist [file join $project build netlist switch_stack_$set.spice]]
+    set found [dict get $netlist devices]
+    expect {[llength $found] == $devices} "switch_stack_$set has [llength $found] devices, not $devices"
+    foreach device $found {
+        lassign $device model w l m
+        expect {$w == $width} "switch_stack_$set finger width $w, not $width"
+        expect {$l == $length} "switch_stack_$set length $l, not $length"
+        expect {$m == $fingers} "switch_stack_$set has $m fingers a device, not $fingers"
+    }
+    set count [llength [dict get $netlist resistors]]
+    expect {$count == $resistors} "switch_stack_$set has $count resistors, not $resistors"
+}
+
+test netlist_min {check_stack_netlist min 1 0.42 0.15 1 2}
+test netlist_mid {check_stack_netlist mid 2 2.0 0.15 4 6}
+test netlist_big {check_stack_netlist big 3 32.0 0.15 10 9}
+
+test netlist_garbled_fails {
+    set status [catch {read_netlist [file join $project tests cases garbled_stack.spice]} message]
+    expect {$status == 1} "a garbled netlist was read without an error"
+    expect {[string match "*line 4 is not understood*" $message]} "wrong message: $message"
+}
+
+test netlist_missing_fails {
+    set status [catch {read_netlist [file join $project tests cases no_such_netlist.spice]} message]
+    expect {$status == 1 && [string match "*missing*" $message]} "a missing netlist gave: $message"
+}
