@@ -7,21 +7,16 @@ namespace eval pontoon {
 
         poly.1a       0.15
         poly.2        0.21
-        poly.4        0.075
-        poly.7        0.25
         poly.8        0.13
         poly.9        0.48
 
-        difftap.1     0.15
         difftap.2     0.42
         difftap.3     0.27
-        difftap.9     0.34
         difftap.10    0.18
         difftap.11    0.13
 
         licon.1       0.17
         licon.1c      2.0
-        licon.5a      0.04
         licon.5c      0.06
         licon.7       0.12
         licon.8       0.05
@@ -33,10 +28,6 @@ namespace eval pontoon {
         li.3          0.17
         li.5          0.08
 
-        ct.1          0.17
-        ct.2          0.19
-
-        met1.1        0.14
         met1.2        0.14
         met1.4        0.03
         met1.5        0.06
@@ -45,18 +36,14 @@ namespace eval pontoon {
         via.4a        0.055
         via.5a        0.085
 
-        met2.1        0.14
-        met2.2        0.14
         met2.4        0.055
         met2.5        0.085
 
         nwell.1       0.84
         nwell.5a      0.4
         nwell.7       1.03
-        dnwell.2      3.0
 
         LU.2.1        15.0
-
     }
 
     proc rule {name} {

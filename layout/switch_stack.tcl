@@ -49,6 +49,14 @@ namespace eval pontoon {
         }
         check_size $p -width [rule difftap.2] difftap.2
         check_size $p -length [rule poly.1a] poly.1a
+
+        # every n-diffusion within LU.2.1 of a body tap, with taps on both sides of the device
+        set sd [stack_gap]
+        set fingers [dict get $p -fingers]
+        set half [expr {($fingers * [dict get $p -length] + ($fingers + 1) * $sd) / 2.0 + [rule difftap.3]}]
+        if {$half > [rule LU.2.1]} {
+            error "switch_stack: -fingers $fingers puts n-diffusion [format %.2f $half] um from a body tap, over LU.2.1"
+        }
         foreach key {-gate_ohms -body_ohms -ds_ohms} {
             set value [dict get $p $key]
             if {$key eq "-ds_ohms" && $value eq ""} {
@@ -124,8 +132,9 @@ namespace eval pontoon {
         for {set k 1} {$k <= $count} {incr k} {
             set drain [stack_node [expr {$k - 1}] $count]
             set source [stack_node $k $count]
-            lappend lines [format "XM%d %s g%d %s b%d %s W=%s L=%s m=%d" $k $drain $k $source $k \
-                $device(nfet_model) [snap [dict get $p -width]] [snap [dict get $p -length]] [dict get $p -fingers]]
+            lappend lines [format "XM%d %s g%d %s b%d %s W=%s L=%s %s m=%d" $k $drain $k $source $k \
+                $device(nfet_model) [snap [dict get $p -width]] [snap [dict get $p -length]] \
+                [stack_junctions $p] [dict get $p -fingers]]
             lappend lines [format "XRG%d G g%d b%d %s L=%s" $k $k $k $device(xres_model) \
                 [xres_length [dict get $p -gate_ohms]]]
             lappend lines [format "XRB%d B b%d b%d %s L=%s" $k $k $k $device(xres_model) \
@@ -137,6 +146,23 @@ namespace eval pontoon {
         }
         lappend lines ".ends $name"
         return [join $lines \n]\n
+    }
+
+    # Source and drain gap between two fingers: one licon column at licon.11 from each gate
+    proc stack_gap {} {
+        return [expr {[rule licon.1] + 2 * [rule licon.11]}]
+    }
+
+    # Drain and source area and perimeter of one finger, as the layout shares them: every gap
+    # between fingers is split between two, the two outer ones belong to one finger each
+    proc stack_junctions {p} {
+        set fingers [dict get $p -fingers]
+        set width [dict get $p -width]
+        set sd [stack_gap]
+        set share [expr {($fingers + 1) / (2.0 * $fingers)}]
+        set area [expr {$share * $sd * $width}]
+        set perimeter [expr {$share * 2 * ($sd + $width)}]
+        return [format "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" $area $area $perimeter $perimeter]
     }
 
     proc stack_draw {p} {
@@ -178,7 +204,7 @@ namespace eval pontoon {
         set length [dict get $p -length]
 
         set cut [rule licon.1]
-        set sd [expr {$cut + 2 * [rule licon.11]}]
+        set sd [stack_gap]
         set pitch [expr {$length + $sd}]
         set tap [expr {$cut + 2 * [rule licon.7]}]
         set tap_gap [rule difftap.3]

@@ -10,6 +10,7 @@ set stack_cases {
     ds_zero         -ds_ohms   {-ds_ohms 0}       -ds_ohms
     unknown         -colour    {-colour red}      -colour
     kit             -kit       {-kit nokit}       nokit
+    fingers_latchup -fingers   {-fingers 68}      LU.2.1
 }
 
 proc run_stack_cases {} {
@@ -30,7 +31,9 @@ puts "CASE %s $status [list $message]"
     append script [format {
 set status [catch {pontoon::switch_stack -out %s {*}$good} message]
 puts "CASE edge $status [list $message]"
-} [list [file join $folder edge]]]
+set status [catch {pontoon::switch_stack -out %s {*}$good -fingers 67} message]
+puts "CASE edge_fingers $status [list $message]"
+} [list [file join $folder edge]] [list [file join $folder edge_fingers]]]
     set stack_results {}
     foreach line [split [run_magic $folder $script] \n] {
         if {[regexp {^CASE (\S+) (\d) (.*)$} $line -> name status message]} {
@@ -52,12 +55,16 @@ foreach {name key change word} $stack_cases {
     } $name [list $change] [list $word]]
 }
 
-test input_edge_builds {
-    set results [run_stack_cases]
-    lassign [dict get $results edge] status message
-    expect {$status == 0} "the smallest legal stack failed: $message"
-    set folder [file join $project build tests inputs edge]
-    foreach file [list mag/$message.mag gds/$message.gds netlist/$message.spice] {
-        expect {[file exists [file join $folder $file]]} "$file was not written"
-    }
+# The smallest legal stack, and the most fingers that LU.2.1 allows, are built
+foreach name {edge edge_fingers} {
+    test input_${name}_builds [format {
+        set results [run_stack_cases]
+        expect {[dict exists $results %1$s]} "case %1$s did not run"
+        lassign [dict get $results %1$s] status message
+        expect {$status == 0} "%1$s failed: $message"
+        set folder [file join $project build tests inputs %1$s]
+        foreach file [list mag/$message.mag gds/$message.gds netlist/$message.spice] {
+            expect {[file exists [file join $folder $file]]} "$file was not written"
+        }
+    } $name]
 }

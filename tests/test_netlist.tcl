@@ -19,6 +19,17 @@ test netlist_min {check_stack_netlist min 1 0.42 0.15 1 2}
 test netlist_mid {check_stack_netlist mid 2 2.0 0.15 4 6}
 test netlist_big {check_stack_netlist big 3 32.0 0.15 10 9}
 
+# Magic gives an inner gap of the big stack 0.14 x 32 um (4.48 um2, perimeter 32.28 um) on each side
+# and an outer one 8.96 um2 (64.56 um); over ten fingers that is 4.928 um2 and 35.51 um a finger
+test netlist_big_junctions {
+    set netlist [read_netlist [file join $project build netlist switch_stack_big.spice]]
+    foreach device [dict get $netlist devices] {
+        lassign $device model w l m ad as pd ps
+        expect {abs($ad - 4.928) < 1e-3 && abs($as - 4.928) < 1e-3} "area AD $ad AS $as, not 4.928"
+        expect {abs($pd - 35.51) < 0.01 && abs($ps - 35.51) < 0.01} "perimeter PD $pd PS $ps, not 35.51"
+    }
+}
+
 test netlist_garbled_fails {
     set status [catch {read_netlist [file join $project tests cases garbled_stack.spice]} message]
     expect {$status == 1} "a garbled netlist was read without an error"

@@ -1,0 +1,128 @@
+Design review
+=============
+
+This is our table of the design review of the plan. Each row is one finding: the case that fails, how
+bad it is, what we changed (or why nothing), and the test or run that covers it. Rows R1 to R13 are the
+review's own findings. Rows from S1 on are cases raised later or found while building. Where the
+covering test comes with a later part of the build, the row names that part. Until then the finding is
+not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The switch's transient benches on a netlist of about 960 extracted fingers cost about 8 CPU
+       hours in CI, against 120 CPU minutes.
+     - high
+     - Arms of about ten fingers of 32 um, gate and body resistors of 20 to 30 kohm, a six-level
+       P1dB staircase and IIP3 tones 20 MHz apart in CI. The big stack is drawn that way.
+     - ``make timing``: one 100 ns transient at 1.9 GHz on the extracted big stack, recorded in
+       ``doc/ci_time.md``. The switch's own budget is measured at the sizing step (step 4) and the
+       switch layout (step 5).
+   * - R2
+     - An uncaught fault fails under the wildcard ``sp4t:*``, so a later regression would end
+       SIGNOFF OPEN and pass CI.
+     - high
+     - Wildcard rows stand only until the first layout of their configuration. ``primitives:*`` was
+       replaced by exact rows when the switch stack landed; ``sp4t:*`` is replaced at the switch
+       layout.
+     - For ``primitives``: the faults run of ``signoff run signoff/primitives.toml``. The halved
+       series width run comes with the switch layout (step 5).
+   * - R3
+     - P1dB read as a node-voltage ratio, or power as A^2/(2 x 50), passes a switch whose real P1dB
+       is several dB under 15 dBm.
+     - high
+     - Available power A^2/(8 x 50) and gain 20 log(2 V(out, f0) / A) from ``fourier``.
+     - Comes with the p1db bench (step 4): its small-signal gain must equal il_db at 1.9 GHz within
+       0.05 dB, and A = 3.557 V must print 15.0 dBm.
+   * - R4
+     - A settling guard that compares two adjacent cycles passes a level cut after one time
+       constant. Gate resistors drawn by squares are 29% high at tt.
+     - medium
+     - Each level is compared with the gain two time constants earlier. Resistor lengths come from
+       the model's effective width.
+     - Resistor sizing: ``resistor_sizing_tt`` (5, 10 and 25 kohm within 0.5% in ngspice) and
+       ``resistor_plan_figures`` (17.5 um gives 129, 148 and 110 kohm with nominal, high and low
+       resistor parameters). The synthetic drifting trace comes with the p1db bench (step 4).
+   * - R5
+     - With RFC and RF1 exchanged in the sp bench, the reciprocal switch keeps the insertion loss
+       pair, so the cross-check cannot see the swap.
+     - medium
+     - The ``.ac`` run also gives the reflection at RFC and one isolation, each held to its ``sp``
+       counterpart.
+     - Comes with the sp bench (step 4): faults ``port_swap_throws`` and ``port_swap_common``.
+   * - R6
+     - The ``il_crosscheck`` row and its faults had no printed figure.
+     - medium
+     - The sp deck prints ``xcheck_gap_db``.
+     - Comes with the sp bench (step 4): ``signoff run signoff/sp4t.toml --only spec`` and fault
+       ``db_sign``.
+   * - R7
+     - At ff, 125 C, 1.62 V the floating body beside RFC rises 1.4 V above NW; in silicon the
+       junction clamps it, and Magic extracts only a linear capacitance, so the signed-off P1dB is
+       about 3 dB optimistic.
+     - medium
+     - Each deep n-well is fed through a large resistor. The sizing program includes the junction,
+       and P1dB is run with the kit's diode at each body.
+     - Row S1 below. The sizing program and the crossing run come with steps 4 and 7.
+   * - R8
+     - A bare ring cell has no device, so signoff's LVS can never pass it.
+     - medium
+     - Each ring is signed off drawn around one minimum device with a terminal on the ring's net.
+       Today both rings are drawn inside ``switch_stack`` and pass DRC and LVS there.
+     - The standalone ring cells and the ring check come with step 2 (``cells:ptap_ring``,
+       ``cells:dnw_ring``, ``checks:ring``).
+   * - R9
+     - A minimum transmission gate at 0.9 V is 195 kohm at ss, -40 C, 1.62 V, so the modulator stops
+       at the slow, cold crossing.
+     - medium
+     - Every switch is sized at ss, -40 C, 1.62 V.
+     - Comes with the modulator (step 6) and ``doc/crossings.md`` (step 7).
+   * - R10
+     - With integrator gains of 0.5 the first integrator swings to within 0.19 V of a 1.62 V supply.
+     - medium
+     - Gains of 0.25 and 0.5/0.25; swings 0.64 to 1.16 V and 0.72 to 1.08 V.
+     - Comes with the sndr bench (step 6), which prints each integrator's peak.
+   * - R11
+     - With 32 fF an off arm and under 2 ohm of wiring, a hand check passes a factor of 2 in
+       insertion loss.
+     - low
+     - The budget uses 61 fF an off arm and 3 to 4.5 ohm of contact and wiring resistance an arm.
+     - Comes with the sizing program (step 4). Row S2 below shows the extracted wiring is higher
+       than that budget.
+   * - R12
+     - kT/C 10 dB under quantisation noise asks for 13 pF and a 100 MHz OTA.
+     - low
+     - Capacitors sized from the 66 dB row: 1 pF sampling.
+     - Comes with the OTA bench and the sndr run (step 6).
+   * - R13
+     - Claim: a negative ``s11_db`` meets its negative max only by being negative, so it fails.
+     - medium
+     - Refuted by a trial run in the review (-15.2 passed max -10). No change.
+     - Nothing further.
+   * - S1
+     - P1dB with the junction at ss, 1.62 V, 125 C: the clamp follows NW, which is 0.36 V lower than
+       at ff's 1.98 V, so P1dB may fall to 15 dBm or below while the extracted netlist passes all
+       nine points.
+     - high
+     - Not built yet: the switch does not exist. The P1dB row must be run with the kit's p-well to
+       deep n-well diodes at all nine corner and temperature points, ss at 1.62 V included, each held
+       to 15 dBm, and ``sp4t:spec:p1db`` stays pending as a ``tool:`` row while signoff cannot model
+       the junction.
+     - PLACEHOLDER_S1
+   * - S2
+     - The extracted big stack (rc) has 16.5 ohm of on-resistance at tt against 7.1 ohm for its
+       devices alone, so its wiring is about 9.5 ohm against the budget's 3 to 4.5 ohm an arm. One
+       series arm alone loses 1.5 dB at 1.9 GHz.
+     - high
+     - Source and drain strips were widened to 0.26 um and strapped on met2 (1.7 to 1.5 dB). The
+       rest is studied in ``doc/stack_wiring.md``; the finger shape or a finger-merged extraction
+       is chosen at the sizing step.
+     - ``make timing`` prints the arm's gain at 15 dBm; the DC on-resistance runs are in
+       ``doc/stack_wiring.md``. The insertion loss row comes with steps 4 and 5.
