@@ -111,18 +111,22 @@ not covered here.
        at ff's 1.98 V, so P1dB may fall to 15 dBm or below while the extracted netlist passes all
        nine points.
      - high
-     - Not built yet: the switch does not exist. The P1dB row must be run with the kit's p-well to
-       deep n-well diodes at all nine corner and temperature points, ss at 1.62 V included, each held
-       to 15 dBm, and ``sp4t:spec:p1db`` stays pending as a ``tool:`` row while signoff cannot model
-       the junction.
-     - PLACEHOLDER_S1
+     - Refuted by a run. With the kit's junction diodes at every island and NW fed through 25 kohm,
+       P1dB of eight extracted big arms (throw 1, 1.9 GHz) is 22.3 dBm at ss, 1.62 V, 125 C and
+       21.2 dBm at ff, 1.62 V, 125 C; no body comes within 0.88 V of NW at 15 dBm. The junction
+       still costs 0.5 to 0.8 dB that signoff cannot see, so ``sp4t:spec:p1db`` stays pending as a
+       ``tool:`` row, and the junction run is repeated at all nine points on the switch itself.
+     - ``doc/junction_p1db.md`` (``design/junction/run.sh``). The nine-point run comes with the
+       switch layout (step 5).
    * - S2
-     - The extracted big stack (rc) has 16.5 ohm of on-resistance at tt against 7.1 ohm for its
-       devices alone, so its wiring is about 9.5 ohm against the budget's 3 to 4.5 ohm an arm. One
-       series arm alone loses 1.5 dB at 1.9 GHz.
+     - The extracted big stack (rc) had 16.5 ohm of on-resistance at tt against 7.1 ohm for its
+       devices alone, so its wiring was about 9.5 ohm against the budget's 3 to 4.5 ohm an arm,
+       and one series arm alone lost 1.7 dB at 1.9 GHz.
      - high
-     - Source and drain strips were widened to 0.26 um and strapped on met2 (1.7 to 1.5 dB). The
-       rest is studied in ``doc/stack_wiring.md``; the finger shape or a finger-merged extraction
-       is chosen at the sizing step.
+     - Source and drain strips were widened to 0.26 um and strapped on met2: 15.5 ohm and 1.5 dB.
+       ``doc/stack_wiring.md`` splits the rest: about 0.8 ohm of licon a 320 um device is fixed,
+       20 x 16 um fingers give 12.3 ohm, and the inter-device buses are the next part. The finger
+       shape and bus width are chosen at the sizing step (step 4); the big set keeps the plan's
+       10 x 32 um until then.
      - ``make timing`` prints the arm's gain at 15 dBm; the DC on-resistance runs are in
        ``doc/stack_wiring.md``. The insertion loss row comes with steps 4 and 5.
