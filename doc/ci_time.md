@@ -4,15 +4,17 @@ CI must end within 60 minutes on a two-core machine. We hold its total CPU time 
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit d236b84, timed by the `time:` lines that the Makefile prints.
+Run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 26e9289, timed by the `time:` lines that the Makefile prints.
 
 | stage | wall | CPU |
 |---|---|---|
 | install (nothing was missing) | under 1 s | under 1 s |
-| `make layout` (three switch_stack cells) | 0.6 s | 0.6 s |
-| `tclsh tests/run.tcl` (23 tests) | 24.5 s | 24.5 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex, 3 faults) | 21.8 s | 48.6 s |
-| whole `.ci/run` | 46.9 s | 73.7 s |
+| `make layout` (three switch_stack cells) | 0.5 s | 0.5 s |
+| `tclsh tests/run.tcl` (26 tests) | 25.9 s | 25.8 s |
+| `signoff run signoff/primitives.toml` (drc, lvs, pex, 3 faults) | 20.0 s | 44.6 s |
+| whole `.ci/run` | 46.4 s | 71.0 s |
+
+On two cores the run cannot take longer than its CPU time, 71 s, against the 60-minute limit.
 
 The tests are serial. Most of their time is Magic's start-up (three batch runs) and ngspice loading the kit's combined library four times.
 
