@@ -14,7 +14,7 @@ Run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 26e9289, timed 
 | `signoff run signoff/primitives.toml` (drc, lvs, pex, 3 faults) | 20.0 s | 44.6 s |
 | whole `.ci/run` | 46.4 s | 71.0 s |
 
-On two cores the run cannot take longer than its CPU time, 71 s, against the 60-minute limit.
+Its CPU time, 71 s, is far under the 60-minute limit for a two-core machine. No run was made on two cores.
 
 The tests are serial. Most of their time is Magic's start-up (three batch runs) and ngspice loading the kit's combined library four times.
 
