@@ -37,10 +37,8 @@ proc scratch {name} {
 # Runs a Magic Tcl script with the library loaded, in batch; returns what it printed
 proc run_magic {folder script} {
     global project env
-    foreach tool {magic} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool is not installed"
-        }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not installed"
     }
     set path [file join $folder run.tcl]
     write_file $path "source [list [file join $project layout pontoon.tcl]]\n$script\nexit 0\n"

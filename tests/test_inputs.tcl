@@ -1,16 +1,17 @@
 # Bad switch_stack parameters stop with a message naming the parameter and write nothing
 
+# case, the bad parameter, the word its message must hold
 set stack_cases {
-    stack_zero      -stack     {-stack 0}         -stack
-    stack_garbled   -stack     {-stack two}       -stack
-    finger_narrow   -width     {-width 0.415}     -width
-    length_short    -length    {-length 0.145}    -length
-    gate_zero       -gate_ohms {-gate_ohms 0}     -gate_ohms
-    body_negative   -body_ohms {-body_ohms -1}    -body_ohms
-    ds_zero         -ds_ohms   {-ds_ohms 0}       -ds_ohms
-    unknown         -colour    {-colour red}      -colour
-    kit             -kit       {-kit nokit}       nokit
-    fingers_latchup -fingers   {-fingers 68}      LU.2.1
+    stack_zero      {-stack 0}         -stack
+    stack_garbled   {-stack two}       -stack
+    finger_narrow   {-width 0.415}     -width
+    length_short    {-length 0.145}    -length
+    gate_zero       {-gate_ohms 0}     -gate_ohms
+    body_negative   {-body_ohms -1}    -body_ohms
+    ds_zero         {-ds_ohms 0}       -ds_ohms
+    unknown         {-colour red}      -colour
+    kit             {-kit nokit}       nokit
+    fingers_latchup {-fingers 68}      LU.2.1
 }
 
 proc run_stack_cases {} {
@@ -20,7 +21,7 @@ proc run_stack_cases {} {
     }
     set folder [scratch inputs]
     set script "set good {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 5000 -body_ohms 5000}\n"
-    foreach {name key change word} $stack_cases {
+    foreach {name change word} $stack_cases {
         append script [format {
 set p [dict merge [dict create {*}$good] [dict create {*}%s]]
 set out %s
@@ -43,7 +44,7 @@ puts "CASE edge_fingers $status [list $message]"
     return $stack_results
 }
 
-foreach {name key change word} $stack_cases {
+foreach {name change word} $stack_cases {
     test input_$name [format {
         set results [run_stack_cases]
         expect {[dict exists $results %1$s]} "case %1$s did not run"

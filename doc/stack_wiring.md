@@ -40,7 +40,7 @@ The licon column is the floor. Every S/D strip has one column of cuts and serves
 
 ## What the large resistors are
 
-Magic treats the S/D columns in two ways. On a column between two gates, each terminal hangs on one diffusion node through 120 x 0.14 / W ohm (0.525 ohm at 32 um), and every licon cut of the column goes from that node to li. Only at 32 um fingers, and only on the two outer columns of each device, Magic draws the n+ under the cuts as a ladder of 145.7 ohm steps (0.34 um of 0.28 um wide n+ at 120 ohm/sq) and places the terminal at mid-height. By hand, that ladder with a 185 ohm cut on every step is about 90 ohm from the terminal, against about 2 ohm for the whole cut column. The outer fingers carry less current, and the device loses about 0.5 ohm (as extracted against spread). In signoff's reduced netlist of the big stack, this ladder shows up as the 185 to 213 ohm resistors on D's two outer terminals (t3, t8) and as the 110 to 700 ohm ones on four n2 terminals (t0, t1, t12, t19), because n2 holds the outer columns of the second and third devices. The other 60 to 700 ohm and kohm resistors, on n1 and the remaining n2 terminals, are links that node elimination leaves between terminals. In the raw network those terminals sit on their diffusion node through 0.525 ohm, so the links are not layout elements and carry little current.
+Magic treats the S/D columns in two ways. On a column between two gates, each terminal hangs on one diffusion node through 120 x 0.14 / W ohm (0.525 ohm at 32 um), and every licon cut of the column goes from that node to li. Only at 32 um fingers, and only on the two outer columns of each device, Magic draws the n+ under the cuts as a ladder of 145.7 ohm steps (0.34 um of 0.28 um wide n+ at 120 ohm/sq) and places the terminal at mid-height. Worked out from its values, that ladder with a 185 ohm cut on every step is about 90 ohm from the terminal, against about 2 ohm for the whole cut column. The outer fingers carry less current, and the device loses about 0.5 ohm (as extracted against spread). In signoff's reduced netlist of the big stack, this ladder shows up as the 185 to 213 ohm resistors on D's two outer terminals (t3, t8) and as the 110 to 700 ohm ones on four n2 terminals (t0, t1, t12, t19), because n2 holds the outer columns of the second and third devices. The other 60 to 700 ohm and kohm resistors, on n1 and the remaining n2 terminals, are links that node elimination leaves between terminals. In the raw network those terminals sit on their diffusion node through 0.525 ohm, so the links are not layout elements and carry little current.
 
 So the lumping is a property of the extractor, but it is small (1.5 of the 8.44 ohm in the big stack) and it disappears at 16 um fingers, where the spread estimate is within 0.05 ohm of the extraction. The remaining wiring is a property of the drawn layout. For 32 um fingers the signed-off figure is pessimistic by about 0.5 ohm a device. For 16 um fingers, our spread estimate and the extraction agree.
 
