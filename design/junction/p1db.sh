@@ -8,7 +8,7 @@ folder=$out/$1/$2
 for log in "$folder"/*/log; do
   awk '$2 == "=" { value[$1] = $3 }
     END {
-      if (!("gain_db" in value)) exit
+      if (!("gain_db" in value)) { print FILENAME ": no gain_db" > "/dev/stderr"; exit 1 }
       printf "%s %s %s %s\n", value["level_dbm"], value["gain_db"], value["gain_early_db"], value["body_nw_peak_v"]
     }' "$log"
 done | sort -g | awk -v corner="$1" -v netlist="$2" '
