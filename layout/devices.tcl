@@ -30,22 +30,42 @@ namespace eval pontoon {
                       - $device(xres_crowding) * max($device(xres_crowding_width) - $w, 0.0)}]
     }
 
-    # Netlist length (Magic's drawn body plus 0.16 um) that simulates as the requested value at tt, 27 C
+    # Body and head temperature factors at the build temperature
+    proc xres_factors {} {
+        variable device
+        set dt [expr {$device(xres_temp) - $device(xres_tnom)}]
+        set body [expr {1 + $device(xres_body_tc1) * $dt + $device(xres_body_tc2) * $dt * $dt}]
+        set head [expr {1 + $device(xres_head_tc1) * $dt + $device(xres_head_tc2) * $dt * $dt}]
+        return [list $body $head]
+    }
+
+    # Both contact heads of a res_xhigh_po_0p35, in ohm
+    proc xres_heads {} {
+        variable device
+        lassign [xres_factors] body_t head_t
+        return [expr {2 * $device(xres_head) / ([xres_effective_width] + $device(xres_head_width)) * $head_t}]
+    }
+
+    # Value at tt and the build temperature of a netlist length (Magic's drawn body plus 0.16 um)
+    proc xres_ohms {length} {
+        variable device
+        lassign [xres_factors] body_t head_t
+        set leff [expr {$length - $device(xres_length_offset)}]
+        return [expr {$leff * $device(xres_sheet) * $body_t / [xres_effective_width] + [xres_heads]}]
+    }
+
+    # Netlist length that simulates as the requested value at tt, 27 C. The drawn body may
+    # not be shorter than it is wide (P+poly.1a).
     proc xres_length {ohms} {
         variable device
-        set weff [xres_effective_width]
-        set dt [expr {$device(xres_temp) - $device(xres_tnom)}]
-        set body_t [expr {1 + $device(xres_body_tc1) * $dt + $device(xres_body_tc2) * $dt * $dt}]
-        set head_t [expr {1 + $device(xres_head_tc1) * $dt + $device(xres_head_tc2) * $dt * $dt}]
-        set head [expr {$device(xres_head) / ($weff + $device(xres_head_width)) * $head_t}]
-        set body [expr {$ohms - 2 * $head}]
-        if {$body <= 0} {
-            error "resistor of $ohms ohm is below the two contact heads of a res_xhigh_po_0p35"
-        }
-        set leff [expr {$body * $weff / ($device(xres_sheet) * $body_t)}]
+        lassign [xres_factors] body_t head_t
+        set body [expr {$ohms - [xres_heads]}]
+        set leff [expr {$body * [xres_effective_width] / ($device(xres_sheet) * $body_t)}]
         set drawn [snap [expr {$leff + $device(xres_length_offset) - $device(xres_magic_extra)}]]
-        if {$drawn <= 0} {
-            error "resistor of $ohms ohm is shorter than a res_xhigh_po_0p35 can be drawn"
+        set least [rule P+poly.1a]
+        if {$drawn < $least - 1e-9} {
+            set smallest [expr {int(ceil([xres_ohms [expr {$least - [rule grid] / 2.0 + $device(xres_magic_extra)}]]))}]
+            error "resistor of $ohms ohm needs a res_xhigh_po_0p35 body of $drawn um, under the $least um of P+poly.1a; the smallest is $smallest ohm"
         }
         return [format %.3f [expr {$drawn + $device(xres_magic_extra)}]]
     }

@@ -7,6 +7,12 @@ namespace eval pontoon {
         return [format %.3f [expr {round($value / $grid) * $grid}]]
     }
 
+    # Up to the next grid line, for sizes set by an area
+    proc snap_up {value} {
+        set grid [rule grid]
+        return [format %.3f [expr {ceil($value / $grid - 1e-6) * $grid}]]
+    }
+
     proc box_um {x1 y1 x2 y2} {
         box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     }

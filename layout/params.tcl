@@ -1,18 +1,39 @@
-# Named parameter sets of each primitive
+# Named parameter sets of each primitive, built in this order by layout/build.tcl
 
 namespace eval pontoon {
-    variable sets
-    array set sets {
-        switch_stack,min {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 5000 -body_ohms 5000}
-        switch_stack,mid {-stack 2 -fingers 4 -width 2.0 -length 0.15 -gate_ohms 10000 -body_ohms 10000 -ds_ohms 10000}
-        switch_stack,big {-stack 3 -fingers 10 -width 32.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000}
+    variable sets {
+        switch_stack min {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 5000 -body_ohms 5000}
+        switch_stack mid {-stack 2 -fingers 4 -width 2.0 -length 0.15 -gate_ohms 10000 -body_ohms 10000 -ds_ohms 10000}
+        switch_stack big {-stack 3 -fingers 10 -width 32.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000}
+        switch_stack edge1 {-stack 4 -fingers 5 -width 4.035 -length 0.215 -gate_ohms 14709 -body_ohms 6749}
+        switch_stack edge2 {-stack 1 -fingers 65 -width 0.42 -length 0.16 -gate_ohms 10000 -body_ohms 10000}
+        switch_stack edge3 {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 3515 -body_ohms 3515}
+        switch_stack edge4 {-stack 2 -fingers 25 -width 1.62 -length 0.5 -gate_ohms 33707 -body_ohms 5133 -ds_ohms 79591}
+        switch_stack edge5 {-stack 2 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 3515 -body_ohms 3515 -ds_ohms 80000}
+
+        ptap_ring min {-width 0.99 -height 1.025 -rows 1 -gap 0.13}
+        ptap_ring mid {-width 10.0 -height 8.0 -rows 1 -gap 0.5}
+        ptap_ring big {-width 60.0 -height 60.0 -rows 2 -gap 0.5}
+
+        dnw_ring min {-width 1.86 -height 1.27 -rows 1}
+        dnw_ring mid {-width 10.0 -height 8.0 -rows 1}
+        dnw_ring big {-width 60.0 -height 60.0 -rows 2}
+    }
+
+    # primitives whose cells hold a tap ring, for the ring check
+    variable ringed {switch_stack ptap_ring dnw_ring}
+
+    proc set_parameters {primitive set} {
+        variable sets
+        foreach {name label parameters} $sets {
+            if {$name eq $primitive && $label eq $set} {
+                return $parameters
+            }
+        }
+        error "no parameter set $set for $primitive"
     }
 
     proc build_set {primitive set {out build}} {
-        variable sets
-        if {![info exists sets($primitive,$set)]} {
-            error "no parameter set $set for $primitive"
-        }
-        return [$primitive -name ${primitive}_$set -out $out {*}$sets($primitive,$set)]
+        return [$primitive -name ${primitive}_$set -out $out {*}[set_parameters $primitive $set]]
     }
 }

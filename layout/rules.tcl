@@ -12,25 +12,32 @@ namespace eval pontoon {
 
         difftap.2     0.42
         difftap.3     0.27
+        difftap.9     0.34
         difftap.10    0.18
         difftap.11    0.13
 
         licon.1       0.17
         licon.1c      2.0
+        licon.2       0.17
         licon.5c      0.06
         licon.7       0.12
         licon.8       0.05
         licon.8a      0.08
+        licon.9       0.11
         licon.11      0.055
         licon.14      0.19
 
         li.1          0.17
         li.3          0.17
         li.5          0.08
+        li.6          0.0561
 
         met1.2        0.14
         met1.4        0.03
         met1.5        0.06
+        met1.6        0.083
+
+        psdm.5a       0.125
 
         via.1a        0.15
         via.4a        0.055
@@ -40,11 +47,17 @@ namespace eval pontoon {
         met2.5        0.085
 
         nwell.1       0.84
+        nwell.2a      1.27
         nwell.5a      0.4
         nwell.7       1.03
 
-        LU.2.1        15.0
+        P+poly.1a     0.35
     }
+
+    # Magic's full deck reaches 17 x 0.84 + 0.635 um from a tap contact, where the manual
+    # says 15 um from the tap
+    set rules(LU.2)   14.915
+    set rules(LU.2.1) 14.915
 
     proc rule {name} {
         variable rules

@@ -2,105 +2,38 @@
 
 namespace eval pontoon {
 
-    variable stack_defaults {
-        -name ""
-        -stack ""
-        -fingers ""
-        -width ""
-        -length 0.15
-        -gate_ohms ""
-        -body_ohms ""
-        -ds_ohms ""
-        -kit ""
-        -out build
-    }
-
     proc switch_stack {args} {
-        set p [stack_parameters $args]
-        set name [dict get $p -name]
-        set netlist [stack_netlist $name $p]
-
-        new_cell $name
-        stack_draw $p
-        write_cell $name [dict get $p -out] $netlist
-        return $name
+        return [make switch_stack $args]
     }
 
-    # Checks every parameter before anything is drawn or written
-    proc stack_parameters {arguments} {
-        variable stack_defaults
-        if {[llength $arguments] % 2} {
-            error "switch_stack: parameters come in pairs, got '$arguments'"
-        }
-        set p [dict create {*}$stack_defaults]
-        foreach {key value} $arguments {
-            if {![dict exists $stack_defaults $key]} {
-                error "switch_stack: unknown parameter $key"
-            }
-            dict set p $key $value
-        }
-        check_kit [dict get $p -kit]
-
-        foreach key {-stack -fingers} {
-            set value [dict get $p $key]
-            if {![string is integer -strict $value] || $value < 1} {
-                error "switch_stack: $key must be a whole number of at least 1, got '$value'"
-            }
-        }
-        check_size $p -width [rule difftap.2] difftap.2
-        check_size $p -length [rule poly.1a] poly.1a
-
-        # every n-diffusion within LU.2.1 of a body tap, with taps on both sides of the device
-        set half [expr {[stack_diffusion $p] / 2.0 + [rule difftap.3]}]
-        if {$half > [rule LU.2.1]} {
-            error "switch_stack: -fingers [dict get $p -fingers] puts n-diffusion [format %.2f $half] um from a body tap, over LU.2.1"
-        }
-        foreach key {-gate_ohms -body_ohms -ds_ohms} {
-            set value [dict get $p $key]
-            if {$key eq "-ds_ohms" && $value eq ""} {
-                continue
-            }
-            if {![string is double -strict $value] || $value <= 0} {
-                error "switch_stack: $key must be a resistance above 0 ohm, got '$value'"
-            }
-            if {[catch {xres_length $value} message]} {
-                error "switch_stack: $key $message"
-            }
-        }
-        if {[dict get $p -name] eq ""} {
-            dict set p -name [stack_cell_name $p]
-        }
-        return $p
-    }
-
-    proc check_kit {kit} {
-        set loaded [tech name]
-        if {$kit eq ""} {
-            set kit $loaded
-        }
-        if {$kit ne "sky130A" || $loaded ne "sky130A"} {
-            error "kit: '$kit' is not sky130A (Magic has '$loaded' loaded)"
+    proc switch_stack_defaults {} {
+        return {
+            -stack ""
+            -fingers ""
+            -width ""
+            -length 0.15
+            -gate_ohms ""
+            -body_ohms ""
+            -ds_ohms ""
         }
     }
 
-    proc check_size {p key least rule_name} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "switch_stack: $key must be a size in um, got '$value'"
-        }
-        if {$value < $least - 1e-9} {
-            error "switch_stack: $key $value um is under $least um ($rule_name)"
-        }
-        if {abs([snap $value] - $value) > 1e-9} {
-            error "switch_stack: $key $value um is off the [rule grid] um grid"
-        }
-    }
+    proc switch_stack_check {p} {
+        set me switch_stack
+        need_count $me $p -stack 1
+        need_count $me $p -fingers 1
+        need_size $me $p -width [rule difftap.2] difftap.2
+        need_size $me $p -length [rule poly.1a] poly.1a
 
-    proc number_word {value} {
-        return [string map {. p} [format %.3f $value]]
-    }
+        # every n-diffusion within LU.2.1 of a body tap contact, with taps on both sides
+        set reach [stack_tap_reach $p]
+        if {$reach > [rule LU.2.1] + 1e-9} {
+            refuse $me "-fingers [dict get $p -fingers] puts n-diffusion [format %.3f $reach] um from a body tap contact, over the [rule LU.2.1] um of LU.2.1"
+        }
+        need_ohms $me $p -gate_ohms
+        need_ohms $me $p -body_ohms
+        need_ohms $me $p -ds_ohms 1
 
-    proc stack_cell_name {p} {
         set name [format "switch_stack_%dx%dx%s_l%s_rg%d_rb%d" \
             [dict get $p -stack] [dict get $p -fingers] [number_word [dict get $p -width]] \
             [number_word [dict get $p -length]] \
@@ -108,7 +41,18 @@ namespace eval pontoon {
         if {[dict get $p -ds_ohms] ne ""} {
             append name [format "_rds%d" [expr {round([dict get $p -ds_ohms])}]]
         }
-        return $name
+        return [with_name $p $name]
+    }
+
+    # Distance from the farthest n-diffusion to the nearer body tap contact. The gates are
+    # not n-diffusion, so with an odd finger count the middle point is a gate edge.
+    proc stack_tap_reach {p} {
+        set fingers [dict get $p -fingers]
+        set middle [expr {[stack_diffusion $p] / 2.0}]
+        if {$fingers % 2} {
+            set middle [expr {$middle - [dict get $p -length] / 2.0}]
+        }
+        return [expr {$middle + [rule difftap.3] + [rule licon.7]}]
     }
 
     # Nets between the devices: node 0 is D, node N is S
@@ -122,7 +66,7 @@ namespace eval pontoon {
         return n$index
     }
 
-    proc stack_netlist {name p} {
+    proc switch_stack_netlist {name p} {
         variable device
         set count [dict get $p -stack]
         set junctions [stack_junctions $p]
@@ -170,7 +114,7 @@ namespace eval pontoon {
         return [format "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" $area $area $perimeter $perimeter]
     }
 
-    proc stack_draw {p} {
+    proc switch_stack_draw {p} {
         variable choice
         set count [dict get $p -stack]
         set strip [rule nwell.1]
@@ -192,8 +136,8 @@ namespace eval pontoon {
             rect nwell [lindex $island 2] $y1 [expr {[lindex $island 2] + $strip}] $y2
         }
 
-        set ring [dnw_ring $x1 $y1 $x2 $y2 NW 5]
-        ptap_ring {*}$ring $choice(guard_gap) VSS 6
+        set ring [dnw_ring_around $x1 $y1 $x2 $y2 1 NW 5]
+        ptap_ring_around {*}$ring $choice(guard_gap) 1 VSS 6
     }
 
     # One device with its taps and resistors in its own island, left edge at x.
@@ -263,7 +207,7 @@ namespace eval pontoon {
         set pc_x0 $gate_left
         set pc_x1 $gate_right
         if {$pc_x1 - $pc_x0 < $cut} {
-            set middle [expr {($pc_x0 + $pc_x1) / 2.0}]
+            set middle [snap [expr {($pc_x0 + $pc_x1) / 2.0}]]
             set pc_x0 [expr {$middle - $cut / 2.0}]
             set pc_x1 [expr {$middle + $cut / 2.0}]
         }
@@ -292,7 +236,8 @@ namespace eval pontoon {
         rect li [expr {$tap_left + [rule licon.7]}] $bar_y0 [expr {$tap_right + [rule licon.7] + $cut}] $bar_y1
 
         # gate resistor above the top bus, body resistor below the bottom bus
-        set rx [expr {($x0 + $diff_right - $device(xres_width)) / 2.0}]
+        # a midpoint can fall on half a grid step, and its two edges would then round apart
+        set rx [snap [expr {($x0 + $diff_right - $device(xres_width)) / 2.0}]]
         set gate_length [expr {[xres_length [dict get $p -gate_ohms]] - $device(xres_magic_extra)}]
         set body_length [expr {[xres_length [dict get $p -body_ohms]] - $device(xres_magic_extra)}]
         set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
@@ -310,10 +255,12 @@ namespace eval pontoon {
         set b_via [head_via $rx $body_y0]
 
         set right [expr {$tap_right + $tap}]
+        set low $body_y0
+        set high $gate_y1
         if {[dict get $p -ds_ohms] ne ""} {
             set dx [expr {$right + [rule poly.9]}]
             set ds_length [expr {[xres_length [dict get $p -ds_ohms]] - $device(xres_magic_extra)}]
-            set ds_y0 [expr {($y0 + $top) / 2.0 - $head - $ds_length / 2.0}]
+            set ds_y0 [snap [expr {($y0 + $top) / 2.0 - $head - $ds_length / 2.0}]]
             xres $dx $ds_y0 $ds_length
             set strap_x0 [expr {$dx + [rule li.5] - $side}]
             set strap_x1 [expr {$dx + $device(xres_width) - [rule li.5] + $side}]
@@ -325,8 +272,12 @@ namespace eval pontoon {
                 $strap_x1 [expr {max([lindex $bottom_pad 1], [lindex $bottom_bus 1])}]
             set strip_right $strap_x1
             set right [expr {$dx + $device(xres_width)}]
+
+            # a long drain-source resistor on a narrow device can reach past the other two
+            set low [expr {min($low, $ds_y0)}]
+            set high [expr {max($high, $ds_y0 + 2 * $head + $ds_length)}]
         }
-        set island [list $x [expr {$body_y0 - $margin}] [expr {$right + $margin}] [expr {$gate_y1 + $margin}]]
+        set island [list $x [expr {$low - $margin}] [expr {$right + $margin}] [expr {$high + $margin}]]
 
         # buses: a node shared with the next device runs across the n-well strip to it
         set top_net [expr {$k % 2 ? $k - 1 : $k}]

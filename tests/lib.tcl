@@ -54,6 +54,7 @@ proc read_netlist {path} {
     if {![file readable $path]} {
         error "netlist $path is missing"
     }
+    set ports {}
     set devices {}
     set resistors {}
     set subckt 0
@@ -63,7 +64,7 @@ proc read_netlist {path} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        if {[regexp {^\.subckt (\S+)} $line]} {
+        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name ports]} {
             incr subckt
         } elseif {[regexp {^\.ends} $line]} {
         } elseif {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sky130_fd_pr__nfet_01v8) W=(\S+) L=(\S+) AD=(\S+) AS=(\S+) PD=(\S+) PS=(\S+) m=(\d+)$} $line -> model width length ad as pd ps count]} {
@@ -77,7 +78,7 @@ proc read_netlist {path} {
     if {$subckt != 1} {
         error "netlist $path holds $subckt subcircuits, not one"
     }
-    return [dict create devices $devices resistors $resistors]
+    return [dict create ports $ports devices $devices resistors $resistors]
 }
 
 # Runs an ngspice deck in its own folder on one thread and returns the printed "name = value" pairs

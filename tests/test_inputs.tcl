@@ -1,71 +1,119 @@
-# Bad switch_stack parameters stop with a message naming the parameter and write nothing
+# Bad parameters stop with a message naming the parameter and write nothing; the sets just
+# inside each limit are built
 
-# case, the bad parameter, the word its message must hold
-set stack_cases {
-    stack_zero      {-stack 0}         -stack
-    stack_garbled   {-stack two}       -stack
-    finger_narrow   {-width 0.415}     -width
-    length_short    {-length 0.145}    -length
-    gate_zero       {-gate_ohms 0}     -gate_ohms
-    body_negative   {-body_ohms -1}    -body_ohms
-    ds_zero         {-ds_ohms 0}       -ds_ohms
-    unknown         {-colour red}      -colour
-    kit             {-kit nokit}       nokit
-    fingers_latchup {-fingers 68}      LU.2.1
+# a legal set of each primitive, which the cases below change
+set good_sets {
+    switch_stack {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 5000 -body_ohms 5000}
+    ptap_ring    {-width 0.99 -height 1.025 -rows 1 -gap 0.13}
+    dnw_ring     {-width 1.86 -height 1.27 -rows 1}
 }
 
-proc run_stack_cases {} {
-    global stack_cases stack_results
-    if {[info exists stack_results]} {
-        return $stack_results
+# case, primitive, the change, the word its message must hold
+set bad_cases {
+    stack_zero            switch_stack {-stack 0}              -stack
+    stack_garbled         switch_stack {-stack two}            -stack
+    stack_finger_narrow   switch_stack {-width 0.415}          difftap.2
+    stack_length_short    switch_stack {-length 0.145}         poly.1a
+    stack_width_off_grid  switch_stack {-width 0.422}          grid
+    stack_gate_zero       switch_stack {-gate_ohms 0}          -gate_ohms
+    stack_body_negative   switch_stack {-body_ohms -1}         -body_ohms
+    stack_ds_zero         switch_stack {-ds_ohms 0}            -ds_ohms
+    stack_gate_small      switch_stack {-gate_ohms 3514}       P+poly.1a
+    stack_body_small      switch_stack {-body_ohms 3514}       P+poly.1a
+    stack_ds_small        switch_stack {-ds_ohms 3514}         P+poly.1a
+    stack_fingers_even    switch_stack {-fingers 68}           LU.2.1
+    stack_fingers_l016    switch_stack {-fingers 66 -length 0.16} LU.2.1
+    stack_unknown         switch_stack {-colour red}           -colour
+    stack_kit             switch_stack {-kit nokit}            nokit
+    stack_pairs           switch_stack {-stack}                pairs
+    stack_draw_min_982    switch_stack {-gate_ohms 982 -body_ohms 982} P+poly.1a
+    stack_draw_body_2122  switch_stack {-stack 1 -fingers 23 -width 1.835 -length 0.375 -gate_ohms 29406 -body_ohms 2122} P+poly.1a
+    stack_draw_ds_2157    switch_stack {-stack 3 -fingers 13 -width 35.405 -length 0.485 -gate_ohms 66567 -body_ohms 18232 -ds_ohms 2157} P+poly.1a
+    stack_draw_fingers_66 switch_stack {-stack 1 -fingers 66 -width 0.42 -length 0.16 -gate_ohms 10000 -body_ohms 10000} LU.2.1
+
+    ptap_width_small      ptap_ring    {-width 0.985}          -width
+    ptap_height_small     ptap_ring    {-height 1.02}          -height
+    ptap_rows_zero        ptap_ring    {-rows 0}               -rows
+    ptap_rows_garbled     ptap_ring    {-rows 1.5}             -rows
+    ptap_gap_small        ptap_ring    {-gap 0.125}            difftap.11
+    ptap_gap_far          ptap_ring    {-gap 14.24}            LU.2
+    ptap_unknown          ptap_ring    {-inner 5}              -inner
+    ptap_kit              ptap_ring    {-kit nokit}            nokit
+
+    dnw_width_small       dnw_ring     {-width 1.855}          -width
+    dnw_height_small      dnw_ring     {-height 1.265}         nwell.2a
+    dnw_rows_zero         dnw_ring     {-rows 0}               -rows
+    dnw_unknown           dnw_ring     {-gap 0.5}              -gap
+    dnw_kit               dnw_ring     {-kit nokit}            nokit
+}
+
+# case, primitive, the change: each just inside a limit above
+set edge_cases {
+    stack_least           switch_stack {}
+    stack_fingers_odd     switch_stack {-fingers 67}
+    stack_fingers_65      switch_stack {-fingers 65 -length 0.16}
+    stack_ohms_least      switch_stack {-gate_ohms 3515 -body_ohms 3515 -ds_ohms 3515}
+    ptap_least            ptap_ring    {}
+    ptap_gap_inside       ptap_ring    {-gap 14.235}
+    dnw_least             dnw_ring     {}
+    dnw_rows_many         dnw_ring     {-rows 3}
+}
+
+# Every case in one Magic run; the results are kept for the tests below
+proc run_input_cases {} {
+    global good_sets bad_cases edge_cases input_results
+    if {[info exists input_results]} {
+        return $input_results
     }
     set folder [scratch inputs]
-    set script "set good {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 5000 -body_ohms 5000}\n"
-    foreach {name change word} $stack_cases {
+    set script ""
+    set names {}
+    foreach {name primitive change} [concat {*}[lmap {n p c w} $bad_cases {list $n $p $c}] $edge_cases] {
+        if {$name in $names} {
+            error "input case $name is listed twice"
+        }
+        lappend names $name
+        if {[llength $change] % 2} {
+            set parameters [concat [dict get $good_sets $primitive] $change]
+        } else {
+            set parameters [dict merge [dict get $good_sets $primitive] $change]
+        }
         append script [format {
-set p [dict merge [dict create {*}$good] [dict create {*}%s]]
-set out %s
-set status [catch {pontoon::switch_stack -out $out {*}$p} message]
+set status [catch {pontoon::%s -out %s %s} message]
 puts "CASE %s $status [list $message]"
-} [list $change] [list [file join $folder $name]] $name]
+} $primitive [list [file join $folder $name]] $parameters $name]
     }
-    append script [format {
-set status [catch {pontoon::switch_stack -out %s {*}$good} message]
-puts "CASE edge $status [list $message]"
-set status [catch {pontoon::switch_stack -out %s {*}$good -fingers 67} message]
-puts "CASE edge_fingers $status [list $message]"
-} [list [file join $folder edge]] [list [file join $folder edge_fingers]]]
-    set stack_results {}
+    set input_results {}
     foreach line [split [run_magic $folder $script] \n] {
         if {[regexp {^CASE (\S+) (\d) (.*)$} $line -> name status message]} {
-            dict set stack_results $name [list $status [lindex $message 0]]
+            dict set input_results $name [list $status [lindex $message 0]]
         }
     }
-    return $stack_results
+    return $input_results
 }
 
-foreach {name change word} $stack_cases {
+foreach {name primitive change word} $bad_cases {
     test input_$name [format {
-        set results [run_stack_cases]
+        set results [run_input_cases]
         expect {[dict exists $results %1$s]} "case %1$s did not run"
         lassign [dict get $results %1$s] status message
-        expect {$status == 1} "%2$s was accepted"
-        expect {[string first %3$s $message] >= 0} "message does not name %3$s: $message"
+        expect {$status == 1} "%2$s %3$s was accepted"
+        expect {[string first %4$s $message] >= 0} "message does not name %4$s: $message"
+        expect {[string match "%2$s: *" $message]} "message does not start with the primitive's name: $message"
         set folder [file join $project build tests inputs %1$s]
         expect {![file exists $folder] || [glob -nocomplain -directory $folder *] eq ""} "files were written for %1$s"
-    } $name [list $change] [list $word]]
+    } $name $primitive [list $change] [list $word]]
 }
 
-# The smallest legal stack, and the most fingers that LU.2.1 allows, are built
-foreach name {edge edge_fingers} {
-    test input_${name}_builds [format {
-        set results [run_stack_cases]
+foreach {name primitive change} $edge_cases {
+    test input_edge_$name [format {
+        set results [run_input_cases]
         expect {[dict exists $results %1$s]} "case %1$s did not run"
         lassign [dict get $results %1$s] status message
-        expect {$status == 0} "%1$s failed: $message"
+        expect {$status == 0} "%2$s %3$s failed: $message"
         set folder [file join $project build tests inputs %1$s]
         foreach file [list mag/$message.mag gds/$message.gds netlist/$message.spice] {
             expect {[file exists [file join $folder $file]]} "$file was not written"
         }
-    } $name]
+    } $name $primitive [list $change]]
 }

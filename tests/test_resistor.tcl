@@ -52,7 +52,21 @@ test resistor_plan_figures {
     }
 }
 
-test resistor_too_small_fails {
+# The shortest clean body is as long as the resistor is wide (P+poly.1a): 3515 ohm rounds to it
+test resistor_least_body {
+    set status [catch {pontoon::xres_length 3514} message]
+    expect {$status == 1 && [string match "*P+poly.1a*the smallest is 3515 ohm" $message]} "3514 ohm gave: $message"
+    expect {[pontoon::xres_length 3515] == 0.51} "3515 ohm gave [pontoon::xres_length 3515], not 0.51"
     set status [catch {pontoon::xres_length 200} message]
-    expect {$status == 1 && [string match "*contact heads*" $message]} "200 ohm gave: $message"
+    expect {$status == 1 && [string match "*P+poly.1a*" $message]} "200 ohm gave: $message"
+}
+
+# The value quoted for the shortest body is the tt value of that length, as ngspice gives it
+test resistor_least_body_value {
+    set length [pontoon::xres_length 3515]
+    set values [run_ngspice [scratch resistor_least] [resistor_deck tt $length]]
+    expect {[dict exists $values ohms1]} "ngspice printed no value"
+    set simulated [dict get $values ohms1]
+    set quoted [pontoon::xres_ohms $length]
+    expect {abs($simulated / $quoted - 1) < 0.005} "$length um: quoted $quoted ohm, simulated $simulated ohm"
 }
