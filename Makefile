@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 TIME = /usr/bin/time -f "time: $@ wall %e s, cpu %U+%S s"
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all layout signoff tests test timing clean
+.PHONY: all layout cell signoff tests ring-check test random-sets timing clean
 
 all: signoff
 
@@ -14,6 +14,12 @@ layout:
 	mkdir -p build
 	$(TIME) $(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep "^build:\|^time:" build/layout.out
+
+# one cell with chosen parameters: make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"
+cell:
+	mkdir -p build/cell
+	$(MAGIC) layout/cell.tcl $(ARGS) < /dev/null > build/cell.out 2>&1; \
+		status=$$?; grep -a "^cell:" build/cell.out; exit $$status
 
 signoff: layout
 	@for config in $(CONFIGS); do \
@@ -24,7 +30,18 @@ signoff: layout
 tests: layout
 	$(TIME) tclsh tests/run.tcl
 
-test: tests signoff
+# every built cell that holds a tap ring, listed by the build
+ring-check: layout
+	$(TIME) $(MAGIC) layout/check/ring_check.tcl $$(cat build/ring_cells) < /dev/null > build/ring_check.out 2>&1; \
+		status=$$?; grep -a "^ring_check\|^time:" build/ring_check.out; exit $$status
+
+test: tests ring-check signoff
+
+# a score, not a gate: random legal parameter sets of every primitive through drc and lvs
+SEED ?= 1
+COUNT ?= 16
+random-sets:
+	tclsh tools/random_sets.tcl $(SEED) $(COUNT)
 
 # one 100 ns transient at 1.9 GHz on the extracted big stack, for doc/ci_time.md
 timing: layout
