@@ -74,10 +74,16 @@ not covered here.
    * - R8
      - A bare ring cell has no device, so signoff's LVS can never pass it.
      - medium
-     - Each ring is signed off drawn around one minimum device with a terminal on the ring's net.
-       Today both rings are drawn inside ``switch_stack`` and pass DRC and LVS there.
-     - The standalone ring cells and the ring check come with step 2 (``cells:ptap_ring``,
-       ``cells:dnw_ring``, ``checks:ring``).
+     - Each ring is signed off drawn around one minimum nfet_01v8 with a terminal on the ring's
+       net: ``ptap_ring`` with the device's body on VSS, ``dnw_ring`` with the device in its own
+       p-well island and the ring's n-tap on NW. ``switch_stack`` draws its rings with the same
+       procs. A ring with one side missing still passes DRC and LVS: with the planted fault
+       ``ring_segment_deleted`` applied, ``signoff run signoff/primitives.toml --only drc,lvs``
+       passed all twelve cells. The ring check is the only check that sees it.
+     - ``signoff run signoff/primitives.toml``: drc, lvs and pex of ``ptap_ring_{min,mid,big}``
+       and ``dnw_ring_{min,mid,big}``; ``make ring-check`` on every ring of the built cells; the
+       fault ``ring_segment_deleted``, caught by ``make ring-check``; the ring check's own tests
+       in ``tests/test_ring_check.tcl``.
    * - R9
      - A minimum transmission gate at 0.9 V is 195 kohm at ss, -40 C, 1.62 V, so the modulator stops
        at the slow, cold crossing.
@@ -130,3 +136,34 @@ not covered here.
        10 x 32 um until then.
      - ``make timing`` prints the arm's gain at 15 dBm; the DC on-resistance runs are in
        ``doc/stack_wiring.md``. The insertion loss row comes with steps 4 and 5.
+   * - S3
+     - A seeded draw of 16 random legal ``switch_stack`` sets gave five cells that failed DRC or
+       LVS. The resistor column's x was an unsnapped midpoint, so with an odd finger count and a
+       length an odd multiple of 5 nm its edges rounded apart (0.345 or 0.355 um resistors, a
+       via1 without a cut). Resistors under a 0.35 um body were accepted and failed P+poly.1a
+       and li.3. The LU.2.1 limit was measured from the tap's diffusion edge and to the middle
+       of the diffusion, where Magic's full deck reaches 14.915 um from the tap contact and a
+       middle gate is not n-diffusion.
+     - high
+     - Every midpoint is snapped before its edges are drawn. Resistors are refused under a
+       0.35 um body (3515 ohm), naming P+poly.1a. The finger limit uses Magic's reach from the
+       contact and the farthest n-diffusion, found by builds with Magic's DRC on both sides of
+       it (60 fingers at L 0.2 and 61 at L 0.195 fail, 60 at L 0.195 and 61 at L 0.19 pass).
+       Of the random sets named in the report only the first stays legal; the others ask for
+       resistors under 3515 ohm or 66 fingers at L 0.16 and are now refused.
+     - Regression sets ``switch_stack_edge1`` (the legal random set), ``edge2`` (65 fingers at
+       L 0.16, the most accepted) and ``edge3`` (3515 ohm on the ``min`` device), each judged by
+       ``signoff run``; the refused sets and the sets just inside each limit in
+       ``tests/test_inputs.tcl``.
+   * - S4
+     - Our own seeded draw (``make random-sets``, seed 2, 16 sets of each primitive) found one
+       more ``switch_stack`` set that failed Magic's poly.9 and rpm.3 rules: a drain-source
+       resistor longer than the span between the gate and body resistors reached out of its
+       island into the n-well ring (``-stack 2 -fingers 25 -width 1.62 -length 0.5 -gate_ohms
+       33707 -body_ohms 5133 -ds_ohms 79591``). The KLayout deck did not see it.
+     - high
+     - The island's height now holds the drain-source resistor.
+     - Regression sets ``switch_stack_edge4`` (the set found) and ``edge5`` (a one-finger device
+       with the shortest gate and body resistors and an 80 kohm drain-source resistor), each
+       judged by ``signoff run``. After the fix, seeds 1 to 4 each gave 48 of 48 accepted sets
+       clean (16 of each primitive). A random draw is a score and gates nothing.

@@ -2,7 +2,7 @@
 
 pontoon-cells is a library of parameterised layout primitives for the SKY130 1.8 V devices, written as Magic Tcl procs. One call of a primitive draws a cell and writes its SPICE subcircuit from the same parameters, so LVS compares two descriptions that were made apart. The library is proved by two receiver blocks drawn from it: an SP4T receive switch (925 to 2170 MHz) and a second-order switched-capacitor delta-sigma modulator.
 
-The first primitive is `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of. It is built and signed off at three sizes (`min`, `mid`, `big`). The other primitives, the switch and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
+Three primitives are built and signed off today: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, and the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`. The matched pair, the mirror, the MiM array, the switch and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
 
 ## Commands
 
@@ -11,8 +11,12 @@ On a fresh machine with the tools below, from the project's root:
 | command | does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`); this is what CI runs |
-| `make layout` | only the layouts and netlists |
+| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`) and the ring check; this is what CI runs |
+| `make layout` | only the layouts and netlists of the named sets |
+| `make ring-check` | the ring closure check on every built cell that holds a ring |
+| `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
+| `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
+| `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
 | `bash .ci/run` | CI: installs what is missing, runs `make test`, prints the open items |
 
 The build writes `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/netlist/CELL.spice` for each cell. Nothing under `build/` is committed.
@@ -21,16 +25,127 @@ The build writes `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/netlist/C
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the kit's DRC and LVS, extracts parasitics, simulates the benches at the corners and holds each figure to the locked limits in `signoff/*.limits.toml`. A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
+## Primitives
+
+Every primitive is called the same way, from Magic with the library loaded (`source layout/pontoon.tcl`):
+
+    pontoon::ptap_ring -width 20 -height 10 -rows 2 -out build/mine
+
+Each call checks every parameter first. A parameter set that the primitive cannot draw cleanly is refused with a message that starts with the primitive's name and names the parameter and the rule, and nothing is written. Otherwise the call writes `OUT/mag/CELL.mag`, `OUT/gds/CELL.gds` and `OUT/netlist/CELL.spice` and returns the cell's name. Three parameters are common to all:
+
+| parameter | default | meaning |
+|---|---|---|
+| `-name` | made from the parameters, e.g. `ptap_ring_20p000x10p000_r2_g0p500` | cell name |
+| `-out` | `build` | output folder |
+| `-kit` | the loaded technology | must be `sky130A` |
+
+Sizes are in um and must lie on the 0.005 um grid. Resistor values are in ohm at tt and 27 C, and the drawn length comes from the kit model's effective width, not from the drawn squares. The named sets of each primitive are in `layout/params.tcl`, and every one of them is built by `make layout` and judged by `signoff/primitives.toml`.
+
+### switch_stack
+
+N stacked nfet_01v8 in one deep n-well, each device in its own p-well island with body taps on both sides, a res_xhigh_po gate resistor, a res_xhigh_po body resistor and an optional res_xhigh_po drain-source resistor. The deep n-well ring and the p-tap guard ring are drawn by the same code as the ring primitives.
+
+| port | layer | use |
+|---|---|---|
+| D | met1 | drain of the first device |
+| S | met1 | source of the last device |
+| G | met2 | common end of the gate resistors |
+| B | met2 | common end of the body resistors |
+| NW | met1 | n-well ring and deep n-well |
+| VSS | met1 | p-tap guard ring |
+
+| parameter | unit | default | bound | rule |
+|---|---|---|---|---|
+| `-stack` | devices | none | 1 or more | |
+| `-fingers` | fingers a device | none | 1 or more, and no n-diffusion more than 14.915 um from a body tap contact (67 at L 0.15, 65 at L 0.16) | LU.2.1 as Magic's full deck measures it |
+| `-width` | um a finger | none | 0.42 or more | difftap.2 |
+| `-length` | um | 0.15 | 0.15 or more | poly.1a |
+| `-gate_ohms`, `-body_ohms` | ohm | none | 3515 or more (a body at least 0.35 um long) | P+poly.1a |
+| `-ds_ohms` | ohm | none (no resistor) | 3515 or more | P+poly.1a |
+
+Sets: `min` (1 x 1 x 0.42 um), `mid` (2 x 4 x 2 um), `big` (3 x 10 x 32 um, 25 kohm, extracted with wire resistance), and the regression sets `edge1` (a random set whose resistor column fell on half a grid step), `edge2` (65 fingers at L 0.16, the most that LU.2.1 allows), `edge3` (the `min` device with 3515 ohm resistors, the smallest accepted), `edge4` (a random set whose long drain-source resistor reached past its island) and `edge5` (the same with the shortest gate and body resistors on a one-finger device).
+
+### ptap_ring
+
+A closed p-tap guard ring (psubdiff, licon, li, mcon, met1) around an inner box, drawn around one nfet_01v8 of the smallest size, whose body is the ring's net. The device sits at the inner box's lower left corner, so that it stays within LU.2 of the ring however large the box is.
+
+| port | layer | use |
+|---|---|---|
+| D, G, S | met1 | the device's drain, gate and source |
+| VSS | met1 | the ring, and the device's body |
+
+| parameter | unit | default | bound | rule |
+|---|---|---|---|---|
+| `-width`, `-height` | um, inner box | none | 0.99 and 1.025 or more (the device, with its diffusion 0.14 um and its poly contact 0.105 um further from the box edge) | difftap.3, licon.9 + psdm.5a, each less the least gap |
+| `-rows` | contact rows in the tap | 1 | 1 or more | |
+| `-gap` | um, inner box to tap | 0.5 | 0.13 to 14.235 | difftap.11; LU.2 for the device's far diffusion corner |
+
+Sets: `min` (0.99 x 1.025 um, one row, gap 0.13 um), `mid` (10 x 8 um, one row), `big` (60 x 60 um, two rows).
+
+### dnw_ring
+
+A deep n-well under the inner box, with its n-well ring and a closed n-tap loop on met1, drawn around one nfet_01v8 of the smallest size in its own p-well island with a body tap. The inner box is the hole in the n-well, and the deep n-well reaches nwell.7 under the ring.
+
+| port | layer | use |
+|---|---|---|
+| D, G, S | met1 | the device's drain, gate and source |
+| B | met1 | the device's body tap, in the p-well island |
+| NW | met1 | the n-well ring and the deep n-well |
+
+| parameter | unit | default | bound | rule |
+|---|---|---|---|---|
+| `-width` | um, inner box | none | 1.86 or more (the device and its tap, n-diffusion 0.34 um and p-tap 0.13 um from the n-well) | difftap.9, difftap.11 |
+| `-height` | um, inner box | none | 1.27 or more | nwell.2a |
+| `-rows` | contact rows in the tap | 1 | 1 or more; the n-well band widens past two rows | difftap.10 |
+
+Sets: `min` (1.86 x 1.27 um), `mid` (10 x 8 um), `big` (60 x 60 um, two rows).
+
+### Results
+
+From `signoff run signoff/primitives.toml` in `make test` on this machine, at the commit that added the edge4 and edge5 sets. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No corner bench is run on these cells yet, so no figure is given per corner.
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| switch_stack_min | 145.12 | 24.44 |
+| switch_stack_mid | 340.44 | 78.37 |
+| switch_stack_big | 1650.7 | 710.1 |
+| switch_stack_edge1 | 650.86 | 175.3 |
+| switch_stack_edge2 | 705.32 | 174.3 |
+| switch_stack_edge3 | 141.92 | 23.71 |
+| switch_stack_edge4 | 1245.7 | 323.2 |
+| switch_stack_edge5 | 285.24 | 60.32 |
+| ptap_ring_min | 5.46 | 0.59 |
+| ptap_ring_mid | 121.54 | 0.46 |
+| ptap_ring_big | 3937.6 | 0.46 |
+| dnw_ring_min | 19.49 | 4.07 |
+| dnw_ring_mid | 139.66 | 31.69 |
+| dnw_ring_big | 3951.4 | 939.4 |
+
+The ring's own capacitance to the substrate does not show in `ptap_ring`, because the substrate is the ring's net. In `dnw_ring` most of the figure is the deep n-well's junction to the p-well island, which Magic extracts as a linear capacitance.
+
+### Adding a primitive
+
+A primitive NAME lives in `layout/NAME.tcl` (or beside a related one) in the `pontoon` namespace, and provides four procs that `pontoon::make` (`layout/primitive.tcl`) calls in order: `NAME_defaults` (its parameters and their defaults), `NAME_check` (every bound, through the shared `need_count`, `need_size` and `need_ohms`, and the cell name through `with_name`), `NAME_netlist` (the subcircuit text) and `NAME_draw` (the paint, into the current cell). `proc NAME {args} {return [make NAME $args]}` makes it callable. Rule values go in `layout/rules.tcl` under the kit's names, never as bare numbers in a proc. Add the file to `layout/pontoon.tcl`, its `min`, `mid` and `big` sets to `layout/params.tcl` (and its name to `ringed` if it draws a ring), its cells to `signoff/primitives.toml`, and its netlist counts and bad inputs to `tests/test_netlist.tcl` and `tests/test_inputs.tcl`.
+
+## Own checks
+
+| check | command | fails on |
+|---|---|---|
+| ring closure and connection | `make ring-check` (`layout/check/ring_check.tcl CELL.mag ...` in Magic batch) | a tap diffusion, contact, li, mcon or met1 loop that is not one closed piece around the devices, a ring without its port label, a missing or unreadable cell, a cell without a ring |
+
+A ring with one side missing passes DRC and LVS, because the device inside keeps its body through the other sides, so the ring check is the only check that sees it (planted fault `ring_segment_deleted`).
+
 ## Tools
 
 | tool | used for |
 |---|---|
-| Magic 8.3 | drawing, GDS, extraction (through signoff) |
+| Magic 8.3 | drawing, GDS, extraction (through signoff), the ring check |
 | netgen | LVS (through signoff) |
 | KLayout with the kit's DRC deck | DRC (through signoff) |
 | ngspice 45 | benches and the resistor test |
 | xschem 3.4 | schematics of the blocks, when they come |
 | tclsh 8.6 | the test runner and the own checks |
+| tcllib | JSON reading in `tools/random_sets.tcl` (not used by CI) |
 | SKY130 kit (`sky130A` under `$PDK_ROOT`) | rules, models, Magic technology |
 
 `.ci/run` installs a missing tool from Debian's packages. Debian names netgen `netgen-lvs`, and its Magic and netgen may be older than the 8.3.629 and 1.5.321 builds this project was run with. The kit and `signoff` are not in any registry; CI stops with a message where either is missing.
@@ -39,8 +154,10 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | folder | holds |
 |---|---|
-| `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, the primitives, `params.tcl` (the named sets), `build.tcl` |
+| `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
+| `layout/check/` | the ring check |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
 | `benches/` | ngspice decks |
+| `design/` | studies: the junction P1dB runs, the wiring resistance runs |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |
