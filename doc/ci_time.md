@@ -4,19 +4,20 @@ CI must end within 60 minutes on a two-core machine. We hold its total CPU time 
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 26e9289, timed by the `time:` lines that the Makefile prints.
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit d3e1b25, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run.
 
 | stage | wall | CPU |
 |---|---|---|
 | install (nothing was missing) | under 1 s | under 1 s |
-| `make layout` (three switch_stack cells) | 0.5 s | 0.5 s |
-| `tclsh tests/run.tcl` (26 tests) | 25.9 s | 25.8 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex, 3 faults) | 20.0 s | 44.6 s |
-| whole `.ci/run` | 46.4 s | 71.0 s |
+| `make layout` (14 cells: eight switch_stack, three ptap_ring, three dnw_ring) | 0.7 s | 0.7 s |
+| `tclsh tests/run.tcl` (81 tests) | 36.9 s | 36.9 s |
+| `make ring-check` (14 cells) | 1.0 s | 1.0 s |
+| `signoff run signoff/primitives.toml` (drc, lvs, pex, 4 faults) | 44.6 s | 76.4 s |
+| whole `.ci/run` | 83.3 s | 115.1 s |
 
-Its CPU time, 71 s, is far under the 60-minute limit for a two-core machine. No run was made on two cores.
+The run on two cores took 83 s, far under the 60-minute limit. The earlier run of commit 26e9289 on eight cores took 46 s for three cells and three faults.
 
-The tests are serial. Most of their time is Magic's start-up (three batch runs) and ngspice loading the kit's combined library four times.
+The tests are serial. Most of their time is Magic's start-up (five batch runs) and ngspice loading the kit's combined library five times.
 
 ## One transient on the extracted arm
 
