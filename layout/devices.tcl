@@ -4,6 +4,7 @@ namespace eval pontoon {
     variable device
     array set device {
         nfet_model          sky130_fd_pr__nfet_01v8
+        pfet_model          sky130_fd_pr__pfet_01v8
         xres_model          sky130_fd_pr__res_xhigh_po_0p35
         xres_width          0.35
         xres_sheet          2000.0

@@ -18,11 +18,36 @@ namespace eval pontoon {
     }
 
     proc rect {layer x1 y1 x2 y2} {
+        variable measured
         if {$x2 <= $x1 || $y2 <= $y1} {
             error "empty $layer rectangle $x1 $y1 $x2 $y2"
         }
+        if {[info exists measured]} {
+            if {$measured eq ""} {
+                set measured [list $x1 $y1 $x2 $y2]
+            } else {
+                lassign $measured a b c d
+                set measured [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                    [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+            }
+            return
+        }
         box_um $x1 $y1 $x2 $y2
         paint $layer
+    }
+
+    # Runs a drawing script without painting and returns the box of what it would draw, so
+    # that a check can size a ring before anything is drawn
+    proc measure {script} {
+        variable measured
+        set measured {}
+        set status [catch {uplevel 1 $script} message options]
+        set box $measured
+        unset measured
+        if {$status} {
+            return -options $options $message
+        }
+        return [lmap value $box {snap $value}]
     }
 
     # A closed band of one layer between an outer box and the same box shrunk by width
@@ -57,6 +82,10 @@ namespace eval pontoon {
 
     # A label on metal, made a port of the cell in the given order
     proc pin {name layer x1 y1 x2 y2 index} {
+        variable measured
+        if {[info exists measured]} {
+            return
+        }
         box_um $x1 $y1 $x2 $y2
         label $name center $layer
         port make $index
@@ -71,6 +100,7 @@ namespace eval pontoon {
         bus_width      0.8
         island_margin  0.5
         guard_gap      0.5
+        row_bus        0.4
         device_y       0.0
     }
 

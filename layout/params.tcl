@@ -18,10 +18,18 @@ namespace eval pontoon {
         dnw_ring min {-width 1.86 -height 1.27 -rows 1}
         dnw_ring mid {-width 10.0 -height 8.0 -rows 1}
         dnw_ring big {-width 60.0 -height 60.0 -rows 2}
+
+        matched_pair min {-type n -fingers 1 -width 0.42 -length 0.15 -order abba}
+        matched_pair mid {-type p -fingers 4 -width 2.0 -length 0.3 -order abba}
+        matched_pair big {-type n -fingers 8 -width 5.0 -length 0.5 -order cc}
+
+        current_mirror min {-type n -ratio 1 -fingers 2 -width 0.42 -length 0.15}
+        current_mirror mid {-type p -ratio 3 -fingers 2 -width 2.0 -length 0.5}
+        current_mirror big {-type n -ratio 4 -fingers 2 -width 2.0 -length 1.0}
     }
 
     # primitives whose cells hold a tap ring, for the ring check
-    variable ringed {switch_stack ptap_ring dnw_ring}
+    variable ringed {switch_stack ptap_ring dnw_ring matched_pair current_mirror}
 
     proc set_parameters {primitive set} {
         variable sets

@@ -67,6 +67,13 @@ namespace eval pontoon {
         }
     }
 
+    proc need_choice {primitive p key choices} {
+        set value [dict get $p $key]
+        if {$value ni $choices} {
+            refuse $primitive "$key must be one of [join $choices {, }], got '$value'"
+        }
+    }
+
     # A res_xhigh_po_0p35 value; an empty value is allowed where the resistor is optional
     proc need_ohms {primitive p key {optional 0}} {
         set value [dict get $p $key]

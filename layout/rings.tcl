@@ -43,6 +43,19 @@ namespace eval pontoon {
         return [list $ox1 $oy1 $ox2 $oy2]
     }
 
+    # An n-well over the inner box and a closed n-tap ring on met1 around it, at the given gap
+    proc nwell_ring_around {x1 y1 x2 y2 gap rows net index} {
+        set tap [tap_width $rows]
+        set ox1 [expr {$x1 - $gap - $tap}]
+        set oy1 [expr {$y1 - $gap - $tap}]
+        set ox2 [expr {$x2 + $gap + $tap}]
+        set oy2 [expr {$y2 + $gap + $tap}]
+        set well [rule difftap.10]
+        rect nwell [expr {$ox1 - $well}] [expr {$oy1 - $well}] [expr {$ox2 + $well}] [expr {$oy2 + $well}]
+        tap_loop nsd nsc $ox1 $oy1 $ox2 $oy2 $rows $net $index
+        return [list [expr {$ox1 - $well}] [expr {$oy1 - $well}] [expr {$ox2 + $well}] [expr {$oy2 + $well}]]
+    }
+
     # Tap diffusion loop with a contact loop, li and met1 over it, and the net's label on met1
     proc tap_loop {diffusion contact x1 y1 x2 y2 rows net index} {
         set width [tap_width $rows]

@@ -12,6 +12,7 @@ namespace eval pontoon {
 
         difftap.2     0.42
         difftap.3     0.27
+        difftap.8     0.18
         difftap.9     0.34
         difftap.10    0.18
         difftap.11    0.13
@@ -43,6 +44,7 @@ namespace eval pontoon {
         via.4a        0.055
         via.5a        0.085
 
+        met2.2        0.14
         met2.4        0.055
         met2.5        0.085
 
@@ -58,6 +60,7 @@ namespace eval pontoon {
     # says 15 um from the tap
     set rules(LU.2)   14.915
     set rules(LU.2.1) 14.915
+    set rules(LU.3)   14.915
 
     proc rule {name} {
         variable rules

@@ -67,8 +67,8 @@ proc read_netlist {path} {
         if {[regexp {^\.subckt (\S+) (.*)$} $line -> name ports]} {
             incr subckt
         } elseif {[regexp {^\.ends} $line]} {
-        } elseif {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sky130_fd_pr__nfet_01v8) W=(\S+) L=(\S+) AD=(\S+) AS=(\S+) PD=(\S+) PS=(\S+) m=(\d+)$} $line -> model width length ad as pd ps count]} {
-            lappend devices [list $model $width $length $count $ad $as $pd $ps]
+        } elseif {[regexp {^(X\S+) (\S+ \S+ \S+ \S+) (sky130_fd_pr__[np]fet_01v8) W=(\S+) L=(\S+) AD=(\S+) AS=(\S+) PD=(\S+) PS=(\S+) m=(\d+)$} $line -> instance nodes model width length ad as pd ps count]} {
+            lappend devices [list $model $width $length $count $ad $as $pd $ps $instance $nodes]
         } elseif {[regexp {^X\S+ \S+ \S+ \S+ (sky130_fd_pr__res_xhigh_po_0p35) L=(\S+)$} $line -> model length]} {
             lappend resistors [list $model $length]
         } else {

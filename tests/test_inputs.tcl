@@ -6,6 +6,8 @@ set good_sets {
     switch_stack {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 5000 -body_ohms 5000}
     ptap_ring    {-width 0.99 -height 1.025 -rows 1 -gap 0.13}
     dnw_ring     {-width 1.86 -height 1.27 -rows 1}
+    matched_pair {-type n -fingers 1 -width 0.42 -length 0.15 -order abba}
+    current_mirror {-type n -ratio 1 -fingers 2 -width 0.42 -length 0.15}
 }
 
 # case, primitive, the change, the word its message must hold
@@ -45,6 +47,26 @@ set bad_cases {
     dnw_rows_zero         dnw_ring     {-rows 0}               -rows
     dnw_unknown           dnw_ring     {-gap 0.5}              -gap
     dnw_kit               dnw_ring     {-kit nokit}            nokit
+
+    pair_fingers_zero     matched_pair {-fingers 0}            -fingers
+    pair_width_narrow     matched_pair {-width 0.415}          difftap.2
+    pair_length_short     matched_pair {-length 0.145}         poly.1a
+    pair_type             matched_pair {-type x}               -type
+    pair_order            matched_pair {-order abab}           -order
+    pair_cc_odd           matched_pair {-order cc -fingers 3}  -fingers
+    pair_width_far        matched_pair {-fingers 60 -width 25.415} LU.2
+    pair_unknown          matched_pair {-ratio 2}              -ratio
+    pair_kit              matched_pair {-kit nokit}            nokit
+
+    mirror_fingers_zero   current_mirror {-fingers 0}          -fingers
+    mirror_fingers_odd    current_mirror {-fingers 3}          -fingers
+    mirror_ratio_zero     current_mirror {-ratio 0}            -ratio
+    mirror_width_narrow   current_mirror {-width 0.415}        difftap.2
+    mirror_length_short   current_mirror {-length 0.145}       poly.1a
+    mirror_type           current_mirror {-type np}            -type
+    mirror_width_far      current_mirror {-ratio 30 -width 25.995} LU.2
+    mirror_unknown        current_mirror {-order cc}           -order
+    mirror_kit            current_mirror {-kit nokit}          nokit
 }
 
 # case, primitive, the change: each just inside a limit above
@@ -57,6 +79,11 @@ set edge_cases {
     ptap_gap_inside       ptap_ring    {-gap 14.235}
     dnw_least             dnw_ring     {}
     dnw_rows_many         dnw_ring     {-rows 3}
+    pair_least            matched_pair {}
+    pair_cc_even          matched_pair {-order cc -fingers 2 -type p}
+    pair_width_inside     matched_pair {-fingers 60 -width 25.41}
+    mirror_least          current_mirror {}
+    mirror_width_inside   current_mirror {-ratio 30 -width 25.99}
 }
 
 # Every case in one Magic run; the results are kept for the tests below

@@ -30,6 +30,65 @@ foreach set {min mid big} {
     test netlist_dnw_$set [list check_netlist dnw_ring_$set {D G S B NW} 1 0.42 0.15 1 0]
 }
 
+# Rows of the pair and the mirror: every device's instance, nodes and finger count, dummies
+# included, all of one model, width and length
+proc check_rowed_netlist {cell ports model width length devices} {
+    global project
+    set netlist [read_netlist [file join $project build netlist $cell.spice]]
+    expect {[dict get $netlist ports] eq $ports} "$cell has ports [dict get $netlist ports], not $ports"
+    set found {}
+    foreach device [dict get $netlist devices] {
+        lassign $device found_model w l m ad as pd ps instance nodes
+        expect {$found_model eq $model} "$cell $instance is $found_model, not $model"
+        expect {$w == $width && $l == $length} "$cell $instance is $w x $l, not $width x $length"
+        lappend found $instance $nodes $m
+    }
+    expect {$found eq $devices} "$cell holds $found, not $devices"
+    expect {[dict get $netlist resistors] eq ""} "$cell holds resistors"
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set pair_ports {D1 D2 G1 G2 S B}
+test netlist_pair_min {
+    check_rowed_netlist matched_pair_min $pair_ports $nfet 0.42 0.15 \
+        {XA {D1 G1 S B} 1 XB {D2 G2 S B} 1 XDUMMY {S S S B} 2}
+}
+test netlist_pair_mid {
+    check_rowed_netlist matched_pair_mid $pair_ports $pfet 2.0 0.3 \
+        {XA {D1 G1 S B} 4 XB {D2 G2 S B} 4 XDUMMY {S S S B} 2}
+}
+test netlist_pair_big {
+    check_rowed_netlist matched_pair_big $pair_ports $nfet 5.0 0.5 \
+        {XA {D1 G1 S B} 8 XB {D2 G2 S B} 8 XDUMMY {S S S B} 4}
+}
+set mirror_ports {IN OUT S B}
+test netlist_mirror_min {
+    check_rowed_netlist current_mirror_min $mirror_ports $nfet 0.42 0.15 \
+        {XIN {IN IN S B} 2 XOUT {OUT IN S B} 2 XDUMMY {S S S B} 2}
+}
+test netlist_mirror_mid {
+    check_rowed_netlist current_mirror_mid $mirror_ports $pfet 2.0 0.5 \
+        {XIN {IN IN S B} 2 XOUT {OUT IN S B} 6 XDUMMY {S S S B} 2}
+}
+test netlist_mirror_big {
+    check_rowed_netlist current_mirror_big $mirror_ports $nfet 2.0 1.0 \
+        {XIN {IN IN S B} 2 XOUT {OUT IN S B} 8 XDUMMY {S S S B} 2}
+}
+
+# Junctions of the big pair, worked out from its rows ABBAABBA over BAABBAAB. Each row has
+# drain strips at the ends and between A-A and B-B fingers, sources between A and B: A has
+# two end strips and six shared drain strips over its eight fingers, (2 + 6 x 0.5) / 8 =
+# 0.625 strips a finger, and eight half source strips, 0.5. A strip is 0.28 x 5 um.
+test netlist_pair_big_junctions {
+    set netlist [read_netlist [file join $project build netlist matched_pair_big.spice]]
+    foreach device [lrange [dict get $netlist devices] 0 1] {
+        lassign $device model w l m ad as pd ps instance
+        expect {abs($ad - 0.625 * 1.4) < 1e-3 && abs($as - 0.5 * 1.4) < 1e-3} "$instance AD $ad AS $as"
+        expect {abs($pd - 0.625 * 10.56) < 1e-2 && abs($ps - 0.5 * 10.56) < 1e-2} "$instance PD $pd PS $ps"
+    }
+}
+
 # the smallest resistors of edge3 are drawn with a body of exactly 0.35 um (0.51 in the netlist)
 test netlist_stack_edge3_resistors {
     set netlist [read_netlist [file join $project build netlist switch_stack_edge3.spice]]

@@ -23,3 +23,30 @@ puts "CELL [pontoon::switch_stack -out %s %s -ds_ohms 20000]"
         expect {$first eq $second} "$file differs between two builds"
     }
 }
+
+# The same for the pair and the mirror, whose drawing runs through a measured pass first
+test repeat_rowed_identical {
+    set folder [scratch repeat_rowed]
+    set pair {-type n -fingers 4 -width 1.0 -length 0.3 -order cc}
+    set mirror {-type p -ratio 2 -fingers 2 -width 1.0 -length 0.5}
+    set output [run_magic $folder [format {
+puts "CELL [pontoon::matched_pair -out %1$s/one %2$s]"
+puts "CELL [pontoon::matched_pair -out %1$s/two %2$s]"
+puts "CELL [pontoon::matched_pair -out %1$s/three %2$s -order abba]"
+puts "CELL [pontoon::current_mirror -out %1$s/one %3$s]"
+puts "CELL [pontoon::current_mirror -out %1$s/two %3$s]"
+puts "CELL [pontoon::current_mirror -out %1$s/three %3$s -ratio 3]"
+} $folder $pair $mirror]]
+    set cells [lmap line [regexp -all -inline -line {^CELL \S+} $output] {lindex $line 1}]
+    expect {[llength $cells] == 6} "expected six builds, got: $cells"
+    lassign $cells pair_one pair_two pair_three mirror_one mirror_two mirror_three
+    expect {$pair_one eq $pair_two && $mirror_one eq $mirror_two} "same parameters gave different names: $cells"
+    expect {$pair_one ne $pair_three && $mirror_one ne $mirror_three} "different parameters share a name: $cells"
+    foreach cell [list $pair_one $mirror_one] {
+        foreach file [list mag/$cell.mag netlist/$cell.spice] {
+            set first [read_file [file join $folder one $file]]
+            set second [read_file [file join $folder two $file]]
+            expect {$first eq $second} "$file differs between two builds"
+        }
+    }
+}

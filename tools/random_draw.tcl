@@ -54,6 +54,16 @@ proc draw_dnw_ring {} {
     return [list -width [draw_size 0.8 70] -height [draw_size 0.8 70] -rows [draw_whole 1 3]]
 }
 
+proc draw_matched_pair {} {
+    return [list -type [lindex {n p} [draw_whole 0 1]] -order [lindex {abba cc} [draw_whole 0 1]] \
+        -fingers [draw_whole 1 60] -width [draw_size 0.42 30] -length [draw_size 0.15 2]]
+}
+
+proc draw_current_mirror {} {
+    return [list -type [lindex {n p} [draw_whole 0 1]] -ratio [draw_whole 1 30] \
+        -fingers [draw_whole 1 8] -width [draw_size 0.42 30] -length [draw_size 0.15 2]]
+}
+
 # One record a line: outcome, primitive, cell, parameters, message. A set that passes its
 # primitive's check and then fails to draw is "broken"; it counts as accepted.
 proc draw_sets {handle seed count out primitives} {

@@ -2,7 +2,7 @@
 
 pontoon-cells is a library of parameterised layout primitives for the SKY130 1.8 V devices, written as Magic Tcl procs. One call of a primitive draws a cell and writes its SPICE subcircuit from the same parameters, so LVS compares two descriptions that were made apart. The library is proved by two receiver blocks drawn from it: an SP4T receive switch (925 to 2170 MHz) and a second-order switched-capacitor delta-sigma modulator.
 
-Three primitives are built and signed off today: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, and the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`. The matched pair, the mirror, the MiM array, the switch and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
+Five primitives are built and signed off today: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the analog core of the modulator, `pontoon::matched_pair` and `pontoon::current_mirror`. The MiM array, the switch and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
 
 ## Commands
 
@@ -100,9 +100,51 @@ A deep n-well under the inner box, with its n-well ring and a closed n-tap loop 
 
 Sets: `min` (1.86 x 1.27 um), `mid` (10 x 8 um), `big` (60 x 60 um, two rows).
 
+### matched_pair
+
+Two nfet_01v8 or pfet_01v8 (devices A and B) with a common source, in rows of fingers that share their diffusion: interleaved ABBA in one row (order `abba`), or ABBA over BAAB in two rows (order `cc`), which puts both devices on one centroid. Each row ends in a dummy finger on a diffusion of its own, with gate, source and drain on S. A's gates join a poly bar above their row and B's a bar below, and the sources and drains run on met1 to met2 buses. A p-tap ring (nfet) or an n-well with an n-tap ring (pfet) holds the devices and is the body. `doc/matching.md` has the offset.
+
+| port | layer | use |
+|---|---|---|
+| D1, G1 | met2, met1 | drain and gate of A |
+| D2, G2 | met2, met1 | drain and gate of B |
+| S | met2 | common source, and every dummy |
+| B | met1 | the ring: body of both devices |
+
+| parameter | unit | default | bound | rule |
+|---|---|---|---|---|
+| `-type` | | n | n or p | |
+| `-fingers` | fingers a device | none | 1 or more; even in order `cc` | |
+| `-width` | um a finger | none | 0.42 or more, and no diffusion more than 14.915 um from the ring's contacts | difftap.2; LU.2 (nfet) or LU.3 (pfet) |
+| `-length` | um | none | 0.15 or more | poly.1a |
+| `-order` | | abba | abba or cc | |
+
+Sets: `min` (nfet, one finger of 0.42 / 0.15 um a side, one row), `mid` (pfet, 4 fingers of 2 / 0.3 um, one row), `big` (nfet, 8 fingers of 5 / 0.5 um, order cc, the size expected for the OTA's input pair).
+
+### current_mirror
+
+A 1:K mirror of unit nfet_01v8 or pfet_01v8 in one row of fingers that share their diffusion. The input's fingers sit in the middle with the output's fingers split on both sides, and the input is diode-connected inside the cell: its drain strips contact the common gate bar where they cross it. Dummies and ring are as in `matched_pair`.
+
+| port | layer | use |
+|---|---|---|
+| IN | met2 | drain and gate of the input, gate of the output |
+| OUT | met2 | drain of the output |
+| S | met2 | common source, and every dummy |
+| B | met1 | the ring: body |
+
+| parameter | unit | default | bound | rule |
+|---|---|---|---|---|
+| `-type` | | n | n or p | |
+| `-ratio` | K | none | 1 or more | |
+| `-fingers` | fingers a unit | none | 2 or more, even (the input's fingers share their drains in pairs, so that sources lie on both sides of it) | |
+| `-width` | um a finger | none | 0.42 or more, and no diffusion more than 14.915 um from the ring's contacts | difftap.2; LU.2 or LU.3 |
+| `-length` | um | none | 0.15 or more | poly.1a |
+
+Sets: `min` (nfet 1:1, units of 2 fingers of 0.42 / 0.15 um), `mid` (pfet 1:3, 2 fingers of 2 / 0.5 um), `big` (nfet 1:4, 2 fingers of 2 / 1 um).
+
 ### Results
 
-From `signoff run signoff/primitives.toml` in `make test` on this machine, at the commit that added the edge4 and edge5 sets. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No corner bench is run on these cells yet, so no figure is given per corner.
+From `signoff run signoff/primitives.toml` on this machine, at the commits that added the edge4 and edge5 sets and the pair and mirror. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No corner bench is run on these cells yet, so no figure is given per corner.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
@@ -120,12 +162,20 @@ From `signoff run signoff/primitives.toml` in `make test` on this machine, at th
 | dnw_ring_min | 19.49 | 4.07 |
 | dnw_ring_mid | 139.66 | 31.69 |
 | dnw_ring_big | 3951.4 | 939.4 |
+| matched_pair_min | 34.30 | 3.11 |
+| matched_pair_mid | 75.83 | 22.12 |
+| matched_pair_big | 226.07 | 38.04 |
+| current_mirror_min | 30.90 | 3.31 |
+| current_mirror_mid | 77.81 | 20.69 |
+| current_mirror_big | 125.73 | 12.17 |
+
+The Monte Carlo rows, 30 fixed-seed samples at tt on the extracted cells: `pair_offset_sigma` 1.277 mV for `matched_pair_big` (100 uA tail) and `mirror_error_sigma` 2.512% for `current_mirror_big` (20 uA in). They are stretch rows and gate nothing.
 
 The ring's own capacitance to the substrate does not show in `ptap_ring`, because the substrate is the ring's net. In `dnw_ring` most of the figure is the deep n-well's junction to the p-well island, which Magic extracts as a linear capacitance.
 
 ### Adding a primitive
 
-A primitive NAME lives in `layout/NAME.tcl` (or beside a related one) in the `pontoon` namespace, and provides four procs that `pontoon::make` (`layout/primitive.tcl`) calls in order: `NAME_defaults` (its parameters and their defaults), `NAME_check` (every bound, through the shared `need_count`, `need_size` and `need_ohms`, and the cell name through `with_name`), `NAME_netlist` (the subcircuit text) and `NAME_draw` (the paint, into the current cell). `proc NAME {args} {return [make NAME $args]}` makes it callable. Rule values go in `layout/rules.tcl` under the kit's names, never as bare numbers in a proc. Add the file to `layout/pontoon.tcl`, its `min`, `mid` and `big` sets to `layout/params.tcl` (and its name to `ringed` if it draws a ring), its cells to `signoff/primitives.toml`, and its netlist counts and bad inputs to `tests/test_netlist.tcl` and `tests/test_inputs.tcl`.
+Primitives made of rows of fingers describe their rows, bars and buses to `rowed_draw` in `layout/rows.tcl`, as `matched_pair` and `current_mirror` do, and size their ring from a dry run of the same drawing (`measure`). A primitive NAME lives in `layout/NAME.tcl` (or beside a related one) in the `pontoon` namespace, and provides four procs that `pontoon::make` (`layout/primitive.tcl`) calls in order: `NAME_defaults` (its parameters and their defaults), `NAME_check` (every bound, through the shared `need_count`, `need_size` and `need_ohms`, and the cell name through `with_name`), `NAME_netlist` (the subcircuit text) and `NAME_draw` (the paint, into the current cell). `proc NAME {args} {return [make NAME $args]}` makes it callable. Rule values go in `layout/rules.tcl` under the kit's names, never as bare numbers in a proc. Add the file to `layout/pontoon.tcl`, its `min`, `mid` and `big` sets to `layout/params.tcl` (and its name to `ringed` if it draws a ring), its cells to `signoff/primitives.toml`, and its netlist counts and bad inputs to `tests/test_netlist.tcl` and `tests/test_inputs.tcl`.
 
 ## Own checks
 
@@ -157,7 +207,7 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
 | `layout/check/` | the ring check |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
-| `benches/` | ngspice decks |
-| `design/` | studies: the junction P1dB runs, the wiring resistance runs |
+| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp` |
+| `design/` | studies: the junction P1dB runs, the wiring resistance runs, the mirror's gm/Id |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |
