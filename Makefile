@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 TIME = /usr/bin/time -f "time: $@ wall %e s, cpu %U+%S s"
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all layout cell signoff tests ring-check test random-sets timing clean
+.PHONY: all layout cell signoff tests ring-check centroid-check test random-sets timing clean
 
 all: signoff
 
@@ -35,7 +35,11 @@ ring-check: layout
 	$(TIME) $(MAGIC) layout/check/ring_check.tcl $$(cat build/ring_cells) < /dev/null > build/ring_check.out 2>&1; \
 		status=$$?; grep -a "^ring_check\|^time:" build/ring_check.out; exit $$status
 
-test: tests ring-check signoff
+# every built MiM array: each group on the array's centroid, dummies all round
+centroid-check: layout
+	$(TIME) tclsh layout/check/centroid.tcl build/mag/mim_array_*.mag
+
+test: tests ring-check centroid-check signoff
 
 # a score, not a gate: random legal parameter sets of every primitive through drc and lvs
 SEED ?= 1

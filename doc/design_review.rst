@@ -167,3 +167,32 @@ not covered here.
        with the shortest gate and body resistors and an 80 kohm drain-source resistor), each
        judged by ``signoff run``. After the fix, seeds 1 to 4 each gave 48 of 48 accepted sets
        clean (16 of each primitive). A random draw is a score and gates nothing.
+   * - S5
+     - The first mirror bench held OUT at the voltage of IN for every figure. A mirror with its
+       diode on the output instead of the input then gives the same ratio, so the bench could
+       not see a wrong diode connection. Found by the test ``mirror_ratio_wrong_diode``, which
+       failed on that bench.
+     - medium
+     - The bench also holds OUT at a third and two thirds of the supply. The wrong diode then
+       reads -93% and +737% against -1.8% and +3.1%.
+     - ``mirror_ratio_nominal`` and ``mirror_ratio_wrong_diode`` in ``tests/test_matching.tcl``.
+   * - S6
+     - The emitted netlists carry each device as one instance with ``m`` fingers, and the kit's
+       nfet_01v8 draws one mismatch sample an instance, so Monte Carlo on them gives a device
+       of F fingers the spread of one finger: 4.2 mV of pair offset over 40 seeds, against
+       1.15 mV on the extracted netlist, which has one instance a finger.
+     - medium
+     - The sigma rows run on the extracted netlists, as signoff does. A schematic of the
+       modulator run with mismatch must have one instance a finger.
+     - ``doc/matching.md`` (pair offset against the Pelgrom estimate from the kit's
+       ``sw_mm_vth0``). The modulator's schematic comes with step 8.
+   * - S7
+     - The MiM array carries every net's met2 line through every channel, 0.4 um apart, so the
+       lines of neighbouring nets couple along the array: about 13 fF between BOT_A and BOT_B,
+       BOT_B and BOT_C, TOP_A and TOP_B and TOP_B and TOP_C in ``mim_array_big``, a quarter of
+       a 53 fF unit.
+     - medium
+     - None yet. The coupling is not between a group's own plates, so the ratios hold
+       (0.29% at tt). Whether the modulator can live with it is judged when its integrators
+       are drawn; lines only where their tabs land, or wider spacing, would cut it.
+     - ``doc/matching.md`` gives the extracted figures.

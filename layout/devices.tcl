@@ -5,6 +5,8 @@ namespace eval pontoon {
     array set device {
         nfet_model          sky130_fd_pr__nfet_01v8
         pfet_model          sky130_fd_pr__pfet_01v8
+        mim_model           sky130_fd_pr__cap_mim_m3_1
+        mim_side_max        30.0
         xres_model          sky130_fd_pr__res_xhigh_po_0p35
         xres_width          0.35
         xres_sheet          2000.0

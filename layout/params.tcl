@@ -26,6 +26,10 @@ namespace eval pontoon {
         current_mirror min {-type n -ratio 1 -fingers 2 -width 0.42 -length 0.15}
         current_mirror mid {-type p -ratio 3 -fingers 2 -width 2.0 -length 0.5}
         current_mirror big {-type n -ratio 4 -fingers 2 -width 2.0 -length 1.0}
+
+        mim_array min {-side 1.0 -groups {A 1}}
+        mim_array mid {-side 4.0 -groups {A 1 B 2}}
+        mim_array big {-side 5.0 -groups {A 1 B 2 C 4}}
     }
 
     # primitives whose cells hold a tap ring, for the ring check

@@ -45,6 +45,7 @@ namespace eval pontoon {
         via.5a        0.085
 
         met2.2        0.14
+        met3.2        0.3
         met2.4        0.055
         met2.5        0.085
 
@@ -54,6 +55,13 @@ namespace eval pontoon {
         nwell.7       1.03
 
         P+poly.1a     0.35
+
+        capm.1        1.0
+        capm.2b       1.2
+        capm.3        0.14
+        capm.4        0.14
+        via3.4        0.06
+        met4.3        0.065
     }
 
     # Magic's full deck reaches 17 x 0.84 + 0.635 um from a tap contact, where the manual

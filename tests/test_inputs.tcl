@@ -8,6 +8,7 @@ set good_sets {
     dnw_ring     {-width 1.86 -height 1.27 -rows 1}
     matched_pair {-type n -fingers 1 -width 0.42 -length 0.15 -order abba}
     current_mirror {-type n -ratio 1 -fingers 2 -width 0.42 -length 0.15}
+    mim_array    {-side 1.0 -groups {A 1}}
 }
 
 # case, primitive, the change, the word its message must hold
@@ -67,6 +68,18 @@ set bad_cases {
     mirror_width_far      current_mirror {-ratio 30 -width 25.995} LU.2
     mirror_unknown        current_mirror {-order cc}           -order
     mirror_kit            current_mirror {-kit nokit}          nokit
+
+    mim_side_small        mim_array    {-side 0.995}           capm.1
+    mim_side_large        mim_array    {-side 30.005}          wmax
+    mim_side_garbled      mim_array    {-side big}             -side
+    mim_group_zero        mim_array    {-groups {A 1 B 0}}     "group B"
+    mim_group_twice       mim_array    {-groups {A 1 A 2}}     "named twice"
+    mim_group_empty       mim_array    {-groups {{} 1}}        -groups
+    mim_group_dummy       mim_array    {-groups {DUMMY 1}}     DUMMY
+    mim_groups_odd        mim_array    {-groups {A 1 B}}       pairs
+    mim_groups_none       mim_array    {-groups {}}            pairs
+    mim_unknown           mim_array    {-ratio 2}              -ratio
+    mim_kit               mim_array    {-kit nokit}            nokit
 }
 
 # case, primitive, the change: each just inside a limit above
@@ -84,6 +97,8 @@ set edge_cases {
     pair_width_inside     matched_pair {-fingers 60 -width 25.41}
     mirror_least          current_mirror {}
     mirror_width_inside   current_mirror {-ratio 30 -width 25.99}
+    mim_least             mim_array    {}
+    mim_side_most         mim_array    {-side 30.0 -groups {A 1 B 1}}
 }
 
 # Every case in one Magic run; the results are kept for the tests below

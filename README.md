@@ -2,7 +2,7 @@
 
 pontoon-cells is a library of parameterised layout primitives for the SKY130 1.8 V devices, written as Magic Tcl procs. One call of a primitive draws a cell and writes its SPICE subcircuit from the same parameters, so LVS compares two descriptions that were made apart. The library is proved by two receiver blocks drawn from it: an SP4T receive switch (925 to 2170 MHz) and a second-order switched-capacitor delta-sigma modulator.
 
-Five primitives are built and signed off today: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the analog core of the modulator, `pontoon::matched_pair` and `pontoon::current_mirror`. The MiM array, the switch and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
+All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The switch and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the project's root:
 | command | does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`) and the ring check; this is what CI runs |
+| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check and the centroid check; this is what CI runs |
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
@@ -142,6 +142,22 @@ A 1:K mirror of unit nfet_01v8 or pfet_01v8 in one row of fingers that share the
 
 Sets: `min` (nfet 1:1, units of 2 fingers of 0.42 / 0.15 um), `mid` (pfet 1:3, 2 fingers of 2 / 0.5 um), `big` (nfet 1:4, 2 fingers of 2 / 1 um).
 
+### mim_array
+
+Equal square cap_mim_m3_1 units in named groups, placed by `pontoon::mim_placement` so that every group has its centroid at the middle of the array, inside a ring of dummy units. Each unit's bottom plate (met3) drops a tab to its group's met2 line in the channel below its row, and its top plate (met4) a tab to its line in the channel above. Every channel holds the lines of every net, so each net's wiring is the same, and no line crosses a plate. Met1 spines on the left join the lines and carry the ports.
+
+| port | layer | use |
+|---|---|---|
+| TOP_g, BOT_g | met1 | top (capm) and bottom (met3) plates of group g, one pair for each group |
+| DUMMY | met1 | both plates of every dummy |
+
+| parameter | unit | default | bound | rule |
+|---|---|---|---|---|
+| `-side` | um, a unit's capm side | none | 1.0 to 30.0 | capm.1; the kit's cap_mim_m3_1 generator (wmax, lmax) |
+| `-groups` | names and unit counts, e.g. `{A 1 B 2 C 4}` | none | names of a letter then letters or digits, none twice, not DUMMY; counts of 1 or more | |
+
+Sets: `min` (one unit of 1 um and its eight dummies), `mid` (4 um units, A 1 and B 2), `big` (5 um units, A 1, B 2 and C 4, 53 fF a unit at tt). The bench `benches/mim_ratio.sp` gives each group's capacitance between its plates on the extracted `big` array at every corner; `doc/matching.md` has the figures.
+
 ### Results
 
 From `signoff run signoff/primitives.toml` on this machine, at the commits that added the edge4 and edge5 sets and the pair and mirror. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No corner bench is run on these cells yet, so no figure is given per corner.
@@ -168,8 +184,11 @@ From `signoff run signoff/primitives.toml` on this machine, at the commits that 
 | current_mirror_min | 30.90 | 3.31 |
 | current_mirror_mid | 77.81 | 20.69 |
 | current_mirror_big | 125.73 | 12.17 |
+| mim_array_min | 142.42 | 12.84 |
+| mim_array_mid | 862.59 | 62.12 |
+| mim_array_big | 2238.0 | 186.8 |
 
-The Monte Carlo rows, 30 fixed-seed samples at tt on the extracted cells: `pair_offset_sigma` 1.277 mV for `matched_pair_big` (100 uA tail) and `mirror_error_sigma` 2.512% for `current_mirror_big` (20 uA in). They are stretch rows and gate nothing.
+The Monte Carlo rows, 30 fixed-seed samples at tt on the extracted cells: `pair_offset_sigma` 1.277 mV for `matched_pair_big` (100 uA tail) and `mirror_error_sigma` 2.512% for `current_mirror_big` (20 uA in). They are stretch rows and gate nothing. `mim_array_big` gives 55.69 fF for its one-unit group A at tt (48.13 to 63.99 fF over the three corners), ratios of 1.9942 and 3.9897 for B and C, and 0.29% for the worst group's departure from its nominal ratio (0.25 to 0.34% over the corners).
 
 The ring's own capacitance to the substrate does not show in `ptap_ring`, because the substrate is the ring's net. In `dnw_ring` most of the figure is the deep n-well's junction to the p-well island, which Magic extracts as a linear capacitance.
 
@@ -182,6 +201,7 @@ Primitives made of rows of fingers describe their rows, bars and buses to `rowed
 | check | command | fails on |
 |---|---|---|
 | ring closure and connection | `make ring-check` (`layout/check/ring_check.tcl CELL.mag ...` in Magic batch) | a tap diffusion, contact, li, mcon or met1 loop that is not one closed piece around the devices, a ring without its port label, a missing or unreadable cell, a cell without a ring |
+| common centroid | `make centroid-check` (`tclsh layout/check/centroid.tcl CELL.mag ...`) | a group whose centroid is more than half a unit pitch from the array's middle, a ring place that is not a dummy or holds no unit, a hole inside, a unit without its label, a missing or garbled cell |
 
 A ring with one side missing passes DRC and LVS, because the device inside keeps its body through the other sides, so the ring check is the only check that sees it (planted fault `ring_segment_deleted`).
 
@@ -205,9 +225,9 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | folder | holds |
 |---|---|
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
-| `layout/check/` | the ring check |
+| `layout/check/` | the ring check and the centroid check |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
-| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp` |
-| `design/` | studies: the junction P1dB runs, the wiring resistance runs, the mirror's gm/Id |
+| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp` |
+| `design/` | studies: the junction P1dB runs, the wiring resistance runs, the mirror's gm/Id, the MiM unit against the kit's model |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |
