@@ -50,60 +50,79 @@ proc test {name body} {
     dict set tests $name $body
 }
 
-set failed 0
-set passed 0
-set listed 0
-if {[catch {read_misses [dict get $options -pending]} misses]} {
-    puts "FAIL pending: $misses"
-    puts "0 passed, 1 failed"
-    exit 1
-}
-set files [lsort [glob -nocomplain -directory [dict get $options -dir] test_*.tcl]]
-if {$files eq ""} {
-    puts "FAIL run: no test_*.tcl in [dict get $options -dir]"
-    puts "0 passed, 1 failed"
-    exit 1
-}
-source [file join $here lib.tcl]
-foreach path $files {
-    if {[catch {source $path} message]} {
-        puts "FAIL [file tail $path]: cannot be read: $message"
-        incr failed
+# Test files are read and test bodies run at global scope; the runner keeps its own
+# variables in its procs, so that a test cannot change its counts
+proc load_tests {options} {
+    global here
+    if {[catch {read_misses [dict get $options -pending]} misses]} {
+        puts "FAIL pending: $misses"
+        puts "0 passed, 1 failed"
+        exit 1
     }
-}
-
-foreach {name body} $tests {
-    if {![string match [dict get $options -only] $name]} {
-        continue
+    set files [lsort [glob -nocomplain -directory [dict get $options -dir] test_*.tcl]]
+    if {$files eq ""} {
+        puts "FAIL run: no test_*.tcl in [dict get $options -dir]"
+        puts "0 passed, 1 failed"
+        exit 1
     }
-    set status [catch {uplevel #0 $body} message]
-    set message [lindex [split $message \n] 0]
-    if {[dict exists $misses $name]} {
-        if {$status} {
-            puts "miss $name (listed): $message"
-            incr listed
-        } else {
-            puts "FAIL $name: listed as misses:tests:$name but passes; remove its row"
+    uplevel #0 [list source [file join $here lib.tcl]]
+    set failed 0
+    foreach path $files {
+        if {[catch {uplevel #0 [list source $path]} message]} {
+            puts "FAIL [file tail $path]: cannot be read: $message"
             incr failed
         }
-        dict unset misses $name
-    } elseif {$status} {
-        puts "FAIL $name: $message"
-        incr failed
-    } else {
-        puts "pass $name"
-        incr passed
     }
-}
-if {[dict get $options -only] eq "*"} {
-    foreach name [dict keys $misses] {
-        puts "FAIL $name: listed as misses:tests:$name, but no such test exists"
-        incr failed
-    }
+    return [list $misses $failed]
 }
 
-if {$listed} {
-    puts "$listed listed misses"
+# The runner's own variables are kept in this proc, because test bodies run at global scope
+proc run_tests {tests misses only} {
+    set failed 0
+    set passed 0
+    set listed 0
+    foreach {name body} $tests {
+        if {![string match $only $name]} {
+            continue
+        }
+        set status [catch {uplevel #0 $body} message]
+        set message [lindex [split $message \n] 0]
+        if {[dict exists $misses $name]} {
+            if {$status} {
+                puts "miss $name (listed): $message"
+                incr listed
+            } else {
+                puts "FAIL $name: listed as misses:tests:$name but passes; remove its row"
+                incr failed
+            }
+            dict unset misses $name
+        } elseif {$status} {
+            puts "FAIL $name: $message"
+            incr failed
+        } else {
+            puts "pass $name"
+            incr passed
+        }
+    }
+    if {$only eq "*"} {
+        foreach name [dict keys $misses] {
+            puts "FAIL $name: listed as misses:tests:$name, but no such test exists"
+            incr failed
+        }
+    }
+    return [list $passed $failed $listed]
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+
+proc main {options} {
+    global tests
+    lassign [load_tests $options] misses failed
+    lassign [run_tests $tests $misses [dict get $options -only]] passed run_failed listed
+    incr failed $run_failed
+    if {$listed} {
+        puts "$listed listed misses"
+    }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
+
+main $options

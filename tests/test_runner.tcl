@@ -7,13 +7,15 @@ proc run_runner {args} {
     return [list $status $output]
 }
 
+# The sample suite's clobbers_runner sets the names of the runner's own variables, which
+# must not change its counts
 test runner_listed_miss {
     set cases [file join $project tests cases runner]
     lassign [run_runner -dir $cases -pending [file join $cases pending]] status output
     expect {$status == 1} "the runner passed a listed miss that now passes"
     expect {[string match "*miss fails_listed (listed)*" $output]} "listed miss not printed: $output"
     expect {[string match "*FAIL passes_listed: listed*" $output]} "passing listed miss not failed: $output"
-    expect {[lindex [split [string trim $output] \n] end] eq "1 passed, 1 failed"} "last line: $output"
+    expect {[lindex [split [string trim $output] \n] end] eq "2 passed, 1 failed"} "last line: $output"
 }
 
 test runner_only_listed_misses_pass {

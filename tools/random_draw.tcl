@@ -64,6 +64,14 @@ proc draw_current_mirror {} {
         -fingers [draw_whole 1 8] -width [draw_size 0.42 30] -length [draw_size 0.15 2]]
 }
 
+proc draw_mim_array {} {
+    set groups {}
+    foreach name [lrange {A B C D} 0 [draw_whole 0 3]] {
+        lappend groups $name [draw_whole 0 9]
+    }
+    return [list -side [draw_size 0.9 32] -groups $groups]
+}
+
 # One record a line: outcome, primitive, cell, parameters, message. A set that passes its
 # primitive's check and then fails to draw is "broken"; it counts as accepted.
 proc draw_sets {handle seed count out primitives} {

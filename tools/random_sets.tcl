@@ -2,7 +2,7 @@
 # Random legal parameter sets of the primitives, judged for DRC and LVS: tclsh tools/random_sets.tcl SEED COUNT ?PRIMITIVE?
 
 set project [file dirname [file dirname [file normalize [info script]]]]
-set primitives {switch_stack ptap_ring dnw_ring matched_pair current_mirror}
+set primitives {switch_stack ptap_ring dnw_ring matched_pair current_mirror mim_array}
 
 proc stop {message} {
     puts stderr "random_sets: $message"
