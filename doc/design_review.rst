@@ -196,3 +196,13 @@ not covered here.
        (0.29% at tt). Whether the modulator can live with it is judged when its integrators
        are drawn; lines only where their tabs land, or wider spacing, would cut it.
      - ``doc/matching.md`` gives the extracted figures.
+   * - S8
+     - A seeded draw (``tools/random_sets.tcl 7 12 mim_array``) gave three MiM arrays of 1.47
+       to 1.48 um units that failed met3.2: a unit's bottom tab and the top landing of the unit
+       below, each 0.5 um wide at either side of the unit, came 0.16 um apart where both land
+       on the DUMMY line.
+     - high
+     - Both tabs run down the middle of the unit, so that they are either one net or a line
+       apart.
+     - Regression set ``mim_array_edge1`` (1.47 um, A 1 and B 9), judged by ``signoff run``.
+       After the fix, seeds 7 (12 sets) and 8 (16 sets) of ``mim_array`` were all clean.

@@ -103,7 +103,6 @@ namespace eval pontoon {
         row_bus        0.4
         mim_line       0.4
         mim_tab        0.5
-        mim_tab_inset  0.3
         mim_landing    0.05
         mim_spine_gap  0.5
         device_y       0.0

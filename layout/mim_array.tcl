@@ -203,7 +203,6 @@ namespace eval pontoon {
         set landing $choice(mim_landing)
         set clear [expr {[rule capm.2b] + $landing}]
         set tab $choice(mim_tab)
-        set tab_inset $choice(mim_tab_inset)
         set cut_inset [expr {($tab - $line) / 2.0}]
 
         # channel tops and line spans, from y = 0 down; rows fill the space between channels
@@ -246,17 +245,19 @@ namespace eval pontoon {
                     [expr {$cx0 + $side - $pad}] [expr {$cy0 + $side - $pad}]
                 unit_label $top_net [expr {$cx0 + $side / 2.0}] [expr {$cy0 + $side / 2.0}]
 
+                # Both tabs run down the unit's middle. A bottom tab and the top landing of
+                # the unit below then share a column, where they are either one net (both
+                # dummies) or a line apart, and never a sliver apart side by side.
+                set tx1 [snap [expr {$x + ($plate - $tab) / 2.0}]]
+                set tx2 [expr {$tx1 + $tab}]
+
                 # bottom plate down to its line in the channel below
                 lassign [dict get [lindex $channels [expr {$i + 1}]] $bottom_net] l1 l2
-                set tx1 [expr {$x + $tab_inset}]
-                set tx2 [expr {$tx1 + $tab}]
                 rect metal3 $tx1 [expr {$l1 - $landing}] $tx2 $plate_bottom
                 rect via2 [expr {$tx1 + $cut_inset}] $l1 [expr {$tx2 - $cut_inset}] $l2
 
                 # top plate up to its line in the channel above, down to met2
                 lassign [dict get [lindex $channels $i] $top_net] l1 l2
-                set tx2 [expr {$x + $plate - $tab_inset}]
-                set tx1 [expr {$tx2 - $tab}]
                 rect metal4 $tx1 [expr {$cy0 + $side - $pad - $tab}] $tx2 [expr {$l2 + $landing}]
                 rect metal3 $tx1 [expr {$l1 - $landing}] $tx2 [expr {$l2 + $landing}]
                 rect via3 [expr {$tx1 + $cut_inset}] $l1 [expr {$tx2 - $cut_inset}] $l2

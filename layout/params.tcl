@@ -30,6 +30,7 @@ namespace eval pontoon {
         mim_array min {-side 1.0 -groups {A 1}}
         mim_array mid {-side 4.0 -groups {A 1 B 2}}
         mim_array big {-side 5.0 -groups {A 1 B 2 C 4}}
+        mim_array edge1 {-side 1.47 -groups {A 1 B 9}}
     }
 
     # primitives whose cells hold a tap ring, for the ring check

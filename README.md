@@ -156,7 +156,7 @@ Equal square cap_mim_m3_1 units in named groups, placed by `pontoon::mim_placeme
 | `-side` | um, a unit's capm side | none | 1.0 to 30.0 | capm.1; the kit's cap_mim_m3_1 generator (wmax, lmax) |
 | `-groups` | names and unit counts, e.g. `{A 1 B 2 C 4}` | none | names of a letter then letters or digits, none twice, not DUMMY; counts of 1 or more | |
 
-Sets: `min` (one unit of 1 um and its eight dummies), `mid` (4 um units, A 1 and B 2), `big` (5 um units, A 1, B 2 and C 4, 53 fF a unit at tt). The bench `benches/mim_ratio.sp` gives each group's capacitance between its plates on the extracted `big` array at every corner; `doc/matching.md` has the figures.
+Sets: `min` (one unit of 1 um and its eight dummies), `mid` (4 um units, A 1 and B 2), `big` (5 um units, A 1, B 2 and C 4, 53 fF a unit at tt), and the regression set `edge1` (1.47 um units, A 1 and B 9), whose tabs once came a sliver apart. The bench `benches/mim_ratio.sp` gives each group's capacitance between its plates on the extracted `big` array at every corner; `doc/matching.md` has the figures.
 
 ### Results
 
@@ -184,11 +184,12 @@ From `signoff run signoff/primitives.toml` on this machine, at the commits that 
 | current_mirror_min | 30.90 | 3.31 |
 | current_mirror_mid | 77.81 | 20.69 |
 | current_mirror_big | 125.73 | 12.17 |
-| mim_array_min | 142.42 | 12.84 |
-| mim_array_mid | 862.59 | 62.12 |
-| mim_array_big | 2238.0 | 186.8 |
+| mim_array_min | 142.42 | 12.83 |
+| mim_array_mid | 862.59 | 62.09 |
+| mim_array_big | 2238.0 | 186.5 |
+| mim_array_edge1 | 754.03 | 71.95 |
 
-The Monte Carlo rows, 30 fixed-seed samples at tt on the extracted cells: `pair_offset_sigma` 1.277 mV for `matched_pair_big` (100 uA tail) and `mirror_error_sigma` 2.512% for `current_mirror_big` (20 uA in). They are stretch rows and gate nothing. `mim_array_big` gives 55.69 fF for its one-unit group A at tt (48.13 to 63.99 fF over the three corners), ratios of 1.9942 and 3.9897 for B and C, and 0.29% for the worst group's departure from its nominal ratio (0.25 to 0.34% over the corners).
+The Monte Carlo rows, 30 fixed-seed samples at tt on the extracted cells: `pair_offset_sigma` 1.277 mV for `matched_pair_big` (100 uA tail) and `mirror_error_sigma` 2.512% for `current_mirror_big` (20 uA in). They are stretch rows and gate nothing. `mim_array_big` gives 55.70 fF for its one-unit group A at tt (48.14 to 64.00 fF over the three corners), ratios of 1.9942 and 3.9899 for B and C, and 0.29% for the worst group's departure from its nominal ratio (0.25 to 0.34% over the corners).
 
 The ring's own capacitance to the substrate does not show in `ptap_ring`, because the substrate is the ring's net. In `dnw_ring` most of the figure is the deep n-well's junction to the p-well island, which Magic extracts as a linear capacitance.
 

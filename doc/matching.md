@@ -44,16 +44,16 @@ The kit's model (`sky130_fd_pr__cap_mim_m3_1` in `libs.tech/combined/continuous/
 
 with `sw_cap_mim_ca` = 2e-15 F/um2 and `sw_cap_mim_dw` = 0.15 um at the nominal corner (`continuous/parameters_cap_nom.spice`; 2.23e-15 and 0.245 um at the high corner, 1.78e-15 and 0.055 um at the low one). The `dw` term is the model's perimeter capacitance.
 
-For the 4 um unit of `mim_array_mid` that is 32.000 fF of area and 2.400 fF of edges, 34.445 fF in all. `tclsh design/matching/mim_unit.tcl` extracts the array with `signoff extract` (parasitics "c") and drives group A's top plate at 1 MHz in ngspice at tt. It measured 36.121 fF between TOP_A and BOT_A, of which 1.676 fF is the extracted wiring between the two nets and 34.445 fF the device, equal to the hand value. Without the perimeter term the hand value would be 7% low, and the measured device part would not match it.
+For the 4 um unit of `mim_array_mid` that is 32.000 fF of area and 2.400 fF of edges, 34.445 fF in all. `tclsh design/matching/mim_unit.tcl` extracts the array with `signoff extract` (parasitics "c") and drives group A's top plate at 1 MHz in ngspice at tt. It measured 36.125 fF between TOP_A and BOT_A, of which 1.680 fF is the extracted wiring between the two nets and 34.445 fF the device, equal to the hand value. Without the perimeter term the hand value would be 7% low, and the measured device part would not match it.
 
 `benches/mim_ratio.sp` measures each group of the extracted `mim_array_big` (5 um units, A 1, B 2, C 4) the same way, at each corner, in every `signoff run`:
 
 | corner | C of A (fF) | B / A | C / A | worst departure from 2 and 4 |
 |---|---|---|---|---|
-| tt | 55.692 | 1.99417 | 3.98966 | 0.291% |
-| ss (cap high) | 63.995 | 1.99493 | 3.99100 | 0.254% |
-| ff (cap low) | 48.132 | 1.99326 | 3.98804 | 0.337% |
+| tt | 55.698 | 1.99418 | 3.98992 | 0.291% |
+| ss (cap high) | 64.000 | 1.99494 | 3.99122 | 0.253% |
+| ff (cap low) | 48.138 | 1.99327 | 3.98833 | 0.337% |
 
-The extracted wiring adds 2.647 fF between A's plates, and 4.970 and 10.013 fF between those of B and C, or 2.48 and 2.50 fF a unit. Group A's single unit takes 0.17 fF more than a unit of the others, which sets the ratio error. Its source in the drawing was not traced. The units are equal, so the model's corner moves every group alike and the ratios change by under 0.1% across the corners.
+The extracted wiring adds 2.653 fF between A's plates, and 4.982 and 10.051 fF between those of B and C, or 2.49 and 2.51 fF a unit. Group A's single unit takes 0.16 fF more than a unit of the others, which sets the ratio error. Its source in the drawing was not traced. The units are equal, so the model's corner moves every group alike and the ratios change by under 0.1% across the corners.
 
 The same extraction shows what the routing costs elsewhere. Every channel carries every net's line, 0.4 um apart, so neighbouring lines couple along the whole array: 13.4 fF between BOT_A and BOT_B, 14.2 fF between BOT_B and BOT_C, 13.0 fF between TOP_B and TOP_C, and 36 fF from DUMMY to the substrate. None of it lies between a group's own plates, but a circuit that switches one group's plates while another's are quiet will see it.
