@@ -94,10 +94,12 @@ namespace eval pontoon {
 }
 
 namespace eval pontoon {
-    # Drawing choices that are not rules
+    # Drawing choices that are not rules. The stack's buses stay under 3 um with their met2
+    # border, where met2.3a and met2.3b would ask 0.28 um of the strips beside them.
     variable choice
     array set choice {
-        bus_width      0.8
+        bus_width      2.9
+        strap_pitch    2.0
         island_margin  0.5
         guard_gap      0.5
         row_bus        0.4

@@ -46,6 +46,11 @@ namespace eval pontoon {
 
         met2.2        0.14
         met3.2        0.3
+
+        via2.1a       0.2
+        via2.4        0.04
+        via2.4a       0.085
+        met3.4        0.065
         met2.4        0.055
         met2.5        0.085
 

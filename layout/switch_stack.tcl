@@ -177,27 +177,33 @@ namespace eval pontoon {
         set bus $choice(bus_width)
         set top_bus [list $pc_y0 [expr {$pc_y0 + $bus}]]
         set bottom_bus [list [expr {$y0 - [rule met1.2] - $bus}] [expr {$y0 - [rule met1.2]}]]
-        # each strip is strapped on met2 through via1, so it is as wide as a via1 needs
-        set strip [expr {max($cut + 2 * $side, [rule via.1a] + 2 * [rule via.4a])}]
+        # Strips are met1 alone and as narrow as the mcon allows. A met2 strap halves a 16 um
+        # strip's resistance, a few tenths of an ohm an arm, but doubles the coupling between
+        # the drain and source strips, which sit 0.2 um apart.
+        set strapped [expr {max($cut + 2 * $side, [rule via.1a] + 2 * [rule via.4a])}]
+        set plain [expr {$cut + 2 * $side}]
         set strap_end [expr {[rule met2.5] - [rule met2.4]}]
         for {set j 0} {$j <= $fingers} {incr j} {
             set cx [expr {$x0 + $j * $pitch + $sd / 2.0}]
             set c1 [expr {$cx - $cut / 2.0}]
             set c2 [expr {$cx + $cut / 2.0}]
-            set m1 [expr {$cx - $strip / 2.0}]
-            set m2 [expr {$cx + $strip / 2.0}]
             rect ndc $c1 [expr {$y0 + $end}] $c2 [expr {$top - $end}]
             rect li $c1 [expr {$y0 + $li_end}] $c2 [expr {$top - $li_end}]
             rect mcon $c1 [expr {$y0 + $end}] $c2 [expr {$top - $end}]
-            rect via1 $m1 [expr {$y0 + $end}] $m2 [expr {$top - $end}]
             if {$j % 2 == 0} {
+                set m1 [expr {$cx - $strapped / 2.0}]
+                set m2 [expr {$cx + $strapped / 2.0}]
+                rect via1 $m1 [expr {$y0 + $end}] $m2 [expr {$top - $end}]
                 rect metal1 $m1 [expr {$y0 + $end - $metal_end}] $m2 [lindex $top_bus 1]
                 rect metal2 $m1 [expr {$y0 + $end - $strap_end}] $m2 [lindex $top_bus 1]
             } else {
+                set m1 [expr {$cx - $strapped / 2.0}]
+                set m2 [expr {$cx + $strapped / 2.0}]
                 rect metal1 $m1 [lindex $bottom_bus 0] $m2 [expr {$top - $end + $metal_end}]
-                rect metal2 $m1 [lindex $bottom_bus 0] $m2 [expr {$top - $end + $strap_end}]
+                strip_to_met3 $cx {*}$bottom_bus [expr {$y0 + $end}] [expr {$top - $end}] $top_bus
             }
         }
+        set strip $strapped
         set strip_left [expr {$x0 + $sd / 2.0 - $strip / 2.0}]
         set strip_right [expr {$diff_right - $sd / 2.0 + $strip / 2.0}]
 
@@ -279,20 +285,20 @@ namespace eval pontoon {
         }
         set island [list $x [expr {$low - $margin}] [expr {$right + $margin}] [expr {$high + $margin}]]
 
-        # buses: a node shared with the next device runs across the n-well strip to it
+        # buses: a node shared with the next device is drawn here as one bus across both
+        # devices, so that its vias run on unbroken, and the next device leaves it out
         set top_net [expr {$k % 2 ? $k - 1 : $k}]
         set bottom_net [expr {$k % 2 ? $k : $k - 1}]
-        set next_left [expr {[lindex $island 2] + [rule nwell.1] + $strip_left - $x}]
+        set next_shift [expr {[lindex $island 2] + [rule nwell.1] - $x}]
         foreach bus_y [list $top_bus $bottom_bus] net [list $top_net $bottom_net] {
+            if {$net == $k - 1 && $k > 1} {
+                continue
+            }
             set bus_x1 $strip_right
             if {$net == $k && $k < $count} {
-                set bus_x1 $next_left
+                set bus_x1 [expr {$strip_right + $next_shift}]
             }
-            rect metal1 $strip_left [lindex $bus_y 0] $bus_x1 [lindex $bus_y 1]
-            rect via1 [expr {$strip_left + $strap_end}] [lindex $bus_y 0] \
-                [expr {$bus_x1 - $strap_end}] [lindex $bus_y 1]
-            rect metal2 $strip_left [expr {[lindex $bus_y 0] - $strap_end}] \
-                $bus_x1 [expr {[lindex $bus_y 1] + $strap_end}]
+            stack_bus $strip_left [lindex $bus_y 0] $bus_x1 [lindex $bus_y 1]
             set name [stack_node $net $count]
             if {$name eq "D" || $name eq "S"} {
                 pin $name metal1 $strip_left [lindex $bus_y 0] $strip_right [lindex $bus_y 1] \
@@ -316,6 +322,53 @@ namespace eval pontoon {
             }
         }
         return $island
+    }
+
+    # The strips that run to the bottom bus are strapped on met3, not met2, so that no two
+    # neighbouring strips share a strap metal. met1 reaches the met3 strap through a stack of
+    # via1 and via2 on a met2 pad every strap_pitch along the contacts; the pads are as
+    # narrow as a via2 allows, so that they keep met2.2 from the met2 straps beside them. The
+    # lowest pad runs down into the bottom bus's met2, and the strap stops met3.2 short of
+    # the top bus's met3.
+    proc strip_to_met3 {cx bus_low bus_high low high top_bus} {
+        variable choice
+        set pad [expr {[rule via2.1a] + 2 * [rule via2.4]}]
+        set edge [expr {[rule met3.4] - [rule via2.4]}]
+        set enclosure [expr {[rule via2.4a] - [rule via2.4]}]
+        set strap_top [expr {[lindex $top_bus 0] - [rule met3.2]}]
+        set high [expr {min($high, $strap_top - $edge)}]
+
+        # a finger too short for one pad keeps its met1 strip alone, which the bus's vias take up
+        if {$high - $low < $pad} {
+            return
+        }
+        set x1 [expr {$cx - $pad / 2.0}]
+        set x2 [expr {$cx + $pad / 2.0}]
+        set via [expr {[rule via.1a] / 2.0 + [rule via.4a]}]
+        set count [expr {max(1, int(floor(($high - $low - $pad) / $choice(strap_pitch))) + 1)}]
+        set step [expr {$count > 1 ? ($high - $low - $pad) / ($count - 1) : 0.0}]
+        for {set i 0} {$i < $count} {incr i} {
+            set y [snap [expr {$low + $i * $step}]]
+            rect via1 [expr {$cx - $via}] $y [expr {$cx + $via}] [expr {$y + $pad}]
+            rect via2 $x1 $y $x2 [expr {$y + $pad}]
+            set pad_low [expr {$i == 0 ? $bus_high : $y - $enclosure}]
+            rect metal2 $x1 $pad_low $x2 [expr {$y + $pad + $enclosure}]
+        }
+        rect metal3 [expr {$cx - $pad / 2.0 - $edge}] $bus_low [expr {$cx + $pad / 2.0 + $edge}] $strap_top
+    }
+
+    # A bus that carries the whole arm current: met1, met2 and met3 joined by via1 and via2
+    # over its length. Magic's via areas carry their own via.4 border, so each is inset by
+    # only what the enclosing metal needs beyond it.
+    proc stack_bus {x1 y1 x2 y2} {
+        set strap_end [expr {[rule met2.5] - [rule met2.4]}]
+        rect metal1 $x1 $y1 $x2 $y2
+        rect via1 [expr {$x1 + $strap_end}] $y1 [expr {$x2 - $strap_end}] $y2
+        rect metal2 $x1 [expr {$y1 - $strap_end}] $x2 [expr {$y2 + $strap_end}]
+        set edge [expr {[rule met3.4] - [rule via2.4]}]
+        set inset [expr {[rule via2.4a] - [rule via2.4]}]
+        rect via2 [expr {$x1 + $inset}] [expr {$y1 + $edge}] [expr {$x2 - $inset}] [expr {$y2 - $edge}]
+        rect metal3 [expr {$x1 + $inset - $edge}] $y1 [expr {$x2 - $inset + $edge}] $y2
     }
 
     # res_xhigh_po_0p35 standing upright from y, with an xpc head, li, mcon and met1 at each end

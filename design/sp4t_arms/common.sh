@@ -1,0 +1,172 @@
+# Shared steps of table.sh and bias.sh: arm cells, kits with scaled wiring, extraction, sp runs
+
+set -euo pipefail
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/../.." && pwd)
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export OMP_NUM_THREADS=1
+out=$root/build/sp4t_arms
+kit=$PDK_ROOT
+jobs=3
+frequencies=${FREQUENCIES:-84}
+
+SERIES=${SERIES:-"-stack 3 -fingers 30 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000"}
+SHUNT=${SHUNT:-"-stack 3 -fingers 8 -width 15.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000"}
+
+# name, process, vdd, temperature, resistor corner
+corner_points="tt_m40 tt 1.8 -40 typical
+tt_27 tt 1.8 27 typical
+tt_125 tt 1.8 125 typical
+ss_m40 ss 1.62 -40 high
+ss_27 ss 1.62 27 high
+ss_125 ss 1.62 125 high
+ff_m40 ff 1.98 -40 low
+ff_27 ff 1.98 27 low
+ff_125 ff 1.98 125 low"
+
+point_field() {
+  awk -v name="$1" -v field="$2" '$1 == name { print $field }' <<< "$corner_points"
+}
+
+# CPU seconds of each step, summed by part at the end
+timed() {
+  local part=$1
+  shift
+  /usr/bin/time -a -o "$run/cpu.txt" -f "$part %U %S" "$@"
+}
+
+cpu_report() {
+  awk '{ cpu[$1] += $2 + $3; count[$1]++ }
+       END { for (part in cpu) printf "| %s | %d | %.0f |\n", part, count[part], cpu[part] }' "$run/cpu.txt" | sort
+}
+
+# The drawing is copied first, so that every cell of one run comes from the same code
+# even while layout/ is being edited. LAYOUT names another copy of layout/ to draw from,
+# and TAG is added to the run's folder.
+start_run() {
+  local drawing=${LAYOUT:-$root/layout}
+  run=$out/$1${TAG:+_$TAG}
+  rm -rf "$run"
+  mkdir -p "$run"
+  cp -r "$drawing" "$run/layout"
+  {
+    echo "drawn from $drawing"
+    (cd "$root" && git rev-parse --short HEAD && git status --short layout)
+    (cd "$run/layout" && md5sum *.tcl)
+  } > "$run/layout.txt" 2>&1 || true
+  : > "$run/cpu.txt"
+}
+
+# one cell for each parameter line; prints the cell names
+build_cells() {
+  local log=$run/cells.log
+  (cd "$root" && ARM_LAYOUT=$run/layout ARM_OUT=build/sp4t_arms/cells ARM_SETS="$1" \
+    timed cells magic -dnull -noconsole -rcfile "$kit/sky130A/libs.tech/magic/sky130A.magicrc" \
+    design/sp4t_arms/cells.tcl < /dev/null > "$log" 2>&1) || { grep sp4t_arms: "$log" >&2; exit 1; }
+  awk '$1 == "cell" { print $2 }' "$log"
+}
+
+# kit models of one point, as signoff loads them: the process section with its
+# passive corner swapped in
+write_models() {
+  local process=$1 res=$2 file=$out/models/$1_$2.spice
+  mkdir -p "$out/models"
+  awk -v process="$process" -v res="$res" -v dir="$kit/sky130A/libs.tech/combined" '
+    $1 == ".lib" && $2 == process { inside = 1; next }
+    $1 == ".endl" && inside { exit }
+    inside && /^\./ {
+      if ($1 == ".include") { gsub(/["\047]/, "", $2); $0 = ".include " dir "/" $2 }
+      if (res != "typical") {
+        found += gsub(/res_nom/, "res_" res)
+        gsub(/cap_nom/, "cap_" res)
+        gsub(/res_typical__cap_typical/, "res_" res "__cap_" res)
+      }
+      print
+    }
+    END { if (res != "typical" && !found) { print "no res_nom in section " process > "/dev/stderr"; exit 1 } }
+  ' "$kit/sky130A/libs.tech/combined/sky130.lib.spice" > "$file"
+  echo "$file"
+}
+
+# A private PDK_ROOT that differs from the kit only in Magic's technology file, whose
+# wiring resistance is set for one point by wiring_tech.tcl.
+make_kit() {
+  local view=$1 res=$2 temperature=$3
+  local place=$out/kits/$view
+  rm -rf "$place"
+  mkdir -p "$place/sky130A/libs.tech/magic"
+  for entry in "$kit"/*; do
+    [ "$(basename "$entry")" = sky130A ] || ln -s "$entry" "$place/"
+  done
+  for entry in "$kit"/sky130A/.config "$kit"/sky130A/libs.ref; do
+    ln -s "$entry" "$place/sky130A/"
+  done
+  for entry in "$kit"/sky130A/libs.tech/*; do
+    [ "$(basename "$entry")" = magic ] || ln -s "$entry" "$place/sky130A/libs.tech/"
+  done
+  for entry in "$kit"/sky130A/libs.tech/magic/*; do
+    [ "$(basename "$entry")" = sky130A.tech ] || ln -s "$entry" "$place/sky130A/libs.tech/magic/"
+  done
+  tclsh "$here/wiring_tech.tcl" "$res" "$temperature" "$kit/sky130A/libs.tech/magic/sky130A.tech" \
+    "$place/sky130A/libs.tech/magic/sky130A.tech" > "$place/factors.txt"
+}
+
+# rc extraction of one series and one shunt cell; view typ is the kit as installed
+extract_view() {
+  local view=$1 series=$2 shunt=$3 label=${4:-$1} pdk=$kit
+  [ "$view" = typ ] || pdk=$out/kits/$view
+  (cd "$root" && PDK_ROOT=$pdk timed extract signoff extract -j 1 -D series="$series" -D shunt="$shunt" \
+    --out "build/sp4t_arms/extract/$(basename "$run")/$label" --to "${run#$root/}/nets/$view" \
+    design/sp4t_arms/arms.toml > "$run/extract_$label.log" 2>&1) \
+    || { echo "extraction $label failed, see $run/extract_$label.log" >&2; return 1; }
+}
+
+# one sp run; NETS is the folder that holds both cells
+run_sp() {
+  local folder=$1 point=$2 nets=$3 series=$4 shunt=$5
+  local process vdd temperature res
+  process=$(point_field "$point" 2)
+  vdd=$(point_field "$point" 3)
+  temperature=$(point_field "$point" 4)
+  res=$(point_field "$point" 5)
+  mkdir -p "$folder"
+  cat > "$folder/setup.sp" <<SETUP
+.include $out/models/${process}_$res.spice
+.temp $temperature
+.param vdd=$vdd points=$frequencies
+.include $nets/$series.spice
+.include $nets/$shunt.spice
+.subckt series_arm D S G B NW VSS
+Xarm D S G B NW VSS $series
+.ends series_arm
+.subckt shunt_arm D S G B NW VSS
+Xarm D S G B NW VSS $shunt
+.ends shunt_arm
+SETUP
+  cp "$here/sp4t_sp.sp" "$folder/"
+  (cd "$folder" && timed sp ngspice -b sp4t_sp.sp > log 2>&1) || { echo "ngspice failed in $folder" >&2; return 1; }
+  grep -q '^s11_db = ' "$folder/log" || { echo "no figures in $folder/log" >&2; return 1; }
+}
+
+figure() {
+  awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1/log"
+}
+
+# at most three at once
+queue() {
+  while [ "$(jobs -rp | wc -l)" -ge $jobs ]; do wait -n || failed=1; done
+  "$@" &
+}
+
+drain() {
+  while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed=1; done
+  wait || failed=1
+  [ "${failed:-0}" = 0 ] || { echo "a step failed" >&2; exit 1; }
+}
+
+# short name of a parameter set, such as 3x30x16.0
+parameter_tag() {
+  awk '{ for (i = 1; i < NF; i++) value[$i] = $(i + 1)
+         printf "%sx%sx%s", value["-stack"], value["-fingers"], value["-width"] }' <<< "$1"
+}

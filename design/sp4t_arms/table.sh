@@ -1,0 +1,76 @@
+#!/bin/bash
+# SP4T sp at the nine points: extracted arms with scaled wiring, as extracted, and schematic arms
+# usage: [SERIES="..."] [SHUNT="..."] design/sp4t_arms/table.sh
+
+source "$(dirname "$0")/common.sh"
+
+start_run "table_$(parameter_tag "$SERIES")_$(parameter_tag "$SHUNT")"
+names=$(build_cells "$SERIES
+$SHUNT")
+series=$(sed -n 1p <<< "$names")
+shunt=$(sed -n 2p <<< "$names")
+points=$(awk '{ print $1 }' <<< "$corner_points")
+
+# models and kits
+while read -r point process vdd temperature res; do
+  write_models "$process" "$res" > /dev/null
+  make_kit "$point" "$res" "$temperature"
+done <<< "$corner_points"
+
+# extraction, typ first
+for view in typ $points; do
+  queue extract_view "$view" "$series" "$shunt"
+done
+drain
+mkdir -p "$run/nets/schematic"
+cp "$out/cells/netlist/$series.spice" "$out/cells/netlist/$shunt.spice" "$run/nets/schematic/"
+
+# sp: scaled runs on each point's own extraction, the others on typ and on the schematic
+for point in $points; do
+  queue run_sp "$run/sp/scaled/$point" "$point" "$run/nets/$point" "$series" "$shunt"
+  queue run_sp "$run/sp/extracted/$point" "$point" "$run/nets/typ" "$series" "$shunt"
+  queue run_sp "$run/sp/schematic/$point" "$point" "$run/nets/schematic" "$series" "$shunt"
+done
+drain
+
+# table
+for point in $points; do
+  for view in scaled extracted schematic; do
+    folder=$run/sp/$view/$point
+    echo "$point $view $(figure "$folder" il_db) $(figure "$folder" il_mhz) $(figure "$folder" iso_db) $(figure "$folder" s11_db)"
+  done
+done > "$run/figures.txt"
+
+{
+  echo "series $series"
+  echo "shunt $shunt"
+  echo
+  echo "| point | loss scaled (at MHz) | loss extracted | loss schematic | isolation scaled | extracted | schematic | S11 scaled | extracted | schematic |"
+  echo "|---|---|---|---|---|---|---|---|---|---|"
+  awk '
+    { key = $1 SUBSEP $2
+      loss[key] = sprintf("%.3f (%d)", $3, $4); isolation[key] = sprintf("%.2f", $5); s11[key] = sprintf("%.2f", $6)
+      if (!($1 in seen)) { seen[$1] = 1; order[++count] = $1 }
+      if (!($2 in worst_loss) || $3 > worst_loss[$2]) worst_loss[$2] = $3
+      if (!($2 in worst_isolation) || $5 < worst_isolation[$2]) worst_isolation[$2] = $5
+      if (!($2 in worst_s11) || $6 > worst_s11[$2]) worst_s11[$2] = $6 }
+    END {
+      split("scaled extracted schematic", views, " ")
+      for (row = 1; row <= count; row++) {
+        point = order[row]; line = "| " point
+        for (v = 1; v <= 3; v++) line = line " | " loss[point, views[v]]
+        for (v = 1; v <= 3; v++) line = line " | " isolation[point, views[v]]
+        for (v = 1; v <= 3; v++) line = line " | " s11[point, views[v]]
+        print line " |"
+      }
+      line = "| worst"
+      for (v = 1; v <= 3; v++) line = line sprintf(" | %.3f", worst_loss[views[v]])
+      for (v = 1; v <= 3; v++) line = line sprintf(" | %.2f", worst_isolation[views[v]])
+      for (v = 1; v <= 3; v++) line = line sprintf(" | %.2f", worst_s11[views[v]])
+      print line " |"
+    }' "$run/figures.txt"
+  echo
+  echo "| part | runs | CPU s |"
+  echo "|---|---|---|"
+  cpu_report
+} | tee "$run/table.md"

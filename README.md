@@ -43,7 +43,7 @@ Sizes are in um and must lie on the 0.005 um grid. Resistor values are in ohm at
 
 ### switch_stack
 
-N stacked nfet_01v8 in one deep n-well, each device in its own p-well island with body taps on both sides, a res_xhigh_po gate resistor, a res_xhigh_po body resistor and an optional res_xhigh_po drain-source resistor. The deep n-well ring and the p-tap guard ring are drawn by the same code as the ring primitives.
+N stacked nfet_01v8 in one deep n-well, each device in its own p-well island with body taps on both sides, a res_xhigh_po gate resistor, a res_xhigh_po body resistor and an optional res_xhigh_po drain-source resistor. Every drain and source strip is met1; the strips that run to the top bus are strapped on met2 and those that run to the bottom bus on met3, so that neighbouring strips share no strap metal, and the buses are 2.9 um of met1, met2 and met3 (`doc/stack_wiring.md`). The deep n-well ring and the p-tap guard ring are drawn by the same code as the ring primitives.
 
 | port | layer | use |
 |---|---|---|
@@ -164,14 +164,14 @@ From `signoff run signoff/primitives.toml` on this machine, at the commits that 
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
-| switch_stack_min | 145.12 | 24.44 |
-| switch_stack_mid | 340.44 | 78.37 |
-| switch_stack_big | 1650.7 | 710.1 |
-| switch_stack_edge1 | 650.86 | 175.3 |
-| switch_stack_edge2 | 705.32 | 174.3 |
-| switch_stack_edge3 | 141.92 | 23.71 |
-| switch_stack_edge4 | 1245.7 | 323.2 |
-| switch_stack_edge5 | 285.24 | 60.32 |
+| switch_stack_min | 178.72 | 31.61 |
+| switch_stack_mid | 408.27 | 96.38 |
+| switch_stack_big | 1776.4 | 715.1 |
+| switch_stack_edge1 | 768.08 | 206.9 |
+| switch_stack_edge2 | 857.23 | 217.0 |
+| switch_stack_edge3 | 175.52 | 31.09 |
+| switch_stack_edge4 | 1420.5 | 377.2 |
+| switch_stack_edge5 | 297.73 | 65.71 |
 | ptap_ring_min | 5.46 | 0.59 |
 | ptap_ring_mid | 121.54 | 0.46 |
 | ptap_ring_big | 3937.6 | 0.46 |
