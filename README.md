@@ -160,7 +160,7 @@ Sets: `min` (one unit of 1 um and its eight dummies), `mid` (4 um units, A 1 and
 
 ### Results
 
-From `signoff run signoff/primitives.toml` on this machine, at the commits that added the edge4 and edge5 sets and the pair and mirror. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No corner bench is run on these cells yet, so no figure is given per corner.
+From `signoff run signoff/primitives.toml` on this machine, after the low-loss drawing of the stack and the MiM array landed. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No bench runs on the stacks and rings in this configuration, so they have no figure per corner; the pair, mirror and MiM array figures follow the table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
