@@ -68,8 +68,8 @@ alter @vwell_off[acmag] = 1
 ac lin 1 $&rf_hz $&rf_hz
 
 * Branch capacitances of the three-port, in fF per um: between two ports -Im(Yij), to ground
-* the imaginary part of a row's sum. The model is not reciprocal at Vds = 0 (2% on D to S and
-* more on the small branches at 125 C), so D and S are averaged and so are Yij and Yji.
+* the imaginary part of a row's sum. The model is not reciprocal at Vds = 0 (6% on D to S and
+* 11% on the island branches at ss, 125 C), so D and S are averaged and so are Yij and Yji.
 let scale = 1e15/(2*pi*rf_hz*device_width)
 foreach state on off
   let y_dd = -ac1.i(vdrain_{$state})

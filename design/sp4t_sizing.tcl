@@ -1,39 +1,69 @@
 #!/usr/bin/env tclsh
 # SP4T arm sizing from the device table of design/device_fom.sh:
 #   tclsh design/sp4t_sizing.tcl ?-table FILE? ?-series FINGERS? ?-shunt FINGERS? ?-bus UM? ?-ohms OHMS?
+#     ?-drawing first|kept? ?-check DIR?
 
 namespace eval sizing {
     variable stack 3
     variable finger_width 16.0
     variable bias_reference 25000.0
 
-    # Wiring of today's drawing by part, in ohm an arm of three devices at tt, 27 C:
-    # 3 x 20 x 16 um (320 um a device), one licon column a strip, 0.8 um met1+met2 buses.
-    # From the "as extracted" column of the split in doc/stack_wiring.md. Replace these rows
-    # with the split of a new drawing.
-    #   licon: 2.31 ohm, and by geometry 3 x 2 x 182 ohm x 0.68 um / 320 um = 2.32 ohm
-    #   bus: 1.34 ohm at 10 fingers and 1.71 ohm at 20 (the two three-stacks of the split),
-    #   so 0.97 ohm of crossings plus 0.037 ohm a finger along the fingers
-    variable reference {fingers 20 bus_width 0.8}
-    variable parts {
-        licon        2.31  width    rcn
-        diffusion    0.32  width    rdn
-        li_mcon_via  0.22  width    rcl1
-        strips       0.63  width    rm1
-        bus_cross    0.97  bus      rm1
-        bus_fingers  0.74  fingers  rm1
+    # Wiring by part, in ohm an arm of three devices at tt, 27 C, for 20 x 16 um fingers (320 um
+    # a device) and one licon column a strip. Replace a column with the split of a new drawing.
+    #   first: 0.26 um met1 strips strapped on met2, 0.8 um met1+met2 buses. The "as extracted"
+    #   split of the 3x20x16 stack in doc/stack_wiring.md. Licon by geometry is
+    #   3 x 2 x 182 ohm x 0.68 um / 320 um = 2.32 ohm. The buses give 1.34 ohm at 10 fingers and
+    #   1.71 ohm at 20 (the two three-stacks of the split), so 0.97 ohm of crossings and 0.037
+    #   ohm a finger along the fingers.
+    #   kept: strips strapped on met2 or met3, 2.9 um met1+met2+met3 buses. doc/stack_wiring.md
+    #   gives only totals, 3.82 ohm at 20 x 16 um and 2.78 ohm at 30 x 16 um. Licon, diffusion and
+    #   contacts are taken over from the first drawing, and the rest (0.97 and 0.88 ohm) is split
+    #   into strips that scale as 1/W and buses that do not.
+    # Metal coupling across each device (D to n1, n1 to n2, n2 to S) is in fF per um of device,
+    # for the first drawing from architecture.md, Sizing (R14: 414 fF on a 480 um series arm),
+    # for the kept one from doc/stack_wiring.md. Both are Magic's C-only extraction.
+    variable drawings {
+        first {bus_width 0.8 coupling_ff_um 0.29}
+        kept  {bus_width 2.9 coupling_ff_um 0.249}
+    }
+    variable part_table {
+        licon        2.31  2.31  width    rcn
+        diffusion    0.32  0.32  width    rdn
+        li_mcon_via  0.22  0.22  width    rcl1
+        strips       0.63  0.27  width    rm1
+        bus_cross    0.97  0.70  bus      rm1
+        bus_fingers  0.74  0.00  fingers  rm1
     }
 
-    # Metal coupling across each device (D to n1, n1 to n2, n2 to S), fF per um of device.
-    # From Magic's extraction of the first stack (architecture.md, Sizing; R14: 414 fF on a
-    # 480 um series arm).
-    variable coupling_ff_um 0.29
+    # the drawing in use, set by use_drawing
+    variable reference {}
+    variable parts {}
+    variable coupling_ff_um {}
+
+    proc use_drawing {name} {
+        variable drawings
+        variable part_table
+        variable reference
+        variable parts
+        variable coupling_ff_um
+        if {![dict exists $drawings $name]} {
+            error "sp4t_sizing: no drawing $name; there are [dict keys $drawings]"
+        }
+        set column [lsearch -exact [dict keys $drawings] $name]
+        set reference [dict create fingers 20 bus_width [dict get $drawings $name bus_width]]
+        set coupling_ff_um [dict get $drawings $name coupling_ff_um]
+        set parts {}
+        foreach {part first kept scaling element} $part_table {
+            lappend parts $part [lindex [list $first $kept] $column] $scaling $element
+        }
+    }
 
     # Kit values at tt, high and low, from libs.tech/combined/rescap/res_typical__cap_typical.spice,
     # res_high__cap_high.spice and res_low__cap_low.spice; tc1, tc2 and tref from
     # libs.tech/combined/continuous/models_resistors.spice (tc1rcn, tc1rsn of rndiff, tc1rcl1,
-    # tc1sky130_fd_pr__res_generic_m1). The li, mcon and via1 part carries mcon's scaling, and
-    # the met1+met2 parts carry met1's.
+    # tc1sky130_fd_pr__res_generic_m1). The li, mcon and via part carries mcon's scaling, and
+    # the metal parts carry met1's (met3 of the kept drawing differs little: 1.134 high over tt,
+    # tc1 3.424e-3).
     variable kit {
         rcn   182.0  296.1  103.6  2.254e-4  -1.038e-6  30
         rdn   120.0  128.4  111.6  1.422e-3   6.569e-7  30
@@ -103,8 +133,8 @@ namespace eval sizing {
         set number 0
         foreach line $lines {
             incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} {
+            set line [regexp -all -inline {\S+} $line]
+            if {$line eq "" || [string index [lindex $line 0] 0] eq "#"} {
                 continue
             }
             if {[llength $line] != [llength $columns]} {
@@ -334,7 +364,8 @@ namespace eval sizing {
         set drain [expr {1.0 / [bias_ohms [dict get $design ds_ohms] $row]}]
         set feed [expr {1.0 / [bias_ohms [dict get $design well_ohms] $row]}]
         set well $name.nw
-        set elements [list [list C $well 0 [expr {[dict get $row well_ff_um] * $stack * $width * 1e-15}]]  [list G $well 0 $feed]]
+        set junction [expr {[dict get $row well_ff_um] * $stack * $width * 1e-15}]
+        set elements [list [list C $well 0 $junction] [list G $well 0 $feed]]
         set nodes [list $a]
         for {set k 1} {$k < $stack} {incr k} {
             lappend nodes $name.$k
@@ -447,11 +478,16 @@ namespace eval sizing {
             gate_ohms $ohms body_ohms $ohms ds_ohms $ohms well_ohms 25000.0
     }
 
+    # Sweeps run at the band edges only, where the worst loss and reflection fall
+    proc band_edges {} {
+        variable band
+        return [list [lindex $band 0] [lindex $band end]]
+    }
+
     # Series width with the least worst loss, shunt a quarter; within 0.01 dB of the least,
     # the narrowest is taken, because it has less capacitance and area
     proc sweep_series {devices bus_width ohms} {
-        variable band
-        set edges [list [lindex $band 0] [lindex $band end]]
+        set edges [band_edges]
         set rows {}
         set best {}
         for {set fingers 10} {$fingers <= 60} {incr fingers 2} {
@@ -472,7 +508,6 @@ namespace eval sizing {
     # Bus width: the narrowest whose least worst loss is within 0.03 dB of the widest one's.
     # The model holds no bus capacitance or area, so wider always looks better.
     proc choose_bus {devices ohms buses} {
-        variable finger_width
         set rows {}
         foreach bus $buses {
             lassign [sweep_series $devices $bus $ohms] fingers sweep
@@ -503,9 +538,12 @@ namespace eval sizing {
             none {}
             coupling_half {set coupling_ff_um [expr {$coupling_ff_um / 2}]}
             coupling_none {set coupling_ff_um 0.0}
-            licon_half {
+            licon_half - both_half {
                 set index [expr {[lsearch -exact $parts licon] + 1}]
                 lset parts $index [expr {[lindex $parts $index] / 2}]
+                if {$change eq "both_half"} {
+                    set coupling_ff_um [expr {$coupling_ff_um / 2}]
+                }
             }
             default {
                 foreach name {gate_ohms body_ohms ds_ohms} {
@@ -513,7 +551,7 @@ namespace eval sizing {
                 }
             }
         }
-        set status [catch {all_points $design $devices} result]
+        set status [catch {all_points $design $devices [band_edges]} result]
         lassign $saved coupling_ff_um parts
         if {$status} {
             error $result
@@ -632,14 +670,17 @@ namespace eval sizing {
         return $worst
     }
 
+    use_drawing first
+
     proc main {arguments} {
         variable finger_width
         variable limits
         variable stack
         variable isolation_hz
+        variable reference
         set here [file dirname [file dirname [file normalize [info script]]]]
         set options [dict create -table [file join $here build sizing device_fom.txt] \
-            -series {} -shunt {} -bus {} -ohms 25000 -check {}]
+            -series {} -shunt {} -bus {} -ohms 25000 -check {} -drawing first]
         if {[llength $arguments] % 2} {
             puts stderr "sp4t_sizing: options come in pairs: $arguments"
             return 2
@@ -651,13 +692,17 @@ namespace eval sizing {
             }
             dict set options $key $value
         }
+        if {[catch {use_drawing [dict get $options -drawing]} message]} {
+            puts stderr $message
+            return 2
+        }
         if {[catch {read_devices [dict get $options -table]} devices]} {
             puts stderr $devices
             return 2
         }
         set ohms [dict get $options -ohms]
 
-        puts "device table [dict get $options -table]"
+        puts "device table [dict get $options -table], wiring of the [dict get $options -drawing] drawing"
         puts [format "%-8s %10s %10s %10s %10s %10s %10s" point ron_ohm_um coff_ff_um island_off island_on well_ff_um rbias_ohm]
         dict for {key row} $devices {
             puts [format "%-8s %10.1f %10.4f %10.4f %10.4f %10.4f %10.0f" $key [dict get $row ron_ohm_um] \
@@ -666,11 +711,14 @@ namespace eval sizing {
         }
 
         if {[dict get $options -series] ne ""} {
-            set bus [expr {[dict get $options -bus] eq "" ? 0.8 : [dict get $options -bus]}]
+            set bus [expr {[dict get $options -bus] eq "" ? [dict get $reference bus_width] : [dict get $options -bus]}]
             set design [design_of [dict get $options -series] $bus $ohms [dict get $options -shunt]]
             puts "\nsizes given"
         } else {
-            set buses [expr {[dict get $options -bus] eq "" ? {0.8 1.2 1.6 2.4 3.2} : [dict get $options -bus]}]
+            set buses [dict get $options -bus]
+            if {$buses eq ""} {
+                set buses [expr {[dict get $options -drawing] eq "first" ? {0.8 1.2 1.6 2.4 3.2} : [dict get $reference bus_width]}]
+            }
             lassign [choose_bus $devices $ohms $buses] chosen rows
             lassign $chosen bus fingers il sweep
             puts "\nbus width, each at its series width of least worst loss, shunt a quarter, $ohms ohm bias resistors"
@@ -695,7 +743,7 @@ namespace eval sizing {
         puts "\nchoice: $stack devices an arm, fingers of [format %.0f $finger_width] um"
         puts [format "  series %d fingers, %.0f um a device; shunt %d fingers, %.0f um a device" \
             $fingers [expr {$fingers * $finger_width}] $shunt [expr {$shunt * $finger_width}]]
-        puts [format "  buses %.1f um met1+met2; gate, body and drain-source resistors %.0f ohm (tt, 27 C)" $bus $ohms]
+        puts [format "  buses %.1f um; gate, body and drain-source resistors %.0f ohm (tt, 27 C)" $bus $ohms]
 
         lassign [all_points $design $devices] points worst
         puts "\nat each point (IL and |S11| worst of 925 to 2170 MHz, isolation at 2170 MHz)"
@@ -715,9 +763,19 @@ namespace eval sizing {
             puts [format "worst %-15s %8.3f dB at %s" $label $value $key]
         }
 
-        puts "\nworst insertion loss with one change"
+        puts "\nshunt width at this series width (925 and 2170 MHz)"
+        puts [format "%8s %10s %12s %12s %12s" fingers shunt_um worst_il_db worst_iso_db worst_s11_db]
+        foreach count {4 6 8 10 12 16} {
+            set figures [lindex [all_points [dict replace $design shunt_fingers $count] $devices [band_edges]] 1]
+            puts [format "%8d %10.0f %12.3f %12.2f %12.2f%s" $count [expr {$count * $finger_width}] \
+                [lindex [dict get $figures il_db] 0] [lindex [dict get $figures iso_db] 0] \
+                [lindex [dict get $figures s11_db] 0] [expr {$count == $shunt ? "  <- a quarter" : ""}]]
+        }
+
+        puts "\nworst insertion loss with one change (925 and 2170 MHz)"
         foreach {change label} {none "as modelled" coupling_half "metal coupling halved" \
                 coupling_none "no metal coupling" licon_half "licon halved (second column)" \
+                both_half "coupling and licon halved" \
                 12500 "bias resistors 12.5 kohm" 8300 "bias resistors 8.3 kohm"} {
             puts [format "  %-32s %8.3f dB" $label [lever $design $devices $change]]
         }

@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
+# Magic technology with the kit's wiring resistance at one resistor corner and temperature
 # usage: tclsh wiring_tech.tcl RES TEMP TECH_IN TECH_OUT   (RES typical, high or low; TEMP in C)
-#
-# Writes a copy of Magic's sky130A technology whose default extraction style carries the
-# kit's wiring resistance at one resistor corner and temperature. Each layer's Magic value
-# is multiplied by the kit's corner value over its typical value, then by the kit's own
-# temperature law 1 + tc1 (T - 30) + tc2 (T - 30)^2. Resistor bodies, wells without a kit
-# model and the capacitance tables are left as Magic has them.
 
 lassign $argv res temperature tech_in tech_out
 set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
@@ -28,7 +23,9 @@ set typical [read_text [file join $combined rescap res_typical__cap_typical.spic
 set corner [read_text [file join $combined rescap res_${res}__cap_${res}.spice]]
 set laws [read_text [file join $combined continuous models_resistors.spice]]
 
-# Magic layer list: kit sheet or contact value, kit temperature coefficient name
+# Magic layers with the kit value and temperature law that stand for them. Resistor bodies
+# are devices and keep their own models, and pwell and dnwell have no kit value, so those
+# lines stay as Magic has them.
 set kinds {
     "(nwell)/well"              {rnw    rsnw}
     "(*ndiff,nsd)/active"       {rdn    rsn}
@@ -56,6 +53,7 @@ set kinds {
     "via4"                      {rcvia4 rvia4}
 }
 
+# The kit refers its wiring laws to 30 C (tref), so at 27 C the metals sit 1% under Magic's values.
 set delta [expr {$temperature - 30.0}]
 foreach {layer kind} $kinds {
     lassign $kind value law

@@ -1,0 +1,46 @@
+# SP4T from eight extracted arms
+
+These decks put the switch together from eight `switch_stack` cells and run ngspice `sp` at the nine points of `signoff/sp4t.limits.toml` (tt at 1.8 V, ss at 1.62 V with high R and C, ff at 1.98 V with low R and C, each at -40, 27 and 125 C). Throw 1 is selected. Its series arm has G at vdd and its shunt arm G at 0, while the other throws have series G at 0 and shunt G at vdd. B is 0 V, VSS is ground, and each arm's NW is fed from vdd through its own res_xhigh_po of 0.35 x 3.435 um (25 kohm), as in `design/junction`. Ports are 50 ohm: RFC is port 1 and RF1 to RF4 are ports 2 to 5.
+
+| figure | meaning |
+|---|---|
+| `il_db`, `il_mhz` | largest -dB(S21) over 925 to 2170 MHz (84 points), and where it falls |
+| `iso_db` | smallest -dB(S(k+1,1)) of the three off throws at 2170 MHz |
+| `s11_db` | largest dB(S11) over the band |
+
+## How to run
+
+From the project's root:
+
+    design/sp4t_arms/table.sh
+    SERIES="-stack 3 -fingers 20 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" design/sp4t_arms/table.sh
+    design/sp4t_arms/bias.sh
+
+`table.sh` prints one row a point with the loss, isolation and |S11| of three netlists, and the worst of each column:
+
+- scaled: extracted arms whose wiring resistance is set for the point's resistor corner and temperature (next section),
+- extracted: `signoff extract` as installed, whose wiring carries Magic's typical values at every point,
+- schematic: the netlist that the primitive emits, devices alone.
+
+`bias.sh` rebuilds both arms with gate and body resistors of 25, 12.5 and 8.3 kohm (`BIAS_OHMS`), keeps the drain-source resistors at their value, and prints the worst loss of the scaled and schematic switch at ss, 1.62 V, 125 C (`BIAS_POINT`). Both take `SERIES` and `SHUNT` as `pontoon::switch_stack` parameters.
+
+Each run first copies `layout/` into its folder and draws every cell from that copy, so a run stays consistent while the stack's drawing is being edited. `LAYOUT` names another copy to draw from, for example a commit's `layout/` written out with `git show`, and `TAG` is added to the run's folder name. Cells go to `build/sp4t_arms/cells` and are shared by name, so only one driver should run at a time.
+
+## Wiring resistance at the corners
+
+Magic extracts wiring with its typical sheet and contact values and no temperature coefficient. `signoff extract` has no setting for Magic's extraction style. Magic's own corner variants (`ngspice(hrhc)` and so on) differ from the kit's resistor corners (n-diffusion contact 280 against 296.1 ohm, met1 0.145 against 0.139 ohm/sq), and they also move the wiring capacitance. So we do not use them.
+
+Instead, `wiring_tech.tcl` writes a copy of `sky130A.tech` for each point. Every wiring layer and contact in the default style is multiplied by the kit's corner value over its typical value (`rescap/res_*__cap_*.spice`) and by the kit's temperature law 1 + tc1 (T - 30) + tc2 (T - 30)^2 (`continuous/models_resistors.spice`). `common.sh` places that file in a private `PDK_ROOT` under `build/sp4t_arms/kits/POINT`, in which everything else is a link to the kit, and runs `signoff extract` with it. Magic therefore extracts each resistor from its own layer's value, and the capacitance stays exactly as in the typical extraction. The factors used are written to `kits/POINT/factors.txt`. At ss, 125 C they run from 1.21 (li) to 2.9 (via1), with met1 at 1.45 and the n-diffusion contact at 1.65. At ff, -40 C they run from 0.32 (via2) to 0.86, with met1 at 0.69 and the contact at 0.56. At tt, 27 C they are 0.99 to 1.00.
+
+These are the parts that are not scaled:
+
+- The wiring capacitance keeps Magic's typical values at the high and low C corners, as in sign-off.
+- p-well and deep n-well resistance have no kit value and keep Magic's.
+- Magic takes integer milliohms, so metal values are rounded by up to 0.3%.
+- The kit's continuous parameter set, which the device models use, puts met1 at 0.143 ohm/sq at the high corner where `rescap` has 0.139. We follow `rescap`.
+
+## Outputs
+
+Everything goes under `build/sp4t_arms`. A table run writes `table_SERIES_SHUNT[_TAG]/` with `layout/` (the copy drawn from), `nets/VIEW/` (the extracted and schematic cells), `sp/VIEW/POINT/` (deck, setup and log of each run), `figures.txt`, `table.md` and `cpu.txt`. Extraction logs are in `extract/RUN/VIEW/`, and the models of each point in `models/`.
+
+A table run does 10 extractions of two cells and 27 sp runs, three processes at a time. One extraction of a 480 um series arm and its shunt arm takes about 15 CPU-s, and one sp run about 4 to 5 CPU-s.

@@ -1,0 +1,145 @@
+# SP4T arm sizing
+
+Each arm of the switch is a `switch_stack` of three nfet_01v8 (L 0.15) with 16 um fingers and 25 kohm gate, body and drain-source resistors. With the wiring of the first drawing the sizing program picks 30 fingers (480 um) a device for the series arms, 8 fingers (128 um) for the shunt arms and 2.4 um buses. It predicts a worst insertion loss of 1.49 dB, a worst isolation of 28.5 dB and a worst |S11| of -10.9 dB, all at ss, 1.62 V, 125 C. That misses the arms' target of 1.30 dB (R17) by 0.19 dB, though it meets the 1.5 dB row. With the wiring and coupling of the kept drawing (`doc/stack_wiring.md`) the best series width is 512 um, and the worst loss falls to 1.43 dB. With Magic's linear well capacitance in place of the kit's junctions, which is what signoff's extraction will carry, the kept drawing reads 1.29 dB.
+
+The figures come from two steps. An ngspice deck gives the device's figures per um of width at the nine points, and a Tcl program builds the switch from them and from a wiring model, solves it as a network and picks the sizes. The program's network agrees with an ngspice deck of the same switch built from the kit's devices within 0.02 dB of insertion loss at every point.
+
+## Device figures
+
+`design/device_fom.sp` simulates one device of 30 x 16 um as `switch_stack` writes it (AD and AS of 2.352 um2 a finger), with its three 25 kohm res_xhigh_po_0p35 of L 3.435 um (the length that `pontoon::xres_length 25000` gives). Each res_xhigh_po has its substrate terminal on the body, as in the primitive. The device's p-well island sits on a deep n-well node through the kit's pw2dn junction, scaled from `switch_stack_big` at 390 um2 and 116 um of perimeter per 320 um of device (`doc/junction_p1db.md`). The deck also gives the device's third of the deep n-well's ps2dn junction to the substrate, scaled from the same cell's 1417 um2 and 158.8 um per three devices. Both kit diodes are copied with rs set to zero. With the kit's rs of 900e-12 ohm for 1 um2, the AC solution was so stiff that the shunt figures moved by several percent with the solver and with unrelated instances in the deck.
+
+`design/device_fom.sh` runs the deck at the nine points, three at a time on one thread each, and writes `build/sizing/device_fom.txt`. A process corner takes the resistor and capacitor corner that `signoff/sp4t.limits.toml` pairs with it, so ss gets high R and C and ff gets low R and C. The kit's hh and ll sections hold tt devices, so the driver builds each point's models from the kit's ss or ff section with the files of hh or ll (`parameters_res_high.spice`, `rescap/res_high__cap_high*.spice` and their low twins) in place of the nominal ones. This is the same set of files that signoff includes for its corners.
+
+| column | what it is |
+|---|---|
+| ron_ohm_um | DC resistance D to S times W, 10 mV on D, gate at vdd and body at 0 V behind their 25 kohm, with the 25 kohm drain-source resistor in parallel (it moves Ron by 0.006%). No wiring. |
+| coff_ff_um | off device (gate and body at 0 V behind their resistors), D to S branch of the three-port D, S, NW at 1.9 GHz, over W. It includes the channel, overlap and junction capacitance and the floating gate and body. It excludes the metal coupling, which the program adds, and the island's path to the deep n-well. |
+| island_off_ff_um, island_on_ff_um | branch from D (and likewise from S) to the deep n-well node through the body and the island junction, off and on device, over W |
+| well_ff_um | the deep n-well junction to the substrate at NW = vdd, per um of device |
+| rbias_ohm | the 25 kohm resistor as simulated at the point |
+
+We measure the device as a three-port because the three islands of an arm share one deep n-well. A device with a well node of its own would miss the path from one island to the next through that well, which costs the arm loss and isolation. The branches are the imaginary parts of the three-port's admittance matrix from three AC runs, driving D, S and NW in turn. The branches from D, S or NW straight to ground are under 0.0003 fF/um and are left out. The kit's model is not reciprocal at Vds = 0 (at ss, 125 C the D to S branch is 6% apart between the two drives, and the island branches of D and S 11%), so each figure is the mean of D and S and of Yij and Yji.
+
+| point | ron (ohm um) | coff (fF/um) | island off (fF/um) | island on (fF/um) | well (fF/um) | rbias (ohm) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 593.5 | 0.2690 | 0.1371 | 0.1413 | 0.1526 | 25118 |
+| tt, 1.8 V, 27 C | 759.3 | 0.2737 | 0.1424 | 0.1468 | 0.1561 | 25123 |
+| tt, 1.8 V, 125 C | 967.9 | 0.2931 | 0.1439 | 0.1480 | 0.1525 | 25085 |
+| ss, 1.62 V, -40 C | 742.6 | 0.2825 | 0.1653 | 0.1703 | 0.1860 | 28880 |
+| ss, 1.62 V, 27 C | 913.7 | 0.2884 | 0.1718 | 0.1772 | 0.1905 | 28886 |
+| ss, 1.62 V, 125 C | 1165.5 | 0.3121 | 0.1742 | 0.1790 | 0.1865 | 28843 |
+| ff, 1.98 V, -40 C | 414.2 | 0.2525 | 0.1090 | 0.1123 | 0.1206 | 21355 |
+| ff, 1.98 V, 27 C | 677.8 | 0.2560 | 0.1132 | 0.1166 | 0.1232 | 21360 |
+| ff, 1.98 V, 125 C | 925.6 | 0.2703 | 0.1139 | 0.1172 | 0.1202 | 21327 |
+
+The driver also writes `build/sizing/device_fom_linear.txt`, with Magic's linear well capacitance in place of the kit diodes (50 fF for the 390 um2 island and 190.4 fF for the 1417 um2 deep n-well, as `switch_stack_big` extracts). There, coff is 0.274 to 0.364 fF/um, the island branch 0.067 to 0.070 fF/um and the well 0.198 fF/um. At reverse bias the kit's junction is about three times Magic's, which is what separates the two tables.
+
+The bias resistors barely move with temperature in simulation (25085 to 25123 ohm at tt), although the kit gives the res_xhigh_po body a tc1 of -2.47e-3/K. The model writes the body as a voltage-dependent resistance, and in ngspice 45 that resistance does not follow the model's tc, where a plain resistor on the same kind of model does. The program uses the simulated values, as the benches will.
+
+## Wiring model
+
+The program holds the arm's wiring as parts, each given in ohm an arm at tt, 27 C for 20 x 16 um fingers, with how it scales and the kit element whose corner and temperature coefficient it follows. The table sits at the top of `design/sp4t_sizing.tcl` and is meant to be replaced by the split of a new drawing.
+
+| part | first drawing (ohm an arm) | kept drawing (ohm an arm) | scales as | kit element (tt / high / low, tc1) |
+|---|---|---|---|---|
+| licon | 2.31 | 2.31 | 1/W | rcn 182 / 296.1 / 103.6 ohm, 2.254e-4 |
+| n+ gate edge to cut | 0.32 | 0.32 | 1/W | rdn 120 / 128.4 / 111.6 ohm/sq, 1.422e-3 |
+| li, mcon, vias | 0.22 | 0.22 | 1/W | rcl1 9.3 / 18.61 / 3.91 ohm, 1.067e-3 |
+| strips | 0.63 | 0.27 | 1/W | rm1 0.125 / 0.139 / 0.111 ohm/sq, 3.179e-3 |
+| bus crossings | 0.97 | 0.70 | 1/bus width | rm1 |
+| bus along the fingers | 0.74 | 0 | fingers/bus width | rm1 |
+| total at 20 x 16 um | 5.19 | 3.82 | | |
+| D to S metal coupling a device | 0.29 fF/um | 0.249 fF/um | W | `cap_vpp_finger__cor` 1.0 / 1.2 / 0.8 |
+
+The first drawing's parts are the "as extracted" split of the 3x20x16 stack in `doc/stack_wiring.md`. Licon by geometry gives the same, 3 x 2 x 182 ohm x 0.68 um / 320 um = 2.32 ohm. The bus is fitted to the split's two three-stacks (1.34 ohm at 10 fingers, 1.71 ohm at 20), and its whole row is scaled by the bus width, strip ends included. The kept drawing has only totals (3.82 ohm at 20 x 16 um, 2.78 ohm at 30 x 16 um), so licon, n+ and contacts are taken over and the rest is split into strips that scale as 1/W and buses that do not. Its buses stay at 2.9 um, which met2's wide-metal spacing sets. The coupling is Magic's C-only extraction (0.29 fF/um from the plan's Sizing section and R14, 0.249 fF/um from `doc/stack_wiring.md`).
+
+The corner values come from the kit's `rescap/res_typical__cap_typical.spice`, `res_high__cap_high.spice` and `res_low__cap_low.spice`, and tc1, tc2 and tref (30 C) from `continuous/models_resistors.spice`. Each part is scaled by the ratio of its element's corner value to tt and by its temperature factor over the factor at 27 C. The contacts row carries mcon's scaling (2.1 times at high R and 125 C), and the metal rows met1's (met3 differs little, 1.134 at high against 1.112). Metal width tolerances are not applied. The coupling takes the corner factor of the kit's vpp finger capacitor, which has no temperature coefficient. At ss, 125 C the first drawing's 5.19 ohm becomes 8.1 ohm, and 480 um devices carry 2.54 ohm of licon, the figure of R17.
+
+## Switch model
+
+The switch is solved as a nodal network at one frequency, with throw 1 on. The other throws are alike and the model holds no routing, so one state stands for all four. Each arm has two inner nodes and its own deep n-well node.
+
+- An on device is its Ron over W plus a third of the arm's wiring. An off device is its coff plus the metal coupling, times W. The wiring of off devices is left out.
+- Each device has its island branch from D and from S to the arm's deep n-well node. That node reaches ground through the well junction of three devices and through its 25 kohm feed.
+- Each gate and body resistor is a conductance of 1/R to ground from the mean of the device's D and S, where a floating gate or body sits (R16). Each drain-source resistor is a conductance across its device. R is the table's simulated value, scaled from 25 kohm to the chosen value.
+- Every port is 50 ohm. Insertion loss is -20 log |2 V(RF1) / Vs|, isolation is the same at an off throw, and |S11| is 20 log |2 V(RFC) / Vs - 1|.
+
+Insertion loss and |S11| are taken at 925, 960, 1805, 1880, 1930, 1990, 2110 and 2170 MHz, and isolation at 2170 MHz. The sweeps use 925 and 2170 MHz only, where the worst values fell in every full-band run.
+
+`-check DIR` writes the modelled switch as an ngspice deck at each point, with the kit's nfet_01v8, res_xhigh_po and junctions, the wiring as one resistor and the coupling as one capacitor a device, and compares it with the program at 925 and 2170 MHz. The program reads at most 0.019 dB more loss, 0.21 dB less isolation and 0.14 dB lower |S11| than ngspice, for both drawings at every point.
+
+## Choice
+
+Finger width stays at 16 um, which the wiring study found best. For each bus width the program sweeps the series device from 160 to 960 um in steps of two fingers, with the shunt device a quarter of it, and takes the narrowest width whose worst loss is within 0.01 dB of the least. The model holds no bus capacitance or area, so a wider bus always looks better, and we stop at the narrowest bus within 0.03 dB of the widest one tried.
+
+| bus width (first drawing) | best series width | worst insertion loss |
+|---|---|---|
+| 0.8 um | 448 um | 1.663 dB |
+| 1.2 um | 480 um | 1.575 dB |
+| 1.6 um | 480 um | 1.533 dB |
+| 2.4 um (chosen) | 480 um | 1.492 dB |
+| 3.2 um | 480 um | 1.471 dB |
+
+| series width, 2.4 um buses | 320 um | 384 um | 448 um | 480 um | 512 um | 576 um | 640 um | 768 um |
+|---|---|---|---|---|---|---|---|---|
+| worst insertion loss (dB) | 1.702 | 1.571 | 1.506 | 1.492 | 1.486 | 1.501 | 1.540 | 1.677 |
+
+The bottom is flat from 448 to 576 um. Below it the on resistance dominates, above it the off capacitance of three arms at RFC. The worst case is ss, 1.62 V, 125 C at every width. The shunt arm is sized for isolation and area, since it barely touches the loss. We keep a quarter (128 um), which gives 28.5 dB, 8.5 dB above the row. For the kept drawing the buses are fixed at 2.9 um, and the same rule gives 512 um, 0.010 dB better than 480 um.
+
+| shunt width at 480 um series | 64 um | 96 um | 128 um | 160 um | 192 um | 256 um |
+|---|---|---|---|---|---|---|
+| worst insertion loss (dB) | 1.489 | 1.489 | 1.492 | 1.496 | 1.502 | 1.514 |
+| worst isolation (dB) | 25.83 | 27.29 | 28.54 | 29.62 | 30.57 | 32.18 |
+
+The resistors stay at 25 kohm (R16). At 12.5 kohm the worst loss rises to 1.599 dB and at 8.3 kohm to 1.706 dB.
+
+## Predicted figures
+
+First drawing, 3 x 480 um series arms, 3 x 128 um shunt arms, 2.4 um buses, 25 kohm resistors. The on arm is devices plus wiring, and the off arm is the capacitance one off series arm puts on RFC at 2170 MHz with its throw grounded.
+
+| point | on arm (ohm) | wiring (ohm) | off arm (fF) | insertion loss (dB) | isolation (dB) | S11 (dB) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 6.42 | 2.71 | 160.7 | 0.918 | 33.72 | -12.89 |
+| tt, 1.8 V, 27 C | 7.76 | 3.01 | 163.9 | 1.043 | 32.44 | -12.61 |
+| tt, 1.8 V, 125 C | 9.47 | 3.43 | 167.1 | 1.197 | 30.96 | -12.34 |
+| ss, 1.62 V, -40 C | 8.54 | 3.90 | 186.8 | 1.171 | 30.88 | -11.46 |
+| ss, 1.62 V, 27 C | 9.98 | 4.27 | 190.6 | 1.307 | 29.88 | -11.18 |
+| ss, 1.62 V, 125 C | 12.02 | 4.74 | 194.9 | 1.492 | 28.54 | -10.89 |
+| ff, 1.98 V, -40 C | 4.46 | 1.87 | 134.4 | 0.697 | 37.55 | -14.61 |
+| ff, 1.98 V, 27 C | 6.36 | 2.13 | 136.8 | 0.868 | 34.99 | -14.28 |
+| ff, 1.98 V, 125 C | 8.27 | 2.48 | 139.0 | 1.035 | 33.08 | -13.99 |
+
+| case | series, shunt | worst insertion loss | worst isolation | worst S11 |
+|---|---|---|---|---|
+| first drawing, kit junctions | 480 um, 128 um | 1.492 dB | 28.54 dB | -10.89 dB |
+| first drawing, Magic's linear wells | 480 um, 128 um | 1.363 dB | 29.11 dB | -12.49 dB |
+| kept drawing, kit junctions | 512 um, 128 um | 1.427 dB | 28.76 dB | -10.78 dB |
+| kept drawing, Magic's linear wells | 512 um, 128 um | 1.289 dB | 29.37 dB | -12.48 dB |
+
+Every worst figure falls at ss, 1.62 V, 125 C. Isolation and |S11| meet their rows, but with less margin than the plan expected (30 dB and -13 dB). Three off series arms put 0.58 pF on RFC at ss, 125 C, against the plan's 0.3 pF, and 0.27 pF of that is the island junctions' path through the deep n-well. Magic's linear well capacitance, which signoff's extraction carries, reads 0.13 to 0.14 dB less loss and 1.6 to 1.7 dB lower |S11| than the kit's junctions.
+
+The program also prints the worst loss with one thing changed. For the first drawing, halving the metal coupling gives 1.400 dB, removing it 1.316 dB, halving the licon part (a second column, whose junction capacitance is not counted) 1.386 dB, and both halvings together 1.295 dB. For the kept drawing the same rows read 1.341, 1.262, 1.326 and 1.242 dB. So with the kit's junctions the 1.30 dB target needs about half the coupling and half the licon of today's drawings.
+
+## Open points
+
+- The plan's extracted stacks (first drawing, 0.8 um buses, Magic's fixed wiring values) give 1.74, 1.54 and 1.56 dB at 320, 480 and 640 um. With Magic's linear wells and the kit's wiring scaling, the program gives 1.77, 1.53 and 1.53 dB for the same widths. The plan puts the wiring scaling at 0.1 to 0.2 dB at ss, 125 C, so the program likely reads 0.1 to 0.2 dB below an extracted arm. The extracted-arm runs have to settle where that comes from.
+- The kept drawing's split by part is estimated from two totals. Its coupling and wiring come from the 480 um cell, and the program assumes that both hold at 512 um.
+- The bus fit rests on two stacks with different finger widths (10 x 32 and 20 x 16 um).
+- Junction areas and perimeters scale linearly with W from `switch_stack_big`, which overstates the deep n-well's perimeter for wide devices.
+- The bias resistors carry no temperature coefficient in simulation. With the kit's tc1 and tc2 they would be near 20 kohm at 125 C, which by the 12.5 kohm row costs about 0.03 dB more.
+
+## Commands
+
+From the project's root:
+
+```
+design/device_fom.sh
+tclsh design/sp4t_sizing.tcl -check build/sizing/check
+tclsh design/sp4t_sizing.tcl -drawing kept -check build/sizing/check_kept
+tclsh design/sp4t_sizing.tcl -table build/sizing/device_fom_linear.txt -series 30 -bus 2.4
+tclsh design/sp4t_sizing.tcl -drawing kept -table build/sizing/device_fom_linear.txt -series 32
+for fingers in 20 30 40; do tclsh design/sp4t_sizing.tcl -table build/sizing/device_fom_linear.txt -series $fingers -bus 0.8; done
+tclsh tests/run.tcl -only '*sizing*'
+```
+
+The driver takes about 3 s. The program takes about 30 s with its sweeps, 3 s with `-series`, and 25 s more with `-check`. It exits 1 when the worst figures miss the 1.30 dB target or a row, and 2 on a missing or garbled table. The outputs of these runs are in `build/sizing/`.
