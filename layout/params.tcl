@@ -10,6 +10,8 @@ namespace eval pontoon {
         switch_stack edge3 {-stack 1 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 3515 -body_ohms 3515}
         switch_stack edge4 {-stack 2 -fingers 25 -width 1.62 -length 0.5 -gate_ohms 33707 -body_ohms 5133 -ds_ohms 79591}
         switch_stack edge5 {-stack 2 -fingers 1 -width 0.42 -length 0.15 -gate_ohms 3515 -body_ohms 3515 -ds_ohms 80000}
+        switch_stack edge6 {-stack 2 -fingers 21 -width 2.0 -length 0.15 -gate_ohms 10000 -body_ohms 10000 -tap_fingers 8}
+        switch_stack arm {-stack 3 -fingers 36 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000}
 
         ptap_ring min {-width 0.99 -height 1.025 -rows 1 -gap 0.13}
         ptap_ring mid {-width 10.0 -height 8.0 -rows 1 -gap 0.5}

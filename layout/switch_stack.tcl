@@ -15,6 +15,7 @@ namespace eval pontoon {
             -gate_ohms ""
             -body_ohms ""
             -ds_ohms ""
+            -tap_fingers ""
         }
     }
 
@@ -24,8 +25,12 @@ namespace eval pontoon {
         need_count $me $p -fingers 1
         need_size $me $p -width [rule difftap.2] difftap.2
         need_size $me $p -length [rule poly.1a] poly.1a
+        if {[dict get $p -tap_fingers] ne ""} {
+            need_count $me $p -tap_fingers 1
+        }
 
-        # every n-diffusion within LU.2.1 of a body tap contact, with taps on both sides
+        # every n-diffusion within LU.2.1 of a body tap contact, with taps on both sides of
+        # every run of fingers
         set reach [stack_tap_reach $p]
         if {$reach > [rule LU.2.1] + 1e-9} {
             refuse $me "-fingers [dict get $p -fingers] puts n-diffusion [format %.3f $reach] um from a body tap contact, over the [rule LU.2.1] um of LU.2.1"
@@ -41,18 +46,39 @@ namespace eval pontoon {
         if {[dict get $p -ds_ohms] ne ""} {
             append name [format "_rds%d" [expr {round([dict get $p -ds_ohms])}]]
         }
+        if {[dict get $p -tap_fingers] ne ""} {
+            append name [format "_t%d" [dict get $p -tap_fingers]]
+        }
         return [with_name $p $name]
     }
 
-    # Distance from the farthest n-diffusion to the nearer body tap contact. The gates are
-    # not n-diffusion, so with an odd finger count the middle point is a gate edge.
+    # Distance from the farthest n-diffusion to the nearer body tap contact, over the runs
+    # of fingers. The gates are not n-diffusion, so with an odd finger count the middle
+    # point of a run is a gate edge.
     proc stack_tap_reach {p} {
-        set fingers [dict get $p -fingers]
-        set middle [expr {[stack_diffusion $p] / 2.0}]
-        if {$fingers % 2} {
-            set middle [expr {$middle - [dict get $p -length] / 2.0}]
+        set reach 0.0
+        foreach fingers [stack_runs $p] {
+            set middle [expr {[run_diffusion $fingers [dict get $p -length]] / 2.0}]
+            if {$fingers % 2} {
+                set middle [expr {$middle - [dict get $p -length] / 2.0}]
+            }
+            set reach [expr {max($reach, $middle + [rule difftap.3] + [rule licon.7])}]
         }
-        return [expr {$middle + [rule difftap.3] + [rule licon.7]}]
+        return $reach
+    }
+
+    # Finger counts of the runs between body taps: -tap_fingers a run, the rest in the last
+    proc stack_runs {p} {
+        set fingers [dict get $p -fingers]
+        set run [dict get $p -tap_fingers]
+        if {$run eq "" || $run >= $fingers} {
+            return [list $fingers]
+        }
+        set runs [lrepeat [expr {$fingers / $run}] $run]
+        if {$fingers % $run} {
+            lappend runs [expr {$fingers % $run}]
+        }
+        return $runs
     }
 
     # Nets between the devices: node 0 is D, node N is S
@@ -96,19 +122,37 @@ namespace eval pontoon {
         return [expr {[rule licon.1] + 2 * [rule licon.11]}]
     }
 
-    # Width of one device's diffusion across its fingers
+    # Diffusion of one run of fingers
+    proc run_diffusion {fingers length} {
+        return [expr {$fingers * $length + ($fingers + 1) * [stack_gap]}]
+    }
+
+    # A body tap between two runs, with its difftap.3 gaps on both sides
+    proc inner_tap_width {} {
+        return [expr {[tap_width 1] + 2 * [rule difftap.3]}]
+    }
+
+    # Width of one device across its runs of fingers and the taps between them
     proc stack_diffusion {p} {
-        set fingers [dict get $p -fingers]
-        return [expr {$fingers * [dict get $p -length] + ($fingers + 1) * [stack_gap]}]
+        set runs [stack_runs $p]
+        set width [expr {([llength $runs] - 1) * [inner_tap_width]}]
+        foreach fingers $runs {
+            set width [expr {$width + [run_diffusion $fingers [dict get $p -length]]}]
+        }
+        return $width
     }
 
     # Drain and source area and perimeter of one finger, as the layout shares them: every gap
-    # between fingers is split between two, the two outer ones belong to one finger each
+    # between fingers is split between two, the outer ones of each run belong to one finger
     proc stack_junctions {p} {
         set fingers [dict get $p -fingers]
         set width [dict get $p -width]
         set sd [stack_gap]
-        set share [expr {($fingers + 1) / (2.0 * $fingers)}]
+        set strips 0
+        foreach run [stack_runs $p] {
+            incr strips [expr {$run + 1}]
+        }
+        set share [expr {$strips / (2.0 * $fingers)}]
         set area [expr {$share * $sd * $width}]
         set perimeter [expr {$share * 2 * ($sd + $width)}]
         return [format "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" $area $area $perimeter $perimeter]
@@ -165,74 +209,68 @@ namespace eval pontoon {
         set y0 $choice(device_y)
         set top [expr {$y0 + $width}]
 
-        rect ndiff $x0 $y0 $diff_right $top
-
-        # contact rows, li and met1 strips
         set end [rule licon.5c]
         set li_end [expr {$end - [rule li.5]}]
         set side [rule met1.4]
         set metal_end [rule met1.5]
         set pc_y0 [expr {max($top + [rule licon.14], $top - $li_end + [rule li.3])}]
         set pc_y1 [expr {$pc_y0 + $cut}]
+        set bar_top [expr {$pc_y1 + [rule licon.8]}]
         set bus $choice(bus_width)
         set top_bus [list $pc_y0 [expr {$pc_y0 + $bus}]]
         set bottom_bus [list [expr {$y0 - [rule met1.2] - $bus}] [expr {$y0 - [rule met1.2]}]]
-        # Strips are met1 alone and as narrow as the mcon allows. A met2 strap halves a 16 um
-        # strip's resistance, a few tenths of an ohm an arm, but doubles the coupling between
-        # the drain and source strips, which sit 0.2 um apart.
-        set strapped [expr {max($cut + 2 * $side, [rule via.1a] + 2 * [rule via.4a])}]
-        set plain [expr {$cut + 2 * $side}]
-        set strap_end [expr {[rule met2.5] - [rule met2.4]}]
-        for {set j 0} {$j <= $fingers} {incr j} {
-            set cx [expr {$x0 + $j * $pitch + $sd / 2.0}]
-            set c1 [expr {$cx - $cut / 2.0}]
-            set c2 [expr {$cx + $cut / 2.0}]
-            rect ndc $c1 [expr {$y0 + $end}] $c2 [expr {$top - $end}]
-            rect li $c1 [expr {$y0 + $li_end}] $c2 [expr {$top - $li_end}]
-            rect mcon $c1 [expr {$y0 + $end}] $c2 [expr {$top - $end}]
-            if {$j % 2 == 0} {
-                set m1 [expr {$cx - $strapped / 2.0}]
-                set m2 [expr {$cx + $strapped / 2.0}]
-                rect via1 $m1 [expr {$y0 + $end}] $m2 [expr {$top - $end}]
-                rect metal1 $m1 [expr {$y0 + $end - $metal_end}] $m2 [lindex $top_bus 1]
-                rect metal2 $m1 [expr {$y0 + $end - $strap_end}] $m2 [lindex $top_bus 1]
-            } else {
-                set m1 [expr {$cx - $strapped / 2.0}]
-                set m2 [expr {$cx + $strapped / 2.0}]
-                rect metal1 $m1 [lindex $bottom_bus 0] $m2 [expr {$top - $end + $metal_end}]
-                strip_to_met3 $cx {*}$bottom_bus [expr {$y0 + $end}] [expr {$top - $end}] $top_bus
+
+        # Runs of fingers, each its own diffusion, with a body tap between two runs. Within a
+        # run the strips alternate top bus, bottom bus, from a top-bus strip at its left.
+        set run_x $x0
+        set pc_runs {}
+        set taps [list [expr {$x0 - $tap_gap - $tap}]]
+        set runs [stack_runs $p]
+        foreach run $runs index [lsearch -all $runs *] {
+            if {$index > 0} {
+                lappend taps [expr {$run_x + $tap_gap}]
+                set run_x [expr {$run_x + [inner_tap_width]}]
             }
+            set run_right [expr {$run_x + [run_diffusion $run $length]}]
+            rect ndiff $run_x $y0 $run_right $top
+            stack_strips $run_x $run $pitch $sd $y0 $top $top_bus $bottom_bus
+
+            # gates, and their poly contact over the run alone: it keeps licon.9 from the taps
+            set gate_left [expr {$run_x + $sd}]
+            set gate_right [expr {$gate_left + ($run - 1) * $pitch + $length}]
+            for {set i 0} {$i < $run} {incr i} {
+                set gx [expr {$gate_left + $i * $pitch}]
+                rect poly $gx [expr {$y0 - [rule poly.8]}] [expr {$gx + $length}] $bar_top
+            }
+            set pc_x0 $gate_left
+            set pc_x1 $gate_right
+            if {$pc_x1 - $pc_x0 < $cut} {
+                set middle [snap [expr {($pc_x0 + $pc_x1) / 2.0}]]
+                set pc_x0 [expr {$middle - $cut / 2.0}]
+                set pc_x1 [expr {$middle + $cut / 2.0}]
+            }
+            rect pc $pc_x0 $pc_y0 $pc_x1 $pc_y1
+            lappend pc_runs [list $pc_x0 $pc_x1]
+            set run_x $run_right
         }
-        set strip $strapped
+        set strip [expr {max($cut + 2 * $side, [rule via.1a] + 2 * [rule via.4a])}]
         set strip_left [expr {$x0 + $sd / 2.0 - $strip / 2.0}]
         set strip_right [expr {$diff_right - $sd / 2.0 + $strip / 2.0}]
 
-        # gates and the poly contact bar above the diffusion
-        set gate_left [expr {$x0 + $sd}]
-        set gate_right [expr {$gate_left + ($fingers - 1) * $pitch + $length}]
-        set pc_x0 $gate_left
-        set pc_x1 $gate_right
-        if {$pc_x1 - $pc_x0 < $cut} {
-            set middle [snap [expr {($pc_x0 + $pc_x1) / 2.0}]]
-            set pc_x0 [expr {$middle - $cut / 2.0}]
-            set pc_x1 [expr {$middle + $cut / 2.0}]
-        }
-        set bar_top [expr {$pc_y1 + [rule licon.8]}]
-        for {set i 0} {$i < $fingers} {incr i} {
-            set gx [expr {$gate_left + $i * $pitch}]
-            rect poly $gx [expr {$y0 - [rule poly.8]}] [expr {$gx + $length}] $bar_top
-        }
+        # one poly bar and one li bar over every run's gate contact
+        set pc_x0 [lindex $pc_runs 0 0]
+        set pc_x1 [lindex $pc_runs end 1]
         rect poly [expr {$pc_x0 - [rule licon.8a]}] [expr {$pc_y0 - [rule licon.8]}] \
             [expr {$pc_x1 + [rule licon.8a]}] $bar_top
-        rect pc $pc_x0 $pc_y0 $pc_x1 $pc_y1
         rect li [expr {$pc_x0 - [rule li.5]}] $pc_y0 [expr {$pc_x1 + [rule li.5]}] $pc_y1
 
-        # body taps on both sides, joined by an li bar under the device
-        set tap_left [expr {$x0 - $tap_gap - $tap}]
+        # body taps at both ends and between runs, joined by an li bar under the device
+        set tap_left [lindex $taps 0]
         set tap_right [expr {$diff_right + $tap_gap}]
+        lappend taps $tap_right
         set bar_y1 [expr {$y0 + $li_end - [rule li.3]}]
         set bar_y0 [expr {$bar_y1 - [rule li.1]}]
-        foreach tx [list $tap_left $tap_right] {
+        foreach tx $taps {
             set c1 [expr {$tx + [rule licon.7]}]
             set c2 [expr {$c1 + $cut}]
             rect psd $tx $y0 [expr {$tx + $tap}] $top
@@ -322,6 +360,37 @@ namespace eval pontoon {
             }
         }
         return $island
+    }
+
+    # Contact rows, li and met1 strips of one run of fingers from x0. The strips that run to
+    # the top bus are strapped on met2 over their length, and those that run to the bottom
+    # bus on met3, so that no two neighbouring strips, a drain and a source, share a strap
+    # metal: a met2 strap on every strip would couple them twice as much.
+    proc stack_strips {x0 fingers pitch sd y0 top top_bus bottom_bus} {
+        set cut [rule licon.1]
+        set end [rule licon.5c]
+        set li_end [expr {$end - [rule li.5]}]
+        set metal_end [rule met1.5]
+        set strip [expr {max($cut + 2 * [rule met1.4], [rule via.1a] + 2 * [rule via.4a])}]
+        set strap_end [expr {[rule met2.5] - [rule met2.4]}]
+        for {set j 0} {$j <= $fingers} {incr j} {
+            set cx [expr {$x0 + $j * $pitch + $sd / 2.0}]
+            set c1 [expr {$cx - $cut / 2.0}]
+            set c2 [expr {$cx + $cut / 2.0}]
+            set m1 [expr {$cx - $strip / 2.0}]
+            set m2 [expr {$cx + $strip / 2.0}]
+            rect ndc $c1 [expr {$y0 + $end}] $c2 [expr {$top - $end}]
+            rect li $c1 [expr {$y0 + $li_end}] $c2 [expr {$top - $li_end}]
+            rect mcon $c1 [expr {$y0 + $end}] $c2 [expr {$top - $end}]
+            if {$j % 2 == 0} {
+                rect via1 $m1 [expr {$y0 + $end}] $m2 [expr {$top - $end}]
+                rect metal1 $m1 [expr {$y0 + $end - $metal_end}] $m2 [lindex $top_bus 1]
+                rect metal2 $m1 [expr {$y0 + $end - $strap_end}] $m2 [lindex $top_bus 1]
+            } else {
+                rect metal1 $m1 [lindex $bottom_bus 0] $m2 [expr {$top - $end + $metal_end}]
+                strip_to_met3 $cx {*}$bottom_bus [expr {$y0 + $end}] [expr {$top - $end}] $top_bus
+            }
+        }
     }
 
     # The strips that run to the bottom bus are strapped on met3, not met2, so that no two

@@ -33,6 +33,9 @@ set bad_cases {
     stack_draw_body_2122  switch_stack {-stack 1 -fingers 23 -width 1.835 -length 0.375 -gate_ohms 29406 -body_ohms 2122} P+poly.1a
     stack_draw_ds_2157    switch_stack {-stack 3 -fingers 13 -width 35.405 -length 0.485 -gate_ohms 66567 -body_ohms 18232 -ds_ohms 2157} P+poly.1a
     stack_draw_fingers_66 switch_stack {-stack 1 -fingers 66 -width 0.42 -length 0.16 -gate_ohms 10000 -body_ohms 10000} LU.2.1
+    stack_tap_zero        switch_stack {-tap_fingers 0}        -tap_fingers
+    stack_tap_garbled     switch_stack {-tap_fingers some}     -tap_fingers
+    stack_tap_runs_long   switch_stack {-fingers 140 -tap_fingers 68} LU.2.1
 
     ptap_width_small      ptap_ring    {-width 0.985}          -width
     ptap_height_small     ptap_ring    {-height 1.02}          -height
@@ -88,6 +91,7 @@ set edge_cases {
     stack_fingers_odd     switch_stack {-fingers 67}
     stack_fingers_65      switch_stack {-fingers 65 -length 0.16}
     stack_ohms_least      switch_stack {-gate_ohms 3515 -body_ohms 3515 -ds_ohms 3515}
+    stack_tap_runs        switch_stack {-fingers 140 -tap_fingers 67}
     ptap_least            ptap_ring    {}
     ptap_gap_inside       ptap_ring    {-gap 14.235}
     dnw_least             dnw_ring     {}

@@ -25,6 +25,21 @@ test netlist_stack_edge2 {check_netlist switch_stack_edge2 $stack_ports 1 0.42 0
 test netlist_stack_edge3 {check_netlist switch_stack_edge3 $stack_ports 1 0.42 0.15 1 2}
 test netlist_stack_edge4 {check_netlist switch_stack_edge4 $stack_ports 2 1.62 0.5 25 6}
 test netlist_stack_edge5 {check_netlist switch_stack_edge5 $stack_ports 2 0.42 0.15 1 6}
+test netlist_stack_edge6 {check_netlist switch_stack_edge6 $stack_ports 2 2.0 0.15 21 4}
+test netlist_stack_arm   {check_netlist switch_stack_arm   $stack_ports 3 16.0 0.15 36 9}
+
+# edge6 has runs of 8, 8 and 5 fingers between its body taps, so 9 + 9 + 6 = 24 strips of
+# 0.28 x 2 um over 21 fingers: 24 / 42 of a strip a finger on each side
+test netlist_stack_edge6_junctions {
+    set netlist [read_netlist [file join $project build netlist switch_stack_edge6.spice]]
+    foreach device [dict get $netlist devices] {
+        lassign $device model w l m ad as pd ps
+        set area [expr {24.0 / 42 * 0.28 * 2.0}]
+        set perimeter [expr {24.0 / 42 * 2 * (0.28 + 2.0)}]
+        expect {abs($ad - $area) < 1e-3 && abs($as - $area) < 1e-3} "area AD $ad AS $as, not $area"
+        expect {abs($pd - $perimeter) < 1e-2 && abs($ps - $perimeter) < 1e-2} "perimeter PD $pd PS $ps, not $perimeter"
+    }
+}
 foreach set {min mid big} {
     test netlist_ptap_$set [list check_netlist ptap_ring_$set {D G S VSS} 1 0.42 0.15 1 0]
     test netlist_dnw_$set [list check_netlist dnw_ring_$set {D G S B NW} 1 0.42 0.15 1 0]

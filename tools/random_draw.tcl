@@ -36,11 +36,14 @@ proc draw_ohms {} {
 }
 
 proc draw_switch_stack {} {
-    set p [list -stack [draw_whole 1 4] -fingers [draw_whole 1 80] \
+    set p [list -stack [draw_whole 1 4] -fingers [draw_whole 1 160] \
         -width [draw_size 0.42 40] -length [draw_size 0.15 0.5] \
         -gate_ohms [draw_ohms] -body_ohms [draw_ohms]]
     if {rand() >= 0.25} {
         lappend p -ds_ohms [draw_ohms]
+    }
+    if {rand() >= 0.5} {
+        lappend p -tap_fingers [draw_whole 1 40]
     }
     return $p
 }

@@ -62,8 +62,9 @@ N stacked nfet_01v8 in one deep n-well, each device in its own p-well island wit
 | `-length` | um | 0.15 | 0.15 or more | poly.1a |
 | `-gate_ohms`, `-body_ohms` | ohm | none | 3515 or more (a body at least 0.35 um long) | P+poly.1a |
 | `-ds_ohms` | ohm | none (no resistor) | 3515 or more | P+poly.1a |
+| `-tap_fingers` | fingers | none (taps at the two ends only) | 1 or more: a body tap between every run of this many fingers, each run within LU.2.1 of a tap | LU.2.1 |
 
-Sets: `min` (1 x 1 x 0.42 um), `mid` (2 x 4 x 2 um), `big` (3 x 10 x 32 um, 25 kohm, extracted with wire resistance), and the regression sets `edge1` (a random set whose resistor column fell on half a grid step), `edge2` (65 fingers at L 0.16, the most that LU.2.1 allows), `edge3` (the `min` device with 3515 ohm resistors, the smallest accepted), `edge4` (a random set whose long drain-source resistor reached past its island) and `edge5` (the same with the shortest gate and body resistors on a one-finger device).
+Sets: `min` (1 x 1 x 0.42 um), `mid` (2 x 4 x 2 um), `big` (3 x 10 x 32 um, 25 kohm, extracted with wire resistance), and the regression sets `edge1` (a random set whose resistor column fell on half a grid step), `edge2` (65 fingers at L 0.16, the most that LU.2.1 allows), `edge3` (the `min` device with 3515 ohm resistors, the smallest accepted), `edge4` (a random set whose long drain-source resistor reached past its island), `edge5` (the same with the shortest gate and body resistors on a one-finger device) and `edge6` (runs of 8, 8 and 5 fingers between body taps). `arm` is the SP4T's series arm, three devices of 36 x 16 um (`doc/sp4t_sizing.md`).
 
 ### ptap_ring
 
@@ -172,6 +173,8 @@ From `signoff run signoff/primitives.toml` on this machine, after the low-loss d
 | switch_stack_edge3 | 175.52 | 31.09 |
 | switch_stack_edge4 | 1420.5 | 377.2 |
 | switch_stack_edge5 | 297.73 | 65.71 |
+| switch_stack_edge6 | 860.28 | 237.0 |
+| switch_stack_arm | 2752.3 | 1190.6 |
 | ptap_ring_min | 5.46 | 0.59 |
 | ptap_ring_mid | 121.54 | 0.46 |
 | ptap_ring_big | 3937.6 | 0.46 |
