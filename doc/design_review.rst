@@ -100,8 +100,15 @@ not covered here.
        insertion loss.
      - low
      - The budget uses 61 fF an off arm and 3 to 4.5 ohm of contact and wiring resistance an arm.
-     - Comes with the sizing program (step 4). Row S2 below shows the extracted wiring is higher
-       than that budget.
+       The sizing program now models the wiring by part with the kit's corner and temperature
+       scaling, the island junctions through the shared deep n-well, and the bias resistors'
+       RF conductance. Its off series arm at ss, 125 C is 184 fF at 576 um (the kit's junction
+       counted as Magic extracts it), three times the plan's 61 fF.
+     - ``tests/test_sizing.tcl`` holds the program to a hand case (10 ohm in series, 0.3 pF
+       shunt, 2 GHz; a halved C is 0.034 dB away, a doubled R or an inverted sign further).
+       ``doc/sp4t_sizing.md`` sets its nine points beside eight extracted arms
+       (``design/sp4t_arms/table.sh``): it reads 0.13 to 0.15 dB less loss, which the p-well's
+       resistance accounts for (row S11).
    * - R12
      - kT/C 10 dB under quantisation noise asks for 13 pF and a 100 MHz OTA.
      - low
@@ -130,12 +137,12 @@ not covered here.
        and one series arm alone lost 1.7 dB at 1.9 GHz.
      - high
      - Source and drain strips were widened to 0.26 um and strapped on met2: 15.5 ohm and 1.5 dB.
-       ``doc/stack_wiring.md`` splits the rest: about 0.8 ohm of licon a 320 um device is fixed,
-       20 x 16 um fingers give 12.3 ohm, and the inter-device buses are the next part. The finger
-       shape and bus width are chosen at the sizing step (step 4); the big set keeps the plan's
-       10 x 32 um until then.
-     - ``make timing`` prints the arm's gain at 15 dBm; the DC on-resistance runs are in
-       ``doc/stack_wiring.md``. The insertion loss row comes with steps 4 and 5.
+       Then the buses became 2.9 um of met1, met2 and met3, a shared bus one piece across both
+       devices: at 3 x 30 x 16 um the wiring fell from 4.50 to 2.78 ohm at tt (with the straps
+       of row S9). Fingers stay at 16 um; the big set keeps the plan's 10 x 32 um.
+     - ``make -C design/wiring`` (``doc/stack_wiring.md``, each drawing tried). The switch of
+       eight extracted arms at the nine points is in ``doc/sp4t_sizing.md``; the insertion loss
+       row itself comes with the switch's layout.
    * - S3
      - A seeded draw of 16 random legal ``switch_stack`` sets gave five cells that failed DRC or
        LVS. The resistor column's x was an unsnapped midpoint, so with an odd finger count and a
@@ -206,3 +213,68 @@ not covered here.
        apart.
      - Regression set ``mim_array_edge1`` (1.47 um, A 1 and B 9), judged by ``signoff run``.
        After the fix, seeds 7 (12 sets) and 8 (16 sets) of ``mim_array`` were all clean.
+   * - S9
+     - The D and S strips of each device, a drain beside a source 0.17 um away on both met1 and
+       met2, couple 0.29 fF/um across every device of the stack, which nearly doubles the off
+       capacitance of an arm.
+     - high
+     - The strips that run to the top bus are strapped on met2 and those that run to the bottom
+       bus on met3 through via stacks every 2 um, so neighbours share no strap metal: 0.249 fF/um
+       with 2.78 ohm at 480 um. Dropping every strap gave 0.172 fF/um but 4.68 ohm.
+     - ``make -C design/wiring`` (coupling column), ``doc/stack_wiring.md``.
+   * - S10
+     - Magic's extracted wiring resistors have neither the kit's resistor corner nor a
+       temperature coefficient, so the switch on Magic's netlist reads optimistic at the slow,
+       hot point: 1.272 against 1.408 dB at ss, 1.62 V, 125 C for the chosen arms.
+     - high
+     - ``design/sp4t_arms`` extracts at each point with every wiring layer and contact scaled by
+       the kit's corner value and temperature law. The signed-off row will run on such a netlist
+       through ``extracted``, trusted through the check of R14.
+     - ``design/sp4t_arms/table.sh``, ``doc/sp4t_sizing.md`` ("What the signed-off figure
+       contains"). The check of R14 and the switch's configuration come with its layout.
+   * - S11
+     - The p-well under each device is resistive, and its junctions to the drain and source and
+       its capacitance to the deep n-well make each arm terminal a lossy shunt (about 60 fF and
+       200 uS at 2170 MHz, ss, 125 C). It costs 0.141 dB of insertion loss, which the sizing
+       program's pure-capacitance island branch leaves out.
+     - high
+     - Measured, not mended: with the body nets' resistors shorted the switch reads 1.267 dB
+       against 1.408 dB, and the program 1.261 dB. Body taps every 6 or 10 fingers
+       (``-tap_fingers``) raised the loss to 1.468 and 1.451 dB at 480 um, because each tap adds
+       junction and island area. The arms miss their 1.30 dB target.
+     - ``doc/sp4t_sizing.md`` (attempts and what limits the loss).
+   * - R14
+     - Our own reduced extraction could drop the metal coupling and still hold half of Magic's
+       capacitance, signing off a better loss.
+     - high
+     - As the plan: the reduced or scaled netlist is trusted only through ``sp`` at the nine
+       points against Magic's netlist with the same resistor scaling (within 0.05 dB), each
+       device's coupling at least 95% of Magic's, and a planted fault that removes the coupling.
+     - Comes with the switch's configuration and layout (later issue). The scaled netlists of
+       ``design/sp4t_arms`` keep all of Magic's capacitance (1001.68 fF before and after).
+   * - R15
+     - The switch's benches and faults overrun the CI budget: 45 fault runs, and P1dB staircases
+       of hundreds of CPU seconds each.
+     - high
+     - Short P1dB form by levels, 45 fault runs counted in the budget.
+     - ``doc/ci_time.md`` (SP4T budget, measured P1dB cost on schematic and extracted arms).
+   * - R16
+     - Smaller bias resistors cost insertion loss.
+     - high
+     - Measured with ``sp`` at ss, 1.62 V, 125 C on 480 um arms
+       (``design/sp4t_arms/bias.sh``): 12.5 kohm costs 0.051 dB and 8.3 kohm 0.126 dB on the
+       extracted switch (0.109 and 0.211 dB on the schematic). Larger ones cost too on the
+       extracted switch (50 kohm +0.030 dB, 100 kohm +0.102 dB). The resistors stay at 25 kohm.
+     - ``doc/sp4t_sizing.md`` (attempts table).
+   * - R17
+     - The wiring budget sat below the contact floor with no margin.
+     - medium
+     - Targets of 1.30 dB for the arms and 0.10 dB for routing. The arms reach 1.408 dB, so the
+       target is missed (row S11); the licon floor is about 2.1 ohm an arm at ss, 125 C.
+     - ``doc/sp4t_sizing.md``.
+   * - R18
+     - A layout fault run on a copy would meet a reduced netlist built from the unpatched layout.
+     - medium
+     - Each layout fault's build remakes the extraction and reduction in its copy.
+     - Comes with the reduced extraction and the switch's layout faults (later issue).
+

@@ -34,6 +34,22 @@ proc scratch {name} {
     return $folder
 }
 
+# Runs a command; returns its exit code and what it printed. A command that cannot start at
+# all is an error, never an exit code.
+proc run_command {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] ne "CHILDSTATUS"} {
+            error "[file tail [lindex $args 0]] did not run: $output"
+        }
+        set code [lindex $error 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
 # Runs a Magic Tcl script with the library loaded, in batch; returns what it printed
 proc run_magic {folder script} {
     global project env

@@ -4,15 +4,7 @@
 proc centroid_run {args} {
     global project
     set script [file join $project layout check centroid.tcl]
-    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            error "centroid check did not run: $output"
-        }
-        set code [lindex $error 2]
-    }
+    lassign [run_command tclsh $script {*}$args] code output
     return [list $code [lsearch -all -inline -glob [split $output \n] "centroid: *"]]
 }
 

@@ -8,15 +8,7 @@ proc run_ring_check {args} {
     }
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set script [file join $project layout check ring_check.tcl]
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script {*}$args < /dev/null 2>@1} output options]
-    set code 0
-    if {$status} {
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            error "ring check did not run: $output"
-        }
-        set code [lindex $error 2]
-    }
+    lassign [run_command magic -dnull -noconsole -rcfile $rc $script {*}$args < /dev/null] code output
     return [list $code [lsearch -all -inline -glob [split $output \n] "ring_check: *"]]
 }
 

@@ -2,9 +2,7 @@
 
 proc run_runner {args} {
     global project
-    set status [catch {exec tclsh [file join $project tests run.tcl] {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $status $output]
+    return [run_command tclsh [file join $project tests run.tcl] {*}$args]
 }
 
 # The sample suite's clobbers_runner sets the names of the runner's own variables, which

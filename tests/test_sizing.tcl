@@ -10,16 +10,7 @@ proc sizing_case {name} {
 # Runs the program as a command; returns its exit code and what it printed
 proc run_sizing {args} {
     global project
-    set status [catch {exec tclsh [file join $project design sp4t_sizing.tcl] {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            error "sp4t_sizing did not run: $output"
-        }
-        set code [lindex $error 2]
-    }
-    return [list $code $output]
+    return [run_command tclsh [file join $project design sp4t_sizing.tcl] {*}$args]
 }
 
 # R = 10 ohm in series from port 1 to port 2, C = 0.3 pF from port 2 to ground, 2 GHz, 50 ohm.

@@ -1,6 +1,8 @@
 # SP4T arm sizing
 
-Each arm of the switch is a `switch_stack` of three nfet_01v8 (L 0.15) with 16 um fingers and 25 kohm gate, body and drain-source resistors. With the wiring of the first drawing the sizing program picks 30 fingers (480 um) a device for the series arms, 8 fingers (128 um) for the shunt arms and 2.4 um buses. It predicts a worst insertion loss of 1.49 dB, a worst isolation of 28.5 dB and a worst |S11| of -10.9 dB, all at ss, 1.62 V, 125 C. That misses the arms' target of 1.30 dB (R17) by 0.19 dB, though it meets the 1.5 dB row. With the wiring and coupling of the kept drawing (`doc/stack_wiring.md`) the best series width is 512 um, and the worst loss falls to 1.43 dB. With Magic's linear well capacitance in place of the kit's junctions, which is what signoff's extraction will carry, the kept drawing reads 1.29 dB.
+Each arm of the switch is a `switch_stack` of three nfet_01v8 (L 0.15) with 16 um fingers and 25 kohm gate, body and drain-source resistors, drawn as `doc/stack_wiring.md` describes. We chose series devices of 36 fingers (576 um) and shunt devices of 5 fingers (80 um), the `switch_stack_arm` set. Eight extracted arms assembled as the switch, with their wiring resistance set for each point's resistor corner and temperature, give a worst insertion loss of 1.408 dB at ss, 1.62 V, 125 C, a worst isolation of 27.3 dB and a worst |S11| of -12.4 dB. That meets the 1.5 dB row by 0.09 dB but misses the arms' target of 1.30 dB (R17), which was to leave 0.10 dB for the switch's RF routing and 0.10 dB of margin. The attempts and what limits the loss are below.
+
+The sizing program alone first chose 480 um and 128 um. With the wiring and coupling of the present drawing it predicts a worst loss of 1.261 dB for the chosen sizes, 0.147 dB under the extracted arms, a gap that the p-well's resistance explains (below). Everything under "Device figures" to "Predicted figures" is the program's view.
 
 The figures come from two steps. An ngspice deck gives the device's figures per um of width at the nine points, and a Tcl program builds the switch from them and from a wiring model, solves it as a network and picks the sizes. The program's network agrees with an ngspice deck of the same switch built from the kit's devices within 0.02 dB of insertion loss at every point.
 
@@ -120,9 +122,67 @@ Every worst figure falls at ss, 1.62 V, 125 C. Isolation and |S11| meet their ro
 
 The program also prints the worst loss with one thing changed. For the first drawing, halving the metal coupling gives 1.400 dB, removing it 1.316 dB, halving the licon part (a second column, whose junction capacitance is not counted) 1.386 dB, and both halvings together 1.295 dB. For the kept drawing the same rows read 1.341, 1.262, 1.326 and 1.242 dB. So with the kit's junctions the 1.30 dB target needs about half the coupling and half the licon of today's drawings.
 
+## Extracted-arm switch
+
+`design/sp4t_arms/table.sh` builds the series and shunt cells, extracts them with `signoff extract` (parasitics "rc"), assembles the switch from eight of them with throw 1 selected and runs ngspice `sp` over 925 to 2170 MHz at the nine points (`design/sp4t_arms/README.md`). Its "scaled" netlists are extracted at each point with a copy of Magic's technology file in which every wiring layer and contact carries the kit's resistor corner and temperature law, so each extracted resistor follows its own layer. At ss, 125 C that takes the series arm's wiring from 2.79 to 4.44 ohm (480 um). "Extracted" is `signoff extract` as installed, with Magic's typical values at every point, and "schematic" the devices alone as `switch_stack` emits them.
+
+Chosen sizes, 3 x 576 um series and 3 x 80 um shunt arms (`SERIES="-stack 3 -fingers 36 -width 16.0 ..." SHUNT="-stack 3 -fingers 5 -width 16.0 ..." design/sp4t_arms/table.sh`), beside the sizing program at the same sizes with Magic's linear wells (`tclsh design/sp4t_sizing.tcl -table build/sizing/device_fom_linear.txt -drawing kept -series 36 -shunt 5`):
+
+| point | IL scaled | IL extracted | IL schematic | IL program | isolation scaled / program | S11 scaled / program |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 0.953 | 0.976 | 0.426 | 0.813 | 31.23 / 31.26 | -13.17 / -13.18 |
+| tt, 1.8 V, 27 C | 1.057 | 1.057 | 0.502 | 0.914 | 30.12 / 30.16 | -13.05 / -13.03 |
+| tt, 1.8 V, 125 C | 1.198 | 1.160 | 0.601 | 1.047 | 28.81 / 28.90 | -12.81 / -12.74 |
+| ss, 1.62 V, -40 C | 1.127 | 1.051 | 0.481 | 0.995 | 29.28 / 28.51 | -12.87 / -12.42 |
+| ss, 1.62 V, 27 C | 1.238 | 1.135 | 0.559 | 1.102 | 28.41 / 27.67 | -12.72 / -12.25 |
+| ss, 1.62 V, 125 C | 1.408 | 1.272 | 0.678 | 1.261 | 27.33 / 26.53 | -12.39 / -11.92 |
+| ff, 1.98 V, -40 C | 0.792 | 0.888 | 0.362 | 0.651 | 33.96 / 34.99 | -13.48 / -14.02 |
+| ff, 1.98 V, 27 C | 0.938 | 1.015 | 0.483 | 0.792 | 31.69 / 32.72 | -13.37 / -13.85 |
+| ff, 1.98 V, 125 C | 1.087 | 1.139 | 0.596 | 0.936 | 30.05 / 31.07 | -13.16 / -13.58 |
+
+Insertion loss is the worst over the band (always at 2170 MHz), isolation the worst off throw at 2170 MHz, |S11| the worst over the band, all in dB. The worst of every column falls at ss, 1.62 V, 125 C.
+
+The program reads 0.13 to 0.15 dB less loss than the scaled extracted arms at every point, more than the 0.1 dB the plan allows, and the cause was found. An extracted arm's drain and source each carry about 60 fF and 200 to 235 uS to AC ground at 2170 MHz (ss, 125 C), against 0.5 fF and about 100 uS in the schematic (one arm between two 50 ohm ports, admittances from `sp`). The path runs through the device's junctions into its p-well island, whose sheet resistance Magic extracts, and from the island through its capacitance to the deep n-well, which the n-well's 282 fF to the substrate holds near ground. The program's island branch is a pure capacitance. With every resistor inside the three body nets of the extracted arms set to 1 mohm, the switch at ss, 125 C reads 1.267 dB, 0.006 dB from the program's 1.261 dB, and |S11| -11.74 dB (program -11.92 dB). So the p-well's resistance costs 0.141 dB, and the program, which leaves it out, is that much optimistic. Its isolation stays 0.6 to 0.8 dB pessimistic at ss and 1 dB optimistic at ff, which the 7 dB of margin makes no matter; that difference was not traced. Shorting the n-well's resistance instead changed nothing (1.446 against 1.447 dB at 480 um).
+
+### Attempts at 1.30 dB
+
+Every figure is the scaled extracted switch's worst insertion loss, at ss, 1.62 V, 125 C, from `design/sp4t_arms/table.sh` or `bias.sh` with the sizes named.
+
+| attempt | worst IL | isolation | S11 |
+|---|---|---|---|
+| first drawing, 480 um series, 120 um shunt | 1.626 dB | 28.74 dB | -12.85 dB |
+| first drawing, 320 um series | 1.838 dB | 31.90 dB | -13.80 dB |
+| present drawing (met2 and met3 straps, 2.9 um buses), 480 um, 120 um | 1.447 dB | 29.57 dB | -13.19 dB |
+| 320 um, 120 um | 1.705 dB | 32.68 dB | -14.20 dB |
+| 640 um, 120 um | 1.410 dB | 27.40 dB | -11.73 dB |
+| 480 um, 80 um | 1.445 dB | 28.72 dB | -13.27 dB |
+| 576 um, 80 um (chosen) | 1.408 dB | 27.33 dB | -12.39 dB |
+| 480 um, gate and body resistors 12.5 kohm | 1.498 dB | | |
+| 480 um, 8.3 kohm | 1.573 dB | | |
+| 480 um, 50 kohm | 1.477 dB | | |
+| 480 um, 100 kohm | 1.549 dB | | |
+| 480 um, 120 um, a body tap every 10 fingers | 1.451 dB | 29.70 dB | -12.58 dB |
+| 480 um, 120 um, a body tap every 6 fingers | 1.468 dB | 28.87 dB | -12.17 dB |
+
+What limits the loss at ss, 1.62 V, 125 C, for the chosen sizes:
+
+- The devices alone give 0.678 dB.
+- The wiring, the p-well and the metal coupling at Magic's typical values take the extracted switch to 1.272 dB. The resistor corner and 125 C raise the wiring by about 1.6 times and add 0.136 dB more, to 1.408 dB. The licon column alone is about 2.1 ohm of the arm's wiring there (1.28 ohm at 576 um by geometry, times 1.63 for the high corner's rcn).
+- The p-well's resistance under the devices costs 0.141 dB. More body taps inside the device shorten that path, but each tap breaks the diffusion, adds junction and island area, and the loss rose rather than fell.
+- Wider series devices stop paying at about 576 um, where the three off arms' capacitance at RFC outweighs the falling on resistance; the shunt width barely matters.
+- Larger bias resistors lower the schematic's loss but raise the extracted switch's, because their longer bodies widen the islands; smaller ones cost what R16 expected.
+
+Not tried: a second licon column (about 1 ohm an arm less at the high corner, for more junction capacitance), moving the bias resistors out of the islands, the p-well's resistance reduced by strapping the body taps in metal, and low-threshold devices.
+
+### What the signed-off figure contains
+
+The switch's insertion loss row will be judged by signoff on Magic's extraction, whose wiring resistors carry Magic's typical values at every corner and temperature. On these arms that reads 1.272 dB at ss, 1.62 V, 125 C against 1.408 dB with the kit's corner and temperature, 0.136 dB optimistic, so a switch that passes on Magic's netlist with less margin than that can fail in silicon. Two ways close it: our own extracted netlist given to signoff through `extracted = "path"`, whose wiring resistors follow the kit's corner parameters and temperature law as the scaled netlists here do, or a `tool:` row for the insertion loss with the scaled run standing in as our own check. We take the first, because `design/sp4t_arms` already writes such netlists from Magic itself, each matching the schematic and holding all of Magic's capacitance. It is trusted only through an own check that comes with it (R14): `sp` at the nine points on it and on Magic's netlist with the same resistor scaling applied to both, within 0.05 dB, each device's coupling at least 95% of Magic's, and a planted fault that removes the coupling. Each layout fault must rebuild it in its copy (R18). That check and the switch's configuration come with the switch's schematic and layout, in a later issue.
+
+Two things that the extraction itself leaves out stay outside both netlists. Magic's well capacitance is linear and about a third of the kit's junction at reverse bias: with the kit's junctions the sizing program reads 0.14 dB more loss (1.427 against 1.289 dB at 512 um). And the bias resistors carry no temperature coefficient in ngspice 45 (about 0.03 dB). Both raise the loss that silicon would show above any figure here, so the margin to the 1.5 dB row at ss, 125 C is smaller than 0.09 dB, and may be none.
+
 ## Open points
 
-- The plan's extracted stacks (first drawing, 0.8 um buses, Magic's fixed wiring values) give 1.74, 1.54 and 1.56 dB at 320, 480 and 640 um. With Magic's linear wells and the kit's wiring scaling, the program gives 1.77, 1.53 and 1.53 dB for the same widths. The plan puts the wiring scaling at 0.1 to 0.2 dB at ss, 125 C, so the program likely reads 0.1 to 0.2 dB below an extracted arm. The extracted-arm runs have to settle where that comes from.
+- The program leaves out the p-well's resistance, which the extracted arms carry (0.14 dB at ss, 125 C, above).
 - The kept drawing's split by part is estimated from two totals. Its coupling and wiring come from the 480 um cell, and the program assumes that both hold at 512 um.
 - The bus fit rests on two stacks with different finger widths (10 x 32 and 20 x 16 um).
 - Junction areas and perimeters scale linearly with W from `switch_stack_big`, which overstates the deep n-well's perimeter for wide devices.
