@@ -23,8 +23,10 @@ not covered here.
      - Arms of about ten fingers of 32 um, gate and body resistors of 20 to 30 kohm, a six-level
        P1dB staircase and IIP3 tones 20 MHz apart in CI. The big stack is drawn that way.
      - ``make timing``: one 100 ns transient at 1.9 GHz on the extracted big stack, recorded in
-       ``doc/ci_time.md``. The switch's own budget is measured at the sizing step (step 4) and the
-       switch layout (step 5).
+       ``doc/ci_time.md``. At the sizing step a five-level P1dB staircase of the whole switch took
+       141 CPU-s on schematic arms and 2315 CPU-s on Magic's rc arms (``design/sp4t_cost``), so
+       the transients fit only on the reduced extraction with a three-level short form; the
+       budget table is in ``doc/ci_time.md``. Measured again when the switch's benches land.
    * - R2
      - An uncaught fault fails under the wildcard ``sp4t:*``, so a later regression would end
        SIGNOFF OPEN and pass CI.

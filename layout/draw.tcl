@@ -58,19 +58,6 @@ namespace eval pontoon {
         rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
     }
 
-    # li to met1 through an mcon column, met1 wider by met1.4 on the sides and met1.5 at the ends
-    proc mcon_column {x1 y1 x2 y2} {
-        rect li $x1 $y1 $x2 $y2
-        rect mcon $x1 $y1 $x2 $y2
-        set side [rule met1.4]
-        set end [rule met1.5]
-        if {$x2 - $x1 >= $y2 - $y1} {
-            rect metal1 [expr {$x1 - $end}] [expr {$y1 - $side}] [expr {$x2 + $end}] [expr {$y2 + $side}]
-        } else {
-            rect metal1 [expr {$x1 - $side}] [expr {$y1 - $end}] [expr {$x2 + $side}] [expr {$y2 + $end}]
-        }
-    }
-
     # met1 to met2 through a via1 array; Magic's via1 area carries its own border of via.4a
     proc via1_box {x1 y1 x2 y2} {
         rect via1 $x1 $y1 $x2 $y2

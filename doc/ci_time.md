@@ -32,6 +32,38 @@ This is the figure that the switch's CI budget is planned from (design review R1
 
 The 10 ps step changed the output amplitude at 1.9 GHz by 0.001 dB against 5 ps, so benches can use 10 ps.
 
-## What it means for the switch
+## The switch's benches
 
-The rc-extracted arm has 30 transistors and about 700 wiring resistors, and the switch has eight such arms. If the cost grows with the arm count, one simulated ns of the whole switch costs about 1.8 s (rc, 10 ps). The short P1dB staircase of the plan (five bias time constants of 20 ns, then six levels of three each, 460 ns) would take about 14 CPU minutes a run, and its nine corner and temperature runs about two CPU hours. That alone is over the 80-minute budget. The budget does not close on Magic's rc extraction of eight arms. The choice is made at the sizing step (step 4): fewer or wider fingers, gate and body time constants under 20 ns, or signing off the RF benches on our own finger-merged extraction through `extracted`, as the plan allows. The scaling by arm count is an estimate from one arm and is measured on the switch before step 5 lands.
+Measured for the sizing step on the switch of eight arms, throw 1 selected, one thread a run, on the eight-core machine shared with other jobs (so CPU figures, not wall). The arms are 3 x 30 x 16 um series and 3 x 8 x 15 um shunt stacks of the present drawing with 25 kohm resistors.
+
+| run | netlist | CPU |
+|---|---|---|
+| `sp`, 84 frequencies, one point (`design/sp4t_arms`) | Magic rc arms | 4 to 5 s |
+| P1dB staircase of five levels (0, 15, 17, 19, 21 dBm), tt, 27 C (`design/sp4t_cost`) | schematic arms, 10 ps step | 141 s |
+| the same | schematic arms, 5 ps step | 252 to 334 s |
+| the same | Magic rc arms, 10 ps step | 2315 s |
+| the same | Magic rc arms, 5 ps step | 3625 s |
+
+The staircase settles from the operating point and holds each level for three of the slowest bias time constants, which are the series arm's middle nodes at 23 ns (schematic) and 26 ns (rc). The rc arms cost 16 times the schematic at 10 ps, as the single arm did. Their small-signal gain at 1.9 GHz is -1.003 dB and the gain falls 0.56 dB by 21 dBm, so P1dB is above 21 dBm at this point.
+
+The step matters above 17 dBm. On the schematic arms the small-signal and 15 dBm gains agree within 0.01 dB from 10 ps down to 2.5 ps, but with ngspice's default tolerances the 19 and 21 dBm levels moved by up to 1 dB as the step shrank; with reltol 1e-4 the 5 ps run agrees with 10 ps within 0.01 dB at every level. The short form must therefore carry reltol 1e-4, and we keep its top level where the steps agree.
+
+### Budget of the switch in CI
+
+| runs on the switch's netlist | count | CPU each, measured | CPU |
+|---|---|---|---|
+| sp | 9 | 5 s (rc arms) | under 1 min |
+| faults re-running sp (width, two port swaps, dB sign) | 36 | 5 s | 3 min |
+| p1db short form | 9 | 141 s schematic, 2315 s rc arms | 21 min schematic, 5.8 h rc arms |
+| fault re-running p1db (stack of two) | 9 | as p1db | as p1db |
+| switching, 500 ns window | 9 | not run; about one p1db a run by its length | |
+| iip3 short form (stretch, 3 corners) | 3 | not run | |
+| fault builds: layout, DRC, LVS, extraction | 2 | about 2 min | 4 min |
+
+The `sp` runs and their faults fit with room to spare on Magic's rc arms. The transients do not: nine P1dB runs on Magic's rc arms take 5.8 CPU hours, and the stack fault as many again, against 45 CPU minutes for all of the switch. Even on schematic-speed netlists, P1dB, its fault and the switching runs come to about an hour. What makes it fit, each still to be measured where it is built:
+
+- the switch's transients run on our own reduced extraction through `extracted` (R14), which has to come within about twice the schematic's cost, where Magic's rc arms are 16 times it;
+- the short form drops to three levels (small signal, 15 dBm and 17 dBm, a lower bound when the gain has not fallen 1 dB), which the 15 dBm row needs, at 10 ps with reltol 1e-4, about 60% of the five-level run;
+- the bias time constants stay where they are: the 25 kohm resistors give the least loss (R16), and 12.5 kohm would halve the settling for 0.05 dB.
+
+With both, a P1dB run is about 170 s and the nine runs and the stack fault about 50 CPU minutes, still over the switch's 45-minute share, so the switching bench has to settle from the operating point of the state it leaves rather than from a staircase. This is the budget that the switch's benches are written against.
