@@ -232,6 +232,6 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | `layout/check/` | the ring check and the centroid check |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
 | `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp` |
-| `design/` | studies: the junction P1dB runs, the wiring resistance runs, the mirror's gm/Id, the MiM unit against the kit's model |
+| `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |
