@@ -393,9 +393,8 @@ namespace eval pontoon {
         }
     }
 
-    # The strips that run to the bottom bus are strapped on met3, not met2, so that no two
-    # neighbouring strips share a strap metal. met1 reaches the met3 strap through a stack of
-    # via1 and via2 on a met2 pad every strap_pitch along the contacts; the pads are as
+    # The met3 strap of a bottom-bus strip. met1 reaches it through a stack of via1 and via2
+    # on a met2 pad every strap_pitch along the contacts; the pads are as
     # narrow as a via2 allows, so that they keep met2.2 from the met2 straps beside them. The
     # lowest pad runs down into the bottom bus's met2, and the strap stops met3.2 short of
     # the top bus's met3.
