@@ -26,8 +26,8 @@ test sizing_hand_case {
     set s [sizing::sparams {{R in out 10.0} {C out 0 0.3e-12}} {in out} 2e9]
     set s21 [sizing::db [lindex $s 1]]
     set s11 [sizing::db [lindex $s 0]]
-    expect {abs($s21 - -0.8735) < 0.005} "|S21| is $s21 dB, by hand -0.8735 dB"
-    expect {abs($s11 - -18.919) < 0.005} "|S11| is $s11 dB, by hand -18.919 dB"
+    expect {abs($s21 - -0.8735) < 0.005} "|S21| is $s21 dB, worked out above -0.8735 dB"
+    expect {abs($s11 - -18.919) < 0.005} "|S11| is $s11 dB, worked out above -18.919 dB"
 }
 
 # A tap of G from the mean of a node and ground loads that node with G / 4: 4 mS there is a
@@ -35,7 +35,7 @@ test sizing_hand_case {
 test sizing_tap {
     set s [sizing::sparams {{R in out 1e-6} {tap out 0 4e-3}} {in out} 1e9]
     set s21 [sizing::db [lindex $s 1]]
-    expect {abs($s21 - -0.2145) < 0.001} "|S21| is $s21 dB, by hand -0.2145 dB"
+    expect {abs($s21 - -0.2145) < 0.001} "|S21| is $s21 dB, worked out above -0.2145 dB"
 }
 
 test sizing_table_reads {

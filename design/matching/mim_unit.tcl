@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # The mid array's one-unit group A between its plates, extracted, against the kit's model
-# by hand: tclsh design/matching/mim_unit.tcl, from the project's root after make layout
+# formula: tclsh design/matching/mim_unit.tcl, from the project's root after make layout
 
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set side 4.0
