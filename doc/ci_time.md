@@ -60,10 +60,10 @@ The step matters above 17 dBm. On the schematic arms the small-signal and 15 dBm
 | iip3 short form (stretch, 3 corners) | 3 | not run | |
 | fault builds: layout, DRC, LVS, extraction | 2 | about 2 min | 4 min |
 
-The `sp` runs and their faults fit with room to spare on Magic's rc arms. The transients do not: nine P1dB runs on Magic's rc arms take 5.8 CPU hours, and the stack fault as many again, against 45 CPU minutes for all of the switch. Even on schematic-speed netlists, P1dB, its fault and the switching runs come to about an hour. What makes it fit, each still to be measured where it is built:
+The five faults re-run their rows at the nine points, 45 fault runs: 36 of `sp` and 9 of P1dB. The `sp` runs and their faults fit with room to spare on Magic's rc arms. The transients do not: nine P1dB runs on Magic's rc arms take 5.8 CPU hours, and the stack fault as many again, against 45 CPU minutes for all of the switch. Even on schematic-speed netlists, P1dB, its fault and the switching runs come to about an hour. What makes it fit, each still to be measured where it is built:
 
 - the switch's transients run on our own reduced extraction through `extracted` (R14), which has to come within about twice the schematic's cost, where Magic's rc arms are 16 times it;
 - the short form drops to three levels (small signal, 15 dBm and 17 dBm, a lower bound when the gain has not fallen 1 dB), which the 15 dBm row needs, at 10 ps with reltol 1e-4, about 60% of the five-level run;
-- the bias time constants stay where they are: the 25 kohm resistors give the least loss (R16), and 12.5 kohm would halve the settling for 0.05 dB.
+- the bias time constants stay where they are. `design/sp4t_arms/bias.sh` measured the worst insertion loss at ss, 1.62 V, 125 C on the extracted 480 um switch as 1.447 dB at 25 kohm, 1.498 dB at 12.5 kohm, 1.573 dB at 8.3 kohm, 1.477 dB at 50 kohm and 1.549 dB at 100 kohm (about 30 CPU-s for the six `sp` runs and 50 for the three extractions), so 25 kohm gives the least loss (R16), and 12.5 kohm would halve the settling for 0.05 dB.
 
 With both, a P1dB run is about 170 s and the nine runs and the stack fault about 50 CPU minutes, still over the switch's 45-minute share, so the switching bench has to settle from the operating point of the state it leaves rather than from a staircase. This is the budget that the switch's benches are written against.
