@@ -4,20 +4,23 @@ CI must end within 60 minutes on a two-core machine. We hold its total CPU time 
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit d3e1b25, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run.
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2d0a39c, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. Other jobs shared the machine.
 
 | stage | wall | CPU |
 |---|---|---|
 | install (nothing was missing) | under 1 s | under 1 s |
-| `make layout` (14 cells: eight switch_stack, three ptap_ring, three dnw_ring) | 0.7 s | 0.7 s |
-| `tclsh tests/run.tcl` (81 tests) | 36.9 s | 36.9 s |
-| `make ring-check` (14 cells) | 1.0 s | 1.0 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex, 4 faults) | 44.6 s | 76.4 s |
-| whole `.ci/run` | 83.3 s | 115.1 s |
+| `make layout` (29 cells: ten switch_stack, three each of ptap_ring, dnw_ring, matched_pair and current_mirror, four mim_array) | 1.5 s | 1.5 s |
+| `tclsh tests/run.tcl` (168 tests) | 95.4 s | 95.2 s |
+| `make ring-check` (22 cells) | 2.0 s | 2.0 s |
+| `make centroid-check` (4 arrays) | 0.2 s | 0.1 s |
+| `signoff run signoff/primitives.toml` (drc, lvs, pex of 26 cells, three benches of which two run 30 mismatch samples, 4 faults) | 80.6 s | 148.1 s |
+| whole `.ci/run` | 179.7 s | 246.9 s |
 
-The run on two cores took 83 s, far under the 60-minute limit. The earlier run of commit 26e9289 on eight cores took 46 s for three cells and three faults.
+The run on two cores took three minutes, far under the 60-minute limit. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa).
 
-The tests are serial. Most of their time is Magic's start-up (five batch runs) and ngspice loading the kit's combined library five times.
+The tests are serial. Most of their time is Magic's start-up (nine batch runs) and ngspice loading the kit's combined library 14 times.
+
+Outside CI, `make random-sets` took 60 to 130 s for 16 sets of each of the first three primitives, and about 400 s for 16 switch stacks with body taps of up to 160 fingers, most of it in Magic's DRC.
 
 ## One transient on the extracted arm
 
