@@ -18,7 +18,7 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 
 
 The run on two cores took three minutes, far under the 60-minute limit. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa).
 
-The tests are serial. Most of their time is Magic's start-up (nine batch runs) and ngspice loading the kit's combined library 14 times.
+The tests are serial. Most of their time is Magic starting for each batch run and ngspice loading the kit's combined library for each deck.
 
 Outside CI, `make random-sets` took 60 to 130 s for 16 sets of each of the first three primitives, and about 400 s for 16 switch stacks with body taps of up to 160 fingers, most of it in Magic's DRC.
 
