@@ -24,7 +24,7 @@ not covered here.
        P1dB staircase and IIP3 tones 20 MHz apart in CI. The big stack is drawn that way.
      - ``make timing``: one 100 ns transient at 1.9 GHz on the extracted big stack, recorded in
        ``doc/ci_time.md``. At the sizing step a five-level P1dB staircase of the whole switch took
-       141 CPU-s on schematic arms and 2315 CPU-s on Magic's rc arms (``design/sp4t_cost``), so
+       141 CPU-s on schematic arms and 2037 CPU-s on Magic's rc arms (reltol 1e-4, 10 ps) (``design/sp4t_cost``), so
        the transients fit only on the reduced extraction with a three-level short form; the
        budget table is in ``doc/ci_time.md``. Measured again when the switch's benches land.
    * - R2

@@ -1,6 +1,10 @@
 #!/bin/bash
-# usage: run.sh cells | run.sh tau NETLIST | run.sh drift LEVEL_DBM CYCLES [MAX_STEP_PS]
-#   | [OPTIONS="reltol=1e-4" TAG=name] run.sh p1db NETLIST [MAX_STEP_PS]
+# usage:
+#   run.sh cells
+#   run.sh tau NETLIST
+#   [OPTIONS="reltol=1e-5" TAG=name] run.sh p1db NETLIST [MAX_STEP_PS]
+#   [OPTIONS="reltol=1e-5" TAG=name] run.sh drift LEVEL_DBM CYCLES [MAX_STEP_PS]
+#   run.sh device
 # NETLIST is schematic or rc
 set -euo pipefail
 
@@ -107,15 +111,22 @@ case ${1:-} in
 
   drift)
     level=$2 cycles=$3 step_ps=${4:-10}
-    folder=$out/drift/${level}dbm_${step_ps}ps
+    folder=$out/drift/${level}dbm_${step_ps}ps${TAG:+_$TAG}
     write_setup "$folder" schematic "max_step=${step_ps}e-12 level_dbm=$level cycles=$cycles"
     simulate "$folder" bias_drift.sp
     awk -f "$here/drift.awk" "$folder/nodes.txt" > "$folder/means.txt"
     grep cpu_s "$folder/log"
     ;;
 
+  device)
+    folder=$out/device
+    write_setup "$folder" schematic
+    simulate "$folder" off_device.sp
+    grep -E "^(reltol|cpu_s)" "$folder/log"
+    ;;
+
   *)
-    sed -n '2,4p' "$0" >&2
+    sed -n '2,8p' "$0" >&2
     exit 1
     ;;
 esac

@@ -78,7 +78,16 @@ let grid = period/40
 tran $&grid $&stop 0 $&max_step
 rusage time
 set raw = $curplot
+
+* fourier check of the top level, cut short of the run's last points, whose tiny final
+* step can throw the cubic fit off
+let cut-tstart = stop - 2*period
+let cut-tstop = stop - grid
+cutout v(rf1)
 fourier $&f0 v(rf1)
+let fourier_gain = 20*log10(2*fourier11[1][1]/amplitude4)
+echo "fourier_gain_db = $&fourier_gain"
+setplot $raw
 
 * The 40-point grid is filled by cubic interpolation from the simulated points,
 * because linearize alone is linear and reads the fundamental 0.01 dB low at 10 ps.
@@ -123,8 +132,5 @@ while level < 5
   echo "level_dbm = $&dbm gain_db = $&gain_last gain_early_db = $&gain_early"
   let level = level + 1
 end
-
-let fourier_gain = 20*log10(2*{$raw}.fourier11[1][1]/amplitude4)
-echo "fourier_gain_db = $&fourier_gain"
 .endc
 .end

@@ -42,14 +42,14 @@ Measured for the sizing step on the switch of eight arms, throw 1 selected, one 
 | run | netlist | CPU |
 |---|---|---|
 | `sp`, 84 frequencies, one point (`design/sp4t_arms`) | Magic rc arms | 4 to 5 s |
-| P1dB staircase of five levels (0, 15, 17, 19, 21 dBm), tt, 27 C (`design/sp4t_cost`) | schematic arms, 10 ps step | 141 s |
-| the same | schematic arms, 5 ps step | 252 to 334 s |
-| the same | Magic rc arms, 10 ps step | 2315 s |
-| the same | Magic rc arms, 5 ps step | 3625 s |
+| P1dB staircase of five levels (0, 15, 17, 19, 21 dBm), 444 ns, tt, 27 C, reltol 1e-4 (`design/sp4t_cost`) | schematic arms, 10 ps step | 141 s |
+| the same | schematic arms, 5 ps step | 334 s |
+| the same | Magic rc arms, 10 ps step | 2037 s |
+| the same | Magic rc arms, 5 ps step | 3414 s |
 
-The staircase settles from the operating point and holds each level for three of the slowest bias time constants, which are the series arm's middle nodes at 23 ns (schematic) and 26 ns (rc). The rc arms cost 16 times the schematic at 10 ps, as the single arm did. Their small-signal gain at 1.9 GHz is -1.003 dB and the gain falls 0.56 dB by 21 dBm, so P1dB is above 21 dBm at this point.
+The staircase settles from the operating point and holds each level for three of the slowest bias time constants, which are the series arm's middle nodes at 23 ns (schematic) and 26 ns (rc). The rc arms cost 14.5 times the schematic at 10 ps. Their small-signal gain at 1.9 GHz is -1.003 dB and the gain falls 0.53 dB by 21 dBm (0.23 dB on the schematic arms), so P1dB is above 21 dBm at this point, and the five levels only give a lower bound.
 
-The step matters above 17 dBm. On the schematic arms the small-signal and 15 dBm gains agree within 0.01 dB from 10 ps down to 2.5 ps, but with ngspice's default tolerances the 19 and 21 dBm levels moved by up to 1 dB as the step shrank; with reltol 1e-4 the 5 ps run agrees with 10 ps within 0.01 dB at every level. The short form must therefore carry reltol 1e-4, and we keep its top level where the steps agree.
+The tolerance matters above 17 dBm. With ngspice's default reltol (1e-3) the floating gates and bodies of the off series arms creep 0.13 to 0.15 V above G and B, which no current in the model supports, and the error grows as the step shrinks: at 2.5 and 1.25 ps the schematic switch seemed to compress 1.2 and 1.0 dB at 21 dBm, against 0.23 dB at 10 ps. Gear integration did not help; a single off device behind 25 kohm shows the same (`design/sp4t_cost/off_device.sp`). With reltol 1e-4, 10 and 5 ps agree within 0.005 dB on both netlists, and 2.5 ps at reltol 1e-5 matches, at no extra CPU. Below 5 ps even 1e-4 is not enough. The short form therefore carries reltol 1e-4 at a 10 ps step, and any P1dB figure made at the default tolerance and a small step, the plan's 21.5 to 21.9 dBm included, may overstate compression; that was not rechecked, and the tolerance that `signoff` uses is not known to us.
 
 ### Budget of the switch in CI
 
@@ -57,15 +57,15 @@ The step matters above 17 dBm. On the schematic arms the small-signal and 15 dBm
 |---|---|---|---|
 | sp | 9 | 5 s (rc arms) | under 1 min |
 | faults re-running sp (width, two port swaps, dB sign) | 36 | 5 s | 3 min |
-| p1db short form | 9 | 141 s schematic, 2315 s rc arms | 21 min schematic, 5.8 h rc arms |
+| p1db short form | 9 | 141 s schematic, 2037 s rc arms | 21 min schematic, 5.1 h rc arms |
 | fault re-running p1db (stack of two) | 9 | as p1db | as p1db |
 | switching, 500 ns window | 9 | not run; about one p1db a run by its length | |
 | iip3 short form (stretch, 3 corners) | 3 | not run | |
 | fault builds: layout, DRC, LVS, extraction | 2 | about 2 min | 4 min |
 
-The five faults re-run their rows at the nine points, 45 fault runs: 36 of `sp` and 9 of P1dB. The `sp` runs and their faults fit with room to spare on Magic's rc arms. The transients do not: nine P1dB runs on Magic's rc arms take 5.8 CPU hours, and the stack fault as many again, against 45 CPU minutes for all of the switch. Even on schematic-speed netlists, P1dB, its fault and the switching runs come to about an hour. What makes it fit, each still to be measured where it is built:
+The five faults re-run their rows at the nine points, 45 fault runs: 36 of `sp` and 9 of P1dB. The `sp` runs and their faults fit with room to spare on Magic's rc arms. The transients do not: nine P1dB runs on Magic's rc arms take 5.1 CPU hours, and the stack fault as many again, against 45 CPU minutes for all of the switch. Even on schematic-speed netlists, P1dB, its fault and the switching runs come to about an hour. What makes it fit, each still to be measured where it is built:
 
-- the switch's transients run on our own reduced extraction through `extracted` (R14), which has to come within about twice the schematic's cost, where Magic's rc arms are 16 times it;
+- the switch's transients run on our own reduced extraction through `extracted` (R14), which has to come within about twice the schematic's cost, where Magic's rc arms are 14.5 times it;
 - the short form drops to three levels (small signal, 15 dBm and 17 dBm, a lower bound when the gain has not fallen 1 dB), which the 15 dBm row needs, at 10 ps with reltol 1e-4, about 60% of the five-level run;
 - the bias time constants stay where they are. `design/sp4t_arms/bias.sh` measured the worst insertion loss at ss, 1.62 V, 125 C on the extracted 480 um switch as 1.447 dB at 25 kohm, 1.498 dB at 12.5 kohm, 1.573 dB at 8.3 kohm, 1.477 dB at 50 kohm and 1.549 dB at 100 kohm (about 30 CPU-s for the six `sp` runs and 50 for the three extractions), so 25 kohm gives the least loss (R16), and 12.5 kohm would halve the settling for 0.05 dB.
 
