@@ -58,6 +58,11 @@ namespace eval pontoon {
         rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
     }
 
+    # A met1 strip over a contact column, wide enough for the via1 that may strap it
+    proc strip_width {} {
+        return [expr {max([rule licon.1] + 2 * [rule met1.4], [rule via.1a] + 2 * [rule via.4a])}]
+    }
+
     # met1 to met2 through a via1 array; Magic's via1 area carries its own border of via.4a
     proc via1_box {x1 y1 x2 y2} {
         rect via1 $x1 $y1 $x2 $y2

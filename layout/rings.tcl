@@ -90,7 +90,7 @@ namespace eval pontoon {
         set gap [stack_gap]
         set end [rule licon.5c]
         set li_end [expr {$end - [rule li.5]}]
-        set strip [expr {max($cut + 2 * [rule met1.4], [rule via.1a] + 2 * [rule via.4a])}]
+        set strip [strip_width]
         set shapes {}
 
         lappend shapes [list ndiff 0 0 [expr {2 * $gap + $length}] $width]

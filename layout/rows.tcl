@@ -108,10 +108,6 @@ namespace eval pontoon {
         return [expr {[rule licon.1] + 2 * [rule licon.8]}]
     }
 
-    proc strip_width {} {
-        return [expr {max([rule licon.1] + 2 * [rule met1.4], [rule via.1a] + 2 * [rule via.4a])}]
-    }
-
     # One row of fingers. The diffusion spans y_low to y_low + width and up (+1 or -1) is the
     # side of the dummies' gate contacts. Each finger's poly runs to the far edge of the
     # span given for its label in reach (the bar it joins); the met1 strips cover the

@@ -253,7 +253,7 @@ namespace eval pontoon {
             lappend pc_runs [list $pc_x0 $pc_x1]
             set run_x $run_right
         }
-        set strip [expr {max($cut + 2 * $side, [rule via.1a] + 2 * [rule via.4a])}]
+        set strip [strip_width]
         set strip_left [expr {$x0 + $sd / 2.0 - $strip / 2.0}]
         set strip_right [expr {$diff_right - $sd / 2.0 + $strip / 2.0}]
 
@@ -371,7 +371,7 @@ namespace eval pontoon {
         set end [rule licon.5c]
         set li_end [expr {$end - [rule li.5]}]
         set metal_end [rule met1.5]
-        set strip [expr {max($cut + 2 * [rule met1.4], [rule via.1a] + 2 * [rule via.4a])}]
+        set strip [strip_width]
         set strap_end [expr {[rule met2.5] - [rule met2.4]}]
         for {set j 0} {$j <= $fingers} {incr j} {
             set cx [expr {$x0 + $j * $pitch + $sd / 2.0}]
@@ -394,10 +394,9 @@ namespace eval pontoon {
     }
 
     # The met3 strap of a bottom-bus strip. met1 reaches it through a stack of via1 and via2
-    # on a met2 pad every strap_pitch along the contacts; the pads are as
-    # narrow as a via2 allows, so that they keep met2.2 from the met2 straps beside them. The
-    # lowest pad runs down into the bottom bus's met2, and the strap stops met3.2 short of
-    # the top bus's met3.
+    # on a met2 pad every strap_pitch along the contacts; the pads are as narrow as a via2
+    # allows, so that they keep met2.2 from the met2 straps beside them. The lowest pad runs
+    # down into the bottom bus's met2, and the strap stops met3.2 short of the top bus's met3.
     proc strip_to_met3 {cx bus_low bus_high low high top_bus} {
         variable choice
         set pad [expr {[rule via2.1a] + 2 * [rule via2.4]}]
