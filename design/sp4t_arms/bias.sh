@@ -26,6 +26,7 @@ built=$(build_cells "$sets")
 names=($built)
 
 write_models "$process" "$res" > /dev/null
+write_honest_models > /dev/null
 make_kit "$point" "$res" "$temperature"
 
 index=0

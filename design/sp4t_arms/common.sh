@@ -89,6 +89,49 @@ write_models() {
   echo "$file"
 }
 
+# Kit models of the honest view, for every point: the island and deep n-well junctions with
+# rs set to zero, and res_xhigh_po with its body's temperature law written into the body's
+# expression. ngspice 45 drops a model's tc on a resistor whose value holds v(), which the
+# kit's body does, so the copy takes the law from the kit's resbody model, applies it at
+# honest_celsius (set by each run) and zeroes the model's own tc so that it never counts twice.
+# The kit's rs of 900e-12 ohm a um2 made the AC solution stiff enough to move the figures by
+# several percent (doc/sp4t_sizing.md); the junction capacitance does not depend on it.
+write_honest_models() {
+  local file=$out/models/honest.spice continuous=$kit/sky130A/libs.tech/combined/continuous
+  mkdir -p "$out/models"
+  {
+    for kind in pw2dn ps2dn; do
+      sed -n "/^\.subckt  *sky130_fd_pr__model__parasitic__diode_${kind} /,/^\.ends sky130_fd_pr__model__parasitic__diode_${kind}\$/p" \
+        "$continuous/models_diodes.spice" \
+        | sed -e 's/^+ rs = .*/+ rs = 0/' -e "s/sky130_fd_pr__model__parasitic__diode_${kind}\\b/honest_${kind}/g"
+    done
+    awk '
+      $1 == ".subckt" && $2 == "sky130_fd_pr__res_xhigh_po" { inside = 1 }
+      inside { text = text $0 "\n" }
+      inside && $1 == ".ends" { exit }
+      END {
+        if (!match(text, /\.model resbody r tc1 = \{[^}]*\} tc2 = [^ ]+ tnom = [0-9.]+/)) {
+          print "no resbody law in the kit" > "/dev/stderr"; exit 1
+        }
+        law = substr(text, RSTART, RLENGTH)
+        split(law, part, /tc1 = \{|\} tc2 = | tnom = /)
+        factor = sprintf("(1 + (%s)*(honest_celsius-%s) + %s*(honest_celsius-%s)**2)", part[2], part[4], part[3], part[4])
+        n = sub(/\.model resbody r tc1 = \{[^}]*\} tc2 = [^ ]+ tnom/, ".model resbody r tc1 = 0 tc2 = 0 tnom", text)
+        n += sub(/rbody t1 t2 resbody r = \{rbody\*/, "rbody t1 t2 resbody r = {rbody*" factor "*", text)
+        n += gsub(/sky130_fd_pr__res_xhigh_po r0/, "honest_xhigh_po r0", text)
+        n += sub(/\.ends sky130_fd_pr__res_xhigh_po/, ".ends honest_xhigh_po", text)
+        if (n != 4) { print "the kit'"'"'s res_xhigh_po changed shape" > "/dev/stderr"; exit 1 }
+        printf "%s", text
+        print ".subckt honest_xhigh_po_0p35 r0 r1 sub mult=1 l=1"
+        print "x0 r0 r1 sub honest_xhigh_po l=l w=0.35 mult=mult"
+        print ".ends honest_xhigh_po_0p35"
+      }' "$continuous/models_resistors.spice"
+  } > "$file.part"
+  [ "$(grep -c '^\.subckt' "$file.part")" = 4 ] || { echo "honest models incomplete" >&2; return 1; }
+  mv "$file.part" "$file"
+  echo "$file"
+}
+
 # A private PDK_ROOT that differs from the kit only in Magic's technology file, whose
 # wiring resistance is set for one point by wiring_tech.tcl.
 make_kit() {
@@ -122,19 +165,31 @@ extract_view() {
     || { echo "extraction $label failed, see $run/extract_$label.log" >&2; return 1; }
 }
 
-# one sp run; NETS is the folder that holds both cells
+# one sp run; NETS is the folder that holds both cells, and VIEW honest feeds the deep
+# n-wells through the honest resistor and prints the junctions' operating point. Every run
+# loads the honest models (write_honest_models), which only the honest netlists use.
 run_sp() {
-  local folder=$1 point=$2 nets=$3 series=$4 shunt=$5
-  local process vdd temperature res
+  local folder=$1 point=$2 nets=$3 series=$4 shunt=$5 view=${6:-}
+  local process vdd temperature res honest=0 feed=sky130_fd_pr__res_xhigh_po_0p35
   process=$(point_field "$point" 2)
   vdd=$(point_field "$point" 3)
   temperature=$(point_field "$point" 4)
   res=$(point_field "$point" 5)
+  if [ "$view" = honest ]; then
+    honest=1
+    feed=honest_xhigh_po_0p35
+  fi
   mkdir -p "$folder"
   cat > "$folder/setup.sp" <<SETUP
 .include $out/models/${process}_$res.spice
+.include $out/models/honest.spice
+.param honest_celsius=$temperature
 .temp $temperature
-.param vdd=$vdd points=$frequencies
+.param vdd=$vdd points=$frequencies honest=$honest
+.csparam honest={honest}
+.subckt well_feed a b sub
+X1 a b sub $feed l=3.435
+.ends well_feed
 .include $nets/$series.spice
 .include $nets/$shunt.spice
 .subckt series_arm D S G B NW VSS
@@ -147,6 +202,23 @@ SETUP
   cp "$here/sp4t_sp.sp" "$folder/"
   (cd "$folder" && timed sp ngspice -b sp4t_sp.sp > log 2>&1) || { echo "ngspice failed in $folder" >&2; return 1; }
   grep -q '^s11_db = ' "$folder/log" || { echo "no figures in $folder/log" >&2; return 1; }
+}
+
+# the honest view of both cells of a point, beside its scaled extraction
+honest_nets() {
+  local point=$1 series=$2 shunt=$3 cell
+  mkdir -p "$run/nets/honest_$point"
+  for cell in "$series" "$shunt"; do
+    tclsh "$here/honest.tcl" "$run/nets/$point/$cell.spice" "$out/cells/mag/$cell.mag" \
+      "$run/nets/honest_$point/$cell.spice" > "$run/nets/honest_$point/$cell.txt" \
+      || { echo "honest view of $cell at $point failed" >&2; return 1; }
+  done
+}
+
+# largest diode voltage that "show d : vd" printed in one log
+junction_voltage() {
+  awk '$1 == "vd" { for (i = 2; i <= NF; i++) { count++; if (count == 1 || $i > high) high = $i } }
+       END { if (!count) { print "no junction voltages in " FILENAME > "/dev/stderr"; exit 1 } print high }' "$1"
 }
 
 figure() {

@@ -22,15 +22,15 @@ Xshunt3 rf3 0 vdd 0 nw_shunt3 0 shunt_arm
 Xseries4 rfc rf4 0 0 nw_series4 0 series_arm
 Xshunt4 rf4 0 vdd 0 nw_shunt4 0 shunt_arm
 
-* deep n-well feeds, 25 kohm each
-XRwell_series1 vdd nw_series1 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_shunt1 vdd nw_shunt1 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_series2 vdd nw_series2 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_shunt2 vdd nw_shunt2 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_series3 vdd nw_series3 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_shunt3 vdd nw_shunt3 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_series4 vdd nw_series4 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
-XRwell_shunt4 vdd nw_shunt4 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
+* deep n-well feeds, 25 kohm each (res_xhigh_po of 0.35 x 3.435 um, in setup.sp)
+Xwell_series1 vdd nw_series1 0 well_feed
+Xwell_shunt1 vdd nw_shunt1 0 well_feed
+Xwell_series2 vdd nw_series2 0 well_feed
+Xwell_shunt2 vdd nw_shunt2 0 well_feed
+Xwell_series3 vdd nw_series3 0 well_feed
+Xwell_shunt3 vdd nw_shunt3 0 well_feed
+Xwell_series4 vdd nw_series4 0 well_feed
+Xwell_shunt4 vdd nw_shunt4 0 well_feed
 
 .csparam points={points}
 
@@ -70,5 +70,11 @@ echo "il_mhz = $&il_mhz"
 echo "iso_db = $&iso_db"
 echo "iso_mhz = $&top_mhz"
 echo "s11_db = $&s11_db"
+
+* the honest view's junctions at the operating point, for a forward bias
+if honest = 1
+  op
+  show d : vd
+end
 .endc
 .end

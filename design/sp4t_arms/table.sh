@@ -1,5 +1,5 @@
 #!/bin/bash
-# SP4T sp at the nine points: extracted arms with scaled wiring, as extracted, and schematic arms
+# SP4T sp at the nine points: the honest view, extracted arms with scaled wiring, as extracted, and schematic arms
 # usage: [SERIES="..."] [SHUNT="..."] design/sp4t_arms/table.sh
 
 source "$(dirname "$0")/common.sh"
@@ -24,9 +24,14 @@ done
 drain
 mkdir -p "$run/nets/schematic"
 cp "$out/cells/netlist/$series.spice" "$out/cells/netlist/$shunt.spice" "$run/nets/schematic/"
+write_honest_models > /dev/null
+for point in $points; do
+  honest_nets "$point" "$series" "$shunt"
+done
 
 # sp: scaled runs on each point's own extraction, the others on typ and on the schematic
 for point in $points; do
+  queue run_sp "$run/sp/honest/$point" "$point" "$run/nets/honest_$point" "$series" "$shunt" honest
   queue run_sp "$run/sp/scaled/$point" "$point" "$run/nets/$point" "$series" "$shunt"
   queue run_sp "$run/sp/extracted/$point" "$point" "$run/nets/typ" "$series" "$shunt"
   queue run_sp "$run/sp/schematic/$point" "$point" "$run/nets/schematic" "$series" "$shunt"
@@ -35,18 +40,24 @@ drain
 
 # table
 for point in $points; do
-  for view in scaled extracted schematic; do
+  for view in honest scaled extracted schematic; do
     folder=$run/sp/$view/$point
     echo "$point $view $(figure "$folder" il_db) $(figure "$folder" il_mhz) $(figure "$folder" iso_db) $(figure "$folder" s11_db)"
   done
 done > "$run/figures.txt"
 
+# the honest view's largest junction voltage at each point; above zero is a forward bias
+for point in $points; do
+  voltage=$(junction_voltage "$run/sp/honest/$point/log")
+  echo "$point $voltage"
+done > "$run/junctions.txt"
+
 {
   echo "series $series"
   echo "shunt $shunt"
   echo
-  echo "| point | loss scaled (at MHz) | loss extracted | loss schematic | isolation scaled | extracted | schematic | S11 scaled | extracted | schematic |"
-  echo "|---|---|---|---|---|---|---|---|---|---|"
+  echo "| point | loss honest (at MHz) | scaled | extracted | schematic | isolation honest | scaled | extracted | schematic | S11 honest | scaled | extracted | schematic |"
+  echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
   awk '
     { key = $1 SUBSEP $2
       loss[key] = sprintf("%.3f (%d)", $3, $4); isolation[key] = sprintf("%.2f", $5); s11[key] = sprintf("%.2f", $6)
@@ -55,20 +66,24 @@ done > "$run/figures.txt"
       if (!($2 in worst_isolation) || $5 < worst_isolation[$2]) worst_isolation[$2] = $5
       if (!($2 in worst_s11) || $6 > worst_s11[$2]) worst_s11[$2] = $6 }
     END {
-      split("scaled extracted schematic", views, " ")
+      split("honest scaled extracted schematic", views, " ")
       for (row = 1; row <= count; row++) {
         point = order[row]; line = "| " point
-        for (v = 1; v <= 3; v++) line = line " | " loss[point, views[v]]
-        for (v = 1; v <= 3; v++) line = line " | " isolation[point, views[v]]
-        for (v = 1; v <= 3; v++) line = line " | " s11[point, views[v]]
+        for (v = 1; v <= 4; v++) line = line " | " loss[point, views[v]]
+        for (v = 1; v <= 4; v++) line = line " | " isolation[point, views[v]]
+        for (v = 1; v <= 4; v++) line = line " | " s11[point, views[v]]
         print line " |"
       }
       line = "| worst"
-      for (v = 1; v <= 3; v++) line = line sprintf(" | %.3f", worst_loss[views[v]])
-      for (v = 1; v <= 3; v++) line = line sprintf(" | %.2f", worst_isolation[views[v]])
-      for (v = 1; v <= 3; v++) line = line sprintf(" | %.2f", worst_s11[views[v]])
+      for (v = 1; v <= 4; v++) line = line sprintf(" | %.3f", worst_loss[views[v]])
+      for (v = 1; v <= 4; v++) line = line sprintf(" | %.2f", worst_isolation[views[v]])
+      for (v = 1; v <= 4; v++) line = line sprintf(" | %.2f", worst_s11[views[v]])
       print line " |"
     }' "$run/figures.txt"
+  echo
+  awk '{ if (!seen++ || $2 > high) { high = $2; at = $1 } }
+       END { verdict = high > 0 ? ", FORWARD BIAS" : ", every junction reverse biased"
+             printf "largest junction voltage of the honest view: %.3f V at %s%s\n", high, at, verdict }' "$run/junctions.txt"
   echo
   echo "| part | runs | CPU s |"
   echo "|---|---|---|"

@@ -1,0 +1,216 @@
+#!/usr/bin/env tclsh
+# Honest view of an extracted switch_stack: the kit's junctions in place of Magic's linear
+# well capacitors, and bias resistors that follow their temperature coefficient
+# usage: tclsh honest.tcl EXTRACTED.spice CELL.mag HONEST.spice
+#
+# Magic puts each island's capacitance to the deep n-well on a few nodes of the island's
+# p-well resistor network, and the deep n-well's capacitance to the substrate on a few NW
+# nodes. Each of those capacitors becomes a kit diode on the same two nodes, carrying the
+# capacitor's share of the island's or well's area and perimeter as the layout draws them,
+# so the p-well's resistance stays in series with the junction.
+
+source [file join [file dirname [info script]] wells.tcl]
+
+namespace eval honest {
+    variable resistor sky130_fd_pr__res_xhigh_po_0p35
+    variable honest_resistor honest_xhigh_po_0p35
+    variable island_diode honest_pw2dn
+    variable well_diode honest_ps2dn
+
+    # Magic's well capacitance a um2 (sky130A.tech: pwell over dnwell, and dnwell), used only
+    # to check that the capacitors taken are the wells'
+    variable magic_well_ff 0.12
+    variable magic_tolerance 0.2
+
+    proc fail {message} {
+        return -code error "honest: $message"
+    }
+
+    proc net_of {node} {
+        return [regsub {__.*$} $node {}]
+    }
+
+    proc coordinate {value} {
+        return [string map {n -} $value]
+    }
+
+    proc convert {netlist mag out} {
+        variable resistor
+        variable honest_resistor
+        variable island_diode
+        variable well_diode
+        variable magic_well_ff
+        variable magic_tolerance
+
+        if {![file readable $netlist]} {
+            fail "cannot read $netlist"
+        }
+        set islands {}
+        set wells {}
+        foreach line [wells::measure $mag] {
+            lassign $line kind x y area perimeter
+            if {$kind eq "island"} {
+                dict set islands $x,$y [list $area $perimeter]
+            } else {
+                lappend wells [list $area $perimeter]
+            }
+        }
+        if {[llength $wells] != 1} {
+            fail "$mag has [llength $wells] deep n-wells, expected one"
+        }
+
+        set handle [open $netlist]
+        set lines [split [read $handle] \n]
+        close $handle
+
+        # the devices' bodies are the island nets; each island net is placed by the
+        # coordinates in its node names
+        set bodies {}
+        set place {}
+        set cell ""
+        foreach line $lines {
+            if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
+                continue
+            }
+            if {[regexp {^X\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+sky130_fd_pr__nfet_01v8\s} $line -> body]} {
+                dict set bodies [net_of $body] 1
+            }
+            foreach node [regexp -all -inline {\S+__w_n?\d+_n?\d+} $line] {
+                set split [string first __w_ $node]
+                set net [string range $node 0 [expr {$split - 1}]]
+                regexp {^__w_(n?\d+)_(n?\d+)} [string range $node $split end] -> x y
+                dict set place $net [coordinate $x],[coordinate $y] 1
+            }
+        }
+        if {$cell eq ""} {
+            fail "$netlist holds no subcircuit"
+        }
+        if {[dict size $bodies] == 0} {
+            fail "$netlist holds no nfet_01v8"
+        }
+        set island_of {}
+        dict for {net -} $bodies {
+            if {![dict exists $place $net] || [dict size [dict get $place $net]] != 1} {
+                fail "island net $net has no single well coordinate in its node names"
+            }
+            set key [lindex [dict keys [dict get $place $net]] 0]
+            if {![dict exists $islands $key]} {
+                fail "island net $net starts at $key, where $mag has no island"
+            }
+            dict set island_of $net $key
+        }
+        if {[dict size $island_of] != [dict size $islands]} {
+            fail "$mag has [dict size $islands] islands, the netlist [dict size $island_of] device bodies"
+        }
+
+        # the well capacitors: island to NW, and NW to VSS
+        set taken {}
+        set total {}
+        set number 0
+        foreach line $lines {
+            incr number
+            if {![regexp {^C\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+                continue
+            }
+            if {![string is double -strict $value]} {
+                fail "$netlist line $number: unreadable capacitance $value"
+            }
+            set net_a [net_of $a]
+            set net_b [net_of $b]
+            if {$net_b eq "NW"} {
+                lassign [list $a $b $net_a $net_b] b a net_b net_a
+            }
+            if {$net_a ne "NW"} {
+                continue
+            }
+            if {[dict exists $island_of $net_b]} {
+                set group [dict get $island_of $net_b]
+            } elseif {$net_b eq "VSS"} {
+                set group well
+            } else {
+                continue
+            }
+            dict set taken $number [list $group $b $a $value]
+            if {![dict exists $total $group]} {
+                dict set total $group 0.0
+            }
+            dict set total $group [expr {[dict get $total $group] + $value}]
+        }
+
+        # each group against Magic's own rate, then shares of the layout's area and perimeter
+        set report {}
+        dict for {group capacitance} $total {
+            if {$group eq "well"} {
+                lassign [lindex $wells 0] area perimeter
+            } else {
+                lassign [dict get $islands $group] area perimeter
+            }
+            set label [expr {$group eq "well" ? "deep n-well" : "island at $group"}]
+            set expected [expr {$area * $magic_well_ff * 1e-15}]
+            if {abs($capacitance / $expected - 1) > $magic_tolerance} {
+                fail [format "%s: Magic's capacitors hold %.2f fF, %.0f%% from %.2f um2 at %.2f fF/um2" \
+                    $label [expr {$capacitance * 1e15}] [expr {100 * ($capacitance / $expected - 1)}] \
+                    $area $magic_well_ff]
+            }
+            lappend report [format "%s: %.3f um2, %.3f um, Magic %.3f fF" \
+                $label $area $perimeter [expr {$capacitance * 1e15}]]
+        }
+        foreach key [dict keys $islands] {
+            if {![dict exists $total $key]} {
+                fail "island at $key has no capacitor to NW in $netlist"
+            }
+        }
+        if {![dict exists $total well]} {
+            fail "$netlist has no capacitor from NW to VSS"
+        }
+
+        set written [list "* $cell, honest view: generated by design/sp4t_arms/honest.tcl from [file tail $netlist] and [file tail $mag]"]
+        set diodes 0
+        set resistors 0
+        set number 0
+        foreach line $lines {
+            incr number
+            if {[dict exists $taken $number]} {
+                lassign [dict get $taken $number] group anode cathode value
+                if {$group eq "well"} {
+                    lassign [lindex $wells 0] area perimeter
+                    set model $well_diode
+                } else {
+                    lassign [dict get $islands $group] area perimeter
+                    set model $island_diode
+                }
+                set share [expr {$value / [dict get $total $group]}]
+                lappend written "* $line"
+                lappend written [format "Xjunction%d %s %s %s area=%.4f perim=%.4f" [incr diodes] \
+                    $anode $cathode $model [expr {$area * $share}] [expr {$perimeter * $share}]]
+                continue
+            }
+            if {[regexp {^X\S+\s+\S+\s+\S+\s+\S+\s+(\S+)(\s.*)?$} $line -> model] && $model eq $resistor} {
+                set line [regsub " $resistor\\M" $line " $honest_resistor"]
+                incr resistors
+            }
+            lappend written $line
+        }
+        if {$resistors == 0} {
+            fail "$netlist holds no $resistor"
+        }
+
+        set handle [open $out w]
+        puts $handle [join $written \n]
+        close $handle
+        lappend report "$diodes junctions, $resistors resistors"
+        return $report
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh honest.tcl EXTRACTED.spice CELL.mag HONEST.spice"
+        exit 2
+    }
+    if {[catch {honest::convert {*}$argv} report]} {
+        puts stderr $report
+        exit 1
+    }
+    puts [join $report \n]
+}

@@ -1,0 +1,12 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< dnwell >>
+rect 0 0 1000 1000
+<< nwell >>
+rect -80 -80 1080 200
+rect -80 800 1080 1080
+rect -80 200 200 800
+rect 800 200 1080 800
+<< end >>
