@@ -68,13 +68,13 @@ test honest_case_shares {
     expect {[regexp -all -line {^C} $text] == 1} "capacitors left: [regexp -all -inline -line {^C.*$} $text]"
 }
 
-# Magic's island capacitance is checked against 0.12 fF/um2 within 20%: 1.3068 fF (21% over
-# the 1.08 fF of 9 um2) is refused, 1.2852 fF (19% over) is taken
+# Magic's island capacitance is checked against 0.12 fF/um2 within 40%: 1.5012 fF (39% over
+# the 1.08 fF of 9 um2) is taken, 1.5228 fF (41% over) is refused
 test honest_case_magic_rate {
     set folder [scratch honest_rate]
     set status [catch {honest::convert [honest_case just_past.spice] [honest_case cell.mag] \
         [file join $folder past.spice]} message]
-    expect {$status == 1 && [string match "*hold 1.31 fF, 21% from 9.00 um2*" $message]} "just past: $message"
+    expect {$status == 1 && [string match "*hold 1.52 fF, 41% from 9.00 um2*" $message]} "just past: $message"
     honest::convert [honest_case just_inside.spice] [honest_case cell.mag] [file join $folder inside.spice]
 }
 

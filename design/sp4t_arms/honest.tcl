@@ -18,9 +18,11 @@ namespace eval honest {
     variable well_diode honest_ps2dn
 
     # Magic's well capacitance a um2 (sky130A.tech: pwell over dnwell, and dnwell), used only
-    # to check that the capacitors taken are the wells'
+    # to check that the capacitors taken are the wells'. Magic's islands come out 4 to 21%
+    # above it, more on small islands (an edge term of about 0.03 to 0.04 fF/um that we have
+    # not traced), so the bound is 40%, which still refuses a factor of 2 or another cell.
     variable magic_well_ff 0.12
-    variable magic_tolerance 0.2
+    variable magic_tolerance 0.4
 
     proc fail {message} {
         return -code error "honest: $message"

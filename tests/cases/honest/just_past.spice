@@ -6,7 +6,7 @@ X2 B b1__w_200_200t1 b1__w_200_200t1 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
 Rw0 b1__w_200_200t0 b1__w_200_200n5 100
 Rw1 b1__w_200_200t0 b1__w_200_200t1 200
 Cw0 NW__label2xn1 b1__w_200_200n5 0.27e-15
-Cw1 b1__w_200_200t0 NW__label2xn2 1.0368e-15
+Cw1 b1__w_200_200t0 NW__label2xn2 1.2528e-15
 Cw2 NW__label2xn1 VSS 4.0368e-15
 Cw3 D NW 0.1e-15
 .ends case
