@@ -13,6 +13,11 @@ namespace eval pontoon {
         return [expr {max([rule nwell.7] + [rule nwell.5a], [tap_width $rows] + 2 * [rule difftap.10])}]
     }
 
+    # Distance from the n-well band's edges to its n-tap
+    proc nwell_tap_inset {rows} {
+        return [snap [expr {([nwell_band $rows] - [tap_width $rows]) / 2.0}]]
+    }
+
     # Deep n-well under the inner box, with its n-well ring and a closed n-tap loop on met1.
     # The inner box is the n-well hole, so every island inside is enclosed by nwell.7.
     proc dnw_ring_around {x1 y1 x2 y2 rows net index} {
@@ -25,8 +30,7 @@ namespace eval pontoon {
         set oy2 [expr {$y2 + $ring}]
         band nwell $ox1 $oy1 $ox2 $oy2 $ring
 
-        set tap [tap_width $rows]
-        set inset [snap [expr {($ring - $tap) / 2.0}]]
+        set inset [nwell_tap_inset $rows]
         tap_loop nsd nsc [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] \
             [expr {$ox2 - $inset}] [expr {$oy2 - $inset}] $rows $net $index
         return [list $ox1 $oy1 $ox2 $oy2]
