@@ -28,6 +28,8 @@ namespace eval pontoon {
         licon.11      0.055
         licon.14      0.19
 
+        ct.1          0.17
+
         li.1          0.17
         li.3          0.17
         li.5          0.08
@@ -39,6 +41,10 @@ namespace eval pontoon {
         met1.6        0.083
 
         psdm.5a       0.125
+        nsd.5a        0.125
+
+        rpm.3         0.2
+        rpm.6         0.2
 
         via.1a        0.15
         via.4a        0.055

@@ -104,9 +104,9 @@ namespace eval pontoon {
             lappend lines [format "XM%d %s g%d %s b%d %s W=%s L=%s %s m=%d" $k $drain $k $source $k \
                 $device(nfet_model) [snap [dict get $p -width]] [snap [dict get $p -length]] \
                 $junctions [dict get $p -fingers]]
-            lappend lines [format "XRG%d G g%d b%d %s L=%s" $k $k $k $device(xres_model) \
+            lappend lines [format "XRG%d G g%d VSS %s L=%s" $k $k $device(xres_model) \
                 [xres_length [dict get $p -gate_ohms]]]
-            lappend lines [format "XRB%d B b%d b%d %s L=%s" $k $k $k $device(xres_model) \
+            lappend lines [format "XRB%d B b%d VSS %s L=%s" $k $k $device(xres_model) \
                 [xres_length [dict get $p -body_ohms]]]
             if {[dict get $p -ds_ohms] ne ""} {
                 lappend lines [format "XRD%d %s %s b%d %s L=%s" $k $drain $source $k \
@@ -158,36 +158,84 @@ namespace eval pontoon {
         return [format "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" $area $area $perimeter $perimeter]
     }
 
+    # Gate resistors sit above the deep n-well's ring and body resistors below it, over the
+    # substrate, so that neither adds to the islands or the deep n-well. Their routes cross
+    # the ring on met2, because the ring is closed on li and met1.
     proc switch_stack_draw {p} {
         variable choice
+        variable device
         set count [dict get $p -stack]
-        set strip [rule nwell.1]
+        set strip [island_strip]
         set x 0.0
-        set islands {}
+        set devices {}
         for {set k 1} {$k <= $count} {incr k} {
-            set island [stack_device $p $k $x]
-            lappend islands $island
-            set x [expr {[lindex $island 2] + $strip}]
+            set placed [stack_device $p $k $x]
+            lappend devices $placed
+            set x [expr {[lindex [dict get $placed island] 2] + $strip}]
         }
 
-        set first [lindex $islands 0]
-        set last [lindex $islands end]
-        set x1 [lindex $first 0]
-        set x2 [lindex $last 2]
-        set y1 [lindex $first 1]
-        set y2 [lindex $first 3]
-        foreach island [lrange $islands 0 end-1] {
-            rect nwell [lindex $island 2] $y1 [expr {[lindex $island 2] + $strip}] $y2
+        lassign [dict get [lindex $devices 0] island] x1 y1 - y2
+        set x2 [lindex [dict get [lindex $devices end] island] 2]
+        foreach placed [lrange $devices 0 end-1] {
+            set right [lindex [dict get $placed island] 2]
+            rect nwell $right $y1 [expr {$right + $strip}] $y2
+        }
+        lassign [dnw_ring_around $x1 $y1 $x2 $y2 1 NW 5] ring_x1 ring_y1 ring_x2 ring_y2
+
+        # bias resistors
+        set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
+        set gate_length [expr {[xres_length [dict get $p -gate_ohms]] - $device(xres_magic_extra)}]
+        set body_length [expr {[xres_length [dict get $p -body_ohms]] - $device(xres_magic_extra)}]
+        set gap [bias_gap]
+        set gate_y0 [expr {$ring_y2 + $gap}]
+        set gate_y1 [expr {$gate_y0 + 2 * $head + $gate_length}]
+        set body_y1 [expr {$ring_y1 - $gap}]
+        set body_y0 [expr {$body_y1 - 2 * $head - $body_length}]
+        set gate_vias {}
+        set body_vias {}
+        foreach placed $devices {
+            set rx [dict get $placed column]
+            xres $rx $gate_y0 $gate_length
+            xres $rx $body_y0 $body_length
+            lassign [head_via $rx $gate_y0] vx1 - vx2 vy2
+            rect metal2 $vx1 [lindex [dict get $placed gate] 1] $vx2 $vy2
+            lassign [head_via $rx [expr {$body_y1 - $head}]] vx1 vy1 vx2
+            rect metal2 $vx1 $vy1 $vx2 [lindex [dict get $placed body] 3]
+            lappend gate_vias [head_via $rx [expr {$gate_y1 - $head}]]
+            lappend body_vias [head_via $rx $body_y0]
         }
 
-        set ring [dnw_ring_around $x1 $y1 $x2 $y2 1 NW 5]
-        ptap_ring_around {*}$ring $choice(guard_gap) 1 VSS 6
+        # G and B port buses on met2 along the far heads
+        foreach vias [list $gate_vias $body_vias] net {G B} index {3 4} {
+            lassign [lindex $vias 0] vx1 vy1 - vy2
+            rect metal2 $vx1 $vy1 [lindex $vias end 2] $vy2
+            pin $net metal2 {*}[lindex $vias 0] $index
+        }
+
+        set guard [expr {max($choice(guard_gap), [rule poly.9])}]
+        ptap_ring_around $ring_x1 $body_y0 $ring_x2 $gate_y1 $guard 1 VSS 6
     }
 
-    # One device with its taps and resistors in its own island, left edge at x.
-    # Odd devices have their drain strips at the top, even ones at the bottom, so that
-    # every node between two devices is one straight met1 bus.
-    # Returns the island box.
+    # Width of the n-well strip between two islands. Magic rebuilds the p-well from the GDS
+    # as the taps grown by difftap.11 and then closed over nwell.1, so two islands whose taps
+    # sit difftap.11 from a strip of exactly nwell.1 would extract as one; a grid step more
+    # keeps them apart.
+    proc island_strip {} {
+        return [expr {[rule nwell.1] + [rule grid]}]
+    }
+
+    # Gap from the deep n-well ring's outer edge to a bias resistor: the resistor keeps its
+    # distance to the N+ of the ring's n-tap, and never reaches onto the n-well, so that its
+    # substrate terminal is the substrate alone
+    proc bias_gap {} {
+        set reach [expr {max([rule poly.9], [rule rpm.3] + [rule rpm.6] + [rule nsd.5a])}]
+        return [snap [expr {max(0.0, $reach - [nwell_tap_inset 1])}]]
+    }
+
+    # One device with its taps, buses and drain-source resistor in its own island, left edge
+    # at x. Odd devices have their drain strips at the top, even ones at the bottom, so that
+    # every node between two devices is one straight met1 bus. Returns the island box, the
+    # column of the bias routes and the met2 ends of the gate and body routes.
     proc stack_device {p k x} {
         variable choice
         variable device
@@ -201,10 +249,11 @@ namespace eval pontoon {
         set pitch [expr {$length + $sd}]
         set tap [expr {$cut + 2 * [rule licon.7]}]
         set tap_gap [rule difftap.3]
+        set well [rule difftap.11]
         set margin $choice(island_margin)
 
         # device origin: lower left corner of the diffusion
-        set x0 [expr {$x + $margin + $tap + $tap_gap}]
+        set x0 [expr {$x + $well + $tap + $tap_gap}]
         set diff_right [expr {$x0 + [stack_diffusion $p]}]
         set y0 $choice(device_y)
         set top [expr {$y0 + $width}]
@@ -279,30 +328,23 @@ namespace eval pontoon {
         }
         rect li [expr {$tap_left + [rule licon.7]}] $bar_y0 [expr {$tap_right + [rule licon.7] + $cut}] $bar_y1
 
-        # gate resistor above the top bus, body resistor below the bottom bus
-        # a midpoint can fall on half a grid step, and its two edges would then round apart
+        # Gate and body routes in the middle column: li from the gate bar up under the top
+        # bus, and from the tap bar down under the bottom bus, each onto met2 past its bus.
+        # The midpoint is snapped, because on half a grid step its two edges would round apart.
         set rx [snap [expr {($x0 + $diff_right - $device(xres_width)) / 2.0}]]
-        set gate_length [expr {[xres_length [dict get $p -gate_ohms]] - $device(xres_magic_extra)}]
-        set body_length [expr {[xres_length [dict get $p -body_ohms]] - $device(xres_magic_extra)}]
-        set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
-        set pad_gap [expr {[rule met1.2] - [rule li.5]}]
-        set gate_y0 [expr {max([lindex $top_bus 1] + $pad_gap, $bar_top + [rule poly.9])}]
-        set gate_y1 [expr {$gate_y0 + 2 * $head + $gate_length}]
-        xres $rx $gate_y0 $gate_length
-        rect li $rx $pc_y0 [expr {$rx + $device(xres_width)}] $gate_y0
-        set body_y1 [expr {min([lindex $bottom_bus 0] - $pad_gap, $y0 - [rule poly.8] - [rule poly.9])}]
-        set body_y0 [expr {$body_y1 - 2 * $head - $body_length}]
-        xres $rx $body_y0 $body_length
-        rect li $rx $body_y1 [expr {$rx + $device(xres_width)}] $bar_y1
+        set strap_end [expr {[rule met2.5] - [rule met2.4]}]
+        set clear [expr {2 * $strap_end + [rule met2.2]}]
+        set gate [bias_landing $rx [expr {[lindex $top_bus 1] + $clear}]]
+        rect li $rx $pc_y0 [expr {$rx + $device(xres_width)}] [expr {[lindex $gate 3] - $strap_end}]
+        set body [bias_landing $rx [expr {[lindex $bottom_bus 0] - $clear - [via1_side]}]]
+        rect li $rx [expr {[lindex $body 1] + $strap_end}] [expr {$rx + $device(xres_width)}] $bar_y1
 
-        set g_via [head_via $rx [expr {$gate_y1 - $head}]]
-        set b_via [head_via $rx $body_y0]
-
-        set right [expr {$tap_right + $tap}]
-        set low $body_y0
-        set high $gate_y1
+        set right [expr {$tap_right + $tap + $well}]
+        set low [lindex $body 1]
+        set high [lindex $gate 3]
         if {[dict get $p -ds_ohms] ne ""} {
-            set dx [expr {$right + [rule poly.9]}]
+            set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
+            set dx [expr {$tap_right + $tap + [rule poly.9]}]
             set ds_length [expr {[xres_length [dict get $p -ds_ohms]] - $device(xres_magic_extra)}]
             set ds_y0 [snap [expr {($y0 + $top) / 2.0 - $head - $ds_length / 2.0}]]
             xres $dx $ds_y0 $ds_length
@@ -315,19 +357,21 @@ namespace eval pontoon {
             rect metal1 $strap_x0 [expr {min([lindex $bottom_pad 0], [lindex $bottom_bus 0])}] \
                 $strap_x1 [expr {max([lindex $bottom_pad 1], [lindex $bottom_bus 1])}]
             set strip_right $strap_x1
-            set right [expr {$dx + $device(xres_width)}]
 
-            # a long drain-source resistor on a narrow device can reach past the other two
-            set low [expr {min($low, $ds_y0)}]
-            set high [expr {max($high, $ds_y0 + 2 * $head + $ds_length)}]
+            # The resistor keeps island_margin from the n-well all round, so that the whole of
+            # it sits on the island, its substrate terminal. On a narrow device a long one
+            # reaches past the buses.
+            set right [expr {$dx + $device(xres_width) + $margin}]
+            set low [expr {min($low, $ds_y0 - $margin)}]
+            set high [expr {max($high, $ds_y0 + 2 * $head + $ds_length + $margin)}]
         }
-        set island [list $x [expr {$low - $margin}] [expr {$right + $margin}] [expr {$high + $margin}]]
+        set island [list $x $low $right $high]
 
         # buses: a node shared with the next device is drawn here as one bus across both
         # devices, so that its vias run on unbroken, and the next device leaves it out
         set top_net [expr {$k % 2 ? $k - 1 : $k}]
         set bottom_net [expr {$k % 2 ? $k : $k - 1}]
-        set next_shift [expr {[lindex $island 2] + [rule nwell.1] - $x}]
+        set next_shift [expr {[lindex $island 2] + [island_strip] - $x}]
         foreach bus_y [list $top_bus $bottom_bus] net [list $top_net $bottom_net] {
             if {$net == $k - 1 && $k > 1} {
                 continue
@@ -344,22 +388,7 @@ namespace eval pontoon {
             }
         }
 
-        # gate and body port buses on met2, across every island
-        set bus_left [expr {$x - [rule nwell.1]}]
-        set bus_right [expr {[lindex $island 2] + [rule nwell.1]}]
-        if {$k == 1} {
-            set bus_left [lindex $g_via 0]
-        }
-        if {$k == $count} {
-            set bus_right [lindex $g_via 2]
-        }
-        foreach via [list $g_via $b_via] net {G B} index {3 4} {
-            rect metal2 $bus_left [lindex $via 1] $bus_right [lindex $via 3]
-            if {$k == 1} {
-                pin $net metal2 {*}$via $index
-            }
-        }
-        return $island
+        return [dict create island $island column $rx gate $gate body $body]
     }
 
     # Contact rows, li and met1 strips of one run of fingers from x0. The strips that run to
@@ -474,5 +503,27 @@ namespace eval pontoon {
         set vy1 [expr {[lindex $pad 1] - [rule met1.5]}]
         via1_box $vx0 $vy0 $vx1 $vy1
         return [list $vx0 [expr {$vy0 - [rule met2.5] + [rule met2.4]}] $vx1 [expr {$vy1 + [rule met2.5] - [rule met2.4]}]]
+    }
+
+    # Side of Magic's via1 area for one cut, which carries its via.4a border
+    proc via1_side {} {
+        return [expr {[rule via.1a] + 2 * [rule via.4a]}]
+    }
+
+    # li onto met2 in a resistor's column, one via1 area high from y: an mcon and a via1 on
+    # a met1 pad. Returns the met2 box.
+    proc bias_landing {x y} {
+        variable device
+        set w $device(xres_width)
+        set via [via1_side]
+        set inset [expr {($w - $via) / 2.0}]
+        set contact [expr {($via - [rule ct.1]) / 2.0}]
+        rect li $x $y [expr {$x + $w}] [expr {$y + $via}]
+        rect mcon [expr {$x + ($w - [rule ct.1]) / 2.0}] [expr {$y + $contact}] \
+            [expr {$x + ($w + [rule ct.1]) / 2.0}] [expr {$y + $via - $contact}]
+        rect metal1 $x $y [expr {$x + $w}] [expr {$y + $via}]
+        via1_box [expr {$x + $inset}] $y [expr {$x + $inset + $via}] [expr {$y + $via}]
+        set extra [expr {[rule met2.5] - [rule met2.4]}]
+        return [list [expr {$x + $inset}] [expr {$y - $extra}] [expr {$x + $inset + $via}] [expr {$y + $via + $extra}]]
     }
 }

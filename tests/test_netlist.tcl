@@ -104,6 +104,20 @@ test netlist_pair_big_junctions {
     }
 }
 
+# The arm's gate and body resistors lie over the substrate, and each drain-source resistor on
+# its own device's island
+test netlist_stack_arm_substrates {
+    set found 0
+    foreach line [split [read_file [file join $project build netlist switch_stack_arm.spice]] \n] {
+        if {[regexp {^XR([GBD])(\d+) \S+ \S+ (\S+) } $line -> kind index substrate]} {
+            set expected [expr {$kind eq "D" ? "b$index" : "VSS"}]
+            expect {$substrate eq $expected} "XR$kind$index has its substrate on $substrate, not $expected"
+            incr found
+        }
+    }
+    expect {$found == 9} "the arm has $found resistors, not 9"
+}
+
 # the smallest resistors of edge3 are drawn with a body of exactly 0.35 um (0.51 in the netlist)
 test netlist_stack_edge3_resistors {
     set netlist [read_netlist [file join $project build netlist switch_stack_edge3.spice]]
