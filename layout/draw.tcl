@@ -92,7 +92,6 @@ namespace eval pontoon {
     array set choice {
         bus_width      2.9
         strap_pitch    2.0
-        island_margin  0.5
         guard_gap      0.5
         row_bus        0.4
         mim_line       0.4

@@ -43,6 +43,7 @@ namespace eval pontoon {
         psdm.5a       0.125
         nsd.5a        0.125
 
+        rpm.1a        1.27
         rpm.3         0.2
         rpm.6         0.2
 

@@ -109,7 +109,7 @@ namespace eval pontoon {
             lappend lines [format "XRB%d B b%d VSS %s L=%s" $k $k $device(xres_model) \
                 [xres_length [dict get $p -body_ohms]]]
             if {[dict get $p -ds_ohms] ne ""} {
-                lappend lines [format "XRD%d %s %s b%d %s L=%s" $k $drain $source $k \
+                lappend lines [format "XRD%d %s %s NW %s L=%s" $k $drain $source \
                     $device(xres_model) [xres_length [dict get $p -ds_ohms]]]
             }
         }
@@ -165,20 +165,28 @@ namespace eval pontoon {
         variable choice
         variable device
         set count [dict get $p -stack]
-        set strip [island_strip]
         set x 0.0
         set devices {}
         for {set k 1} {$k <= $count} {incr k} {
             set placed [stack_device $p $k $x]
             lappend devices $placed
-            set x [expr {[lindex [dict get $placed island] 2] + $strip}]
+            set x [dict get $placed next]
         }
 
-        lassign [dict get [lindex $devices 0] island] x1 y1 - y2
-        set x2 [lindex [dict get [lindex $devices end] island] 2]
-        foreach placed [lrange $devices 0 end-1] {
+        # n-well over the inner box but for the islands
+        set first [lindex $devices 0]
+        lassign [dict get $first island] x1 island_y1 - island_y2
+        set x2 [dict get [lindex $devices end] inner_right]
+        set y1 [dict get $first low]
+        set y2 [dict get $first high]
+        rect nwell $x1 $y1 $x2 $island_y1
+        rect nwell $x1 $island_y2 $x2 $y2
+        foreach placed $devices next [lrange $devices 1 end] {
             set right [lindex [dict get $placed island] 2]
-            rect nwell $right $y1 [expr {$right + $strip}] $y2
+            set left [expr {$next eq "" ? $x2 : [lindex [dict get $next island] 0]}]
+            if {$left > $right} {
+                rect nwell $right $island_y1 $left $island_y2
+            }
         }
         lassign [dnw_ring_around $x1 $y1 $x2 $y2 1 NW 5] ring_x1 ring_y1 ring_x2 ring_y2
 
@@ -186,7 +194,7 @@ namespace eval pontoon {
         set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
         set gate_length [expr {[xres_length [dict get $p -gate_ohms]] - $device(xres_magic_extra)}]
         set body_length [expr {[xres_length [dict get $p -body_ohms]] - $device(xres_magic_extra)}]
-        set gap [bias_gap]
+        set gap [ring_gap 0]
         set gate_y0 [expr {$ring_y2 + $gap}]
         set gate_y1 [expr {$gate_y0 + 2 * $head + $gate_length}]
         set body_y1 [expr {$ring_y1 - $gap}]
@@ -224,18 +232,32 @@ namespace eval pontoon {
         return [expr {[rule nwell.1] + [rule grid]}]
     }
 
-    # Gap from the deep n-well ring's outer edge to a bias resistor: the resistor keeps its
-    # distance to the N+ of the ring's n-tap, and never reaches onto the n-well, so that its
-    # substrate terminal is the substrate alone
-    proc bias_gap {} {
-        set reach [expr {max([rule poly.9], [rule rpm.3] + [rule rpm.6] + [rule nsd.5a])}]
-        return [snap [expr {max(0.0, $reach - [nwell_tap_inset 1])}]]
+    # Least distance from a res_xhigh_po to N+ diffusion. Magic grows the resistor by rpm.3
+    # into its rpm implant and then widens that to rpm.1a, so the implant reaches further
+    # across the resistor than past its ends.
+    proc resistor_reach {across} {
+        variable device
+        set implant [rule rpm.3]
+        if {$across} {
+            set implant [expr {max($implant, ([rule rpm.1a] - $device(xres_width)) / 2.0)}]
+        }
+        return [expr {max([rule poly.9], $implant + [rule rpm.6] + [rule nsd.5a])}]
     }
 
-    # One device with its taps, buses and drain-source resistor in its own island, left edge
-    # at x. Odd devices have their drain strips at the top, even ones at the bottom, so that
-    # every node between two devices is one straight met1 bus. Returns the island box, the
-    # column of the bias routes and the met2 ends of the gate and body routes.
+    # Gap from either edge of the deep n-well ring's band to a poly resistor beside it. The
+    # resistor keeps its reach from the ring's n-tap and stays wholly on one side of the edge,
+    # so that its substrate terminal is one well.
+    proc ring_gap {across} {
+        return [snap_up [expr {max(0.0, [resistor_reach $across] - [nwell_tap_inset 1])}]]
+    }
+
+    # One device and its taps in its own island, left edge at x, with its buses, bias landings
+    # and drain-source resistor over the n-well around it. Odd devices have their drain strips
+    # at the top, even ones at the bottom, so that every node between two devices is one
+    # straight met1 bus. Returns the island box, the y range that the deep n-well's inner box
+    # must hold, the left edge of the next island and the inner box's right edge if this
+    # device is the last, the column of the bias routes and the met2 ends of the gate and
+    # body routes.
     proc stack_device {p k x} {
         variable choice
         variable device
@@ -250,7 +272,6 @@ namespace eval pontoon {
         set tap [expr {$cut + 2 * [rule licon.7]}]
         set tap_gap [rule difftap.3]
         set well [rule difftap.11]
-        set margin $choice(island_margin)
 
         # device origin: lower left corner of the diffusion
         set x0 [expr {$x + $well + $tap + $tap_gap}]
@@ -339,9 +360,18 @@ namespace eval pontoon {
         set body [bias_landing $rx [expr {[lindex $bottom_bus 0] - $clear - [via1_side]}]]
         rect li $rx [expr {[lindex $body 1] + $strap_end}] [expr {$rx + $device(xres_width)}] $bar_y1
 
+        # The island holds the n-diffusion at difftap.9 from the n-well, and is no narrower
+        # than nwell.2a; the gates and their contact bar may run onto the n-well.
+        set edge [snap_up [expr {max([rule difftap.9], ([rule nwell.2a] - $width) / 2.0)}]]
         set right [expr {$tap_right + $tap + $well}]
+        set island [list $x [expr {$y0 - $edge}] $right [expr {$top + $edge}]]
         set low [lindex $body 1]
         set high [lindex $gate 3]
+        set next [expr {$right + [island_strip]}]
+        set inner_right $right
+
+        # The drain-source resistor stands on the n-well right of the island, poly.9 from the
+        # taps on both sides, so that its substrate terminal is NW.
         if {[dict get $p -ds_ohms] ne ""} {
             set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
             set dx [expr {$tap_right + $tap + [rule poly.9]}]
@@ -358,20 +388,20 @@ namespace eval pontoon {
                 $strap_x1 [expr {max([lindex $bottom_pad 1], [lindex $bottom_bus 1])}]
             set strip_right $strap_x1
 
-            # The resistor keeps island_margin from the n-well all round, so that the whole of
-            # it sits on the island, its substrate terminal. On a narrow device a long one
-            # reaches past the buses.
-            set right [expr {$dx + $device(xres_width) + $margin}]
-            set low [expr {min($low, $ds_y0 - $margin)}]
-            set high [expr {max($high, $ds_y0 + 2 * $head + $ds_length + $margin)}]
+            set ds_right [expr {$dx + $device(xres_width)}]
+            set next [expr {max($next, $ds_right + [rule poly.9] - $well)}]
+            set inner_right [expr {$ds_right + [ring_gap 1]}]
+
+            # on a narrow device a long resistor reaches past the buses
+            set low [expr {min($low, $ds_y0 - [ring_gap 0])}]
+            set high [expr {max($high, $ds_y0 + 2 * $head + $ds_length + [ring_gap 0])}]
         }
-        set island [list $x $low $right $high]
 
         # buses: a node shared with the next device is drawn here as one bus across both
         # devices, so that its vias run on unbroken, and the next device leaves it out
         set top_net [expr {$k % 2 ? $k - 1 : $k}]
         set bottom_net [expr {$k % 2 ? $k : $k - 1}]
-        set next_shift [expr {[lindex $island 2] + [island_strip] - $x}]
+        set next_shift [expr {$next - $x}]
         foreach bus_y [list $top_bus $bottom_bus] net [list $top_net $bottom_net] {
             if {$net == $k - 1 && $k > 1} {
                 continue
@@ -388,7 +418,8 @@ namespace eval pontoon {
             }
         }
 
-        return [dict create island $island column $rx gate $gate body $body]
+        return [dict create island $island low $low high $high next $next inner_right $inner_right \
+            column $rx gate $gate body $body]
     }
 
     # Contact rows, li and met1 strips of one run of fingers from x0. The strips that run to

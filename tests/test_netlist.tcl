@@ -104,13 +104,13 @@ test netlist_pair_big_junctions {
     }
 }
 
-# The arm's gate and body resistors lie over the substrate, and each drain-source resistor on
-# its own device's island
+# The arm's gate and body resistors lie over the substrate, and its drain-source resistors on
+# the n-well beside their islands
 test netlist_stack_arm_substrates {
     set found 0
     foreach line [split [read_file [file join $project build netlist switch_stack_arm.spice]] \n] {
         if {[regexp {^XR([GBD])(\d+) \S+ \S+ (\S+) } $line -> kind index substrate]} {
-            set expected [expr {$kind eq "D" ? "b$index" : "VSS"}]
+            set expected [expr {$kind eq "D" ? "NW" : "VSS"}]
             expect {$substrate eq $expected} "XR$kind$index has its substrate on $substrate, not $expected"
             incr found
         }
