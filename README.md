@@ -43,7 +43,7 @@ Sizes are in um and must lie on the 0.005 um grid. Resistor values are in ohm at
 
 ### switch_stack
 
-N stacked nfet_01v8 in one deep n-well, each device in its own p-well island with body taps on both sides and an optional res_xhigh_po drain-source resistor. Each device's res_xhigh_po gate resistor sits above the deep n-well's ring and its res_xhigh_po body resistor below it, over the substrate, and both reach the device across the ring on met2, so that the islands hold only the devices with their buses and taps and the drain-source resistors. The gate and body resistors have their substrate terminal on VSS, and a drain-source resistor on its device's body. Every drain and source strip is met1; the strips that run to the top bus are strapped on met2 and those that run to the bottom bus on met3, so that neighbouring strips share no strap metal, and the buses are 2.9 um of met1, met2 and met3 (`doc/stack_wiring.md`). The deep n-well ring and the p-tap guard ring are drawn by the same code as the ring primitives.
+N stacked nfet_01v8 in one deep n-well, each device in its own p-well island with body taps on both sides, and an optional res_xhigh_po drain-source resistor on the n-well beside each island. Each device's res_xhigh_po gate resistor sits above the deep n-well's ring and its res_xhigh_po body resistor below it, over the substrate, and both reach the device across the ring on met2. The buses and the landings of those routes lie over the n-well around the islands, so that an island holds only its device and body taps. The gate and body resistors have their substrate terminal on VSS, and the drain-source resistors on NW. Every drain and source strip is met1; the strips that run to the top bus are strapped on met2 and those that run to the bottom bus on met3, so that neighbouring strips share no strap metal, and the buses are 2.9 um of met1, met2 and met3 (`doc/stack_wiring.md`). The deep n-well ring and the p-tap guard ring are drawn by the same code as the ring primitives.
 
 | port | layer | use |
 |---|---|---|
@@ -51,7 +51,7 @@ N stacked nfet_01v8 in one deep n-well, each device in its own p-well island wit
 | S | met1 | source of the last device |
 | G | met2 | common end of the gate resistors |
 | B | met2 | common end of the body resistors |
-| NW | met1 | n-well ring and deep n-well |
+| NW | met1 | n-well ring and deep n-well, and the n-well under the drain-source resistors |
 | VSS | met1 | p-tap guard ring, and the substrate under the gate and body resistors |
 
 | parameter | unit | default | bound | rule |
@@ -161,20 +161,20 @@ Sets: `min` (one unit of 1 um and its eight dummies), `mid` (4 um units, A 1 and
 
 ### Results
 
-From `signoff run signoff/primitives.toml` on this machine, after the low-loss drawing of the stack and the MiM array landed and the stack's gate and body resistors moved out of the deep n-well. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No bench runs on the stacks and rings in this configuration, so they have no figure per corner; the pair, mirror and MiM array figures follow the table.
+From `signoff run signoff/primitives.toml` on this machine, after the low-loss drawing of the stack and the MiM array landed, the stack's gate and body resistors moved out of the deep n-well and its islands were cut to the devices and their taps. Area is the cell's bounding box. Wiring capacitance is the sum of the extracted capacitors (parasitics "c", and "rc" for `switch_stack_big`). No bench runs on the stacks and rings in this configuration, so they have no figure per corner; the pair, mirror and MiM array figures follow the table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
-| switch_stack_min | 161.39 | 17.76 |
-| switch_stack_mid | 388.00 | 59.82 |
-| switch_stack_big | 1707.9 | 606.9 |
-| switch_stack_edge1 | 684.29 | 133.1 |
-| switch_stack_edge2 | 835.79 | 123.2 |
-| switch_stack_edge3 | 158.49 | 17.79 |
-| switch_stack_edge4 | 1767.0 | 298.7 |
-| switch_stack_edge5 | 390.06 | 62.72 |
-| switch_stack_edge6 | 819.41 | 149.4 |
-| switch_stack_arm | 2697.7 | 961.0 |
+| switch_stack_min | 161.39 | 15.79 |
+| switch_stack_mid | 357.29 | 48.81 |
+| switch_stack_big | 1576.6 | 563.0 |
+| switch_stack_edge1 | 684.29 | 119.6 |
+| switch_stack_edge2 | 835.79 | 99.28 |
+| switch_stack_edge3 | 158.49 | 15.82 |
+| switch_stack_edge4 | 1676.5 | 211.3 |
+| switch_stack_edge5 | 341.71 | 43.94 |
+| switch_stack_edge6 | 819.41 | 128.1 |
+| switch_stack_arm | 2601.9 | 901.5 |
 | ptap_ring_min | 5.46 | 0.59 |
 | ptap_ring_mid | 121.54 | 0.46 |
 | ptap_ring_big | 3937.6 | 0.46 |
