@@ -1,14 +1,29 @@
 #!/bin/sh
-# usage: design/device_fom.sh [OUT]   runs design/device_fom.sp at the nine points into OUT
-# (default build/sizing) and writes the tables that design/sp4t_sizing.tcl reads:
-# OUT/device_fom.txt with the kit's well junctions, OUT/device_fom_linear.txt with Magic's
+# usage: design/device_fom.sh [OUT] [WELLS]   runs design/device_fom.sp at the nine points into
+# OUT (default build/sizing) and writes the tables that design/sp4t_sizing.tcl reads:
+# OUT/device_fom.txt with the kit's well junctions, OUT/device_fom_linear.txt with Magic's.
+# WELLS names the drawing whose island and deep n-well sizes a device carries (default second).
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 out=${1:-$root/build/sizing}
+wells=${2:-second}
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 export OMP_NUM_THREADS=1
+
+# Island and deep n-well area and perimeter per um of device (um2/um, um/um), as
+# design/sp4t_arms/wells.tcl reads them off a built arm; the deep n-well is shared by the
+# three devices of the arm.
+#   big: switch_stack_big of the first drawings, islands of 390 um2 and 116 um for 320 um, a
+#     deep n-well of 1417 um2 and 158.8 um (doc/junction_p1db.md)
+#   second: the 3 x 576 um arm of the second drawing, islands of 289.898 um2 and 68.12 um,
+#     a deep n-well with its n-well band of 1508.208 um2 and 168.09 um
+case $wells in
+  big) geometry="390/320 116/320 1417/960 158.8/960" ;;
+  second) geometry="289.898/576 68.12/576 1508.208/1728 168.09/1728" ;;
+  *) echo "device_fom.sh: no well sizes for drawing $wells" >&2; exit 1 ;;
+esac
 
 # process, resistor and capacitor corner, vdd, as signoff/sp4t.limits.toml pairs them
 points="tt typical 1.8
@@ -76,6 +91,8 @@ for junction in kit linear; do
         corner_header "$process" "$rescap"
         echo ".temp $temperature"
         echo ".param vdd=$vdd"
+        set -- $geometry
+        echo ".param island_area_um={$1} island_perimeter_um={$2} well_area_um={$3} well_perimeter_um={$4}"
       } > "$folder/setup.sp"
       grep -q "res_${rescap}__cap_${rescap}.spice" "$folder/setup.sp" || { echo "device_fom.sh: no $process section in $kit" >&2; exit 1; }
       junctions $junction > "$folder/junction.sp"
@@ -97,7 +114,7 @@ for junction in kit linear; do
     linear) table=$out/device_fom_linear.txt words="Magic's linear well capacitance" ;;
   esac
   {
-    echo "# nfet_01v8 L 0.15, 30 x 16 um, 25 kohm bias resistors, $words, from design/device_fom.sp"
+    echo "# nfet_01v8 L 0.15, 30 x 16 um, 25 kohm bias resistors, $words on the wells of drawing $wells, from design/device_fom.sp"
     echo "# process rescap vdd temp ron_ohm_um coff_ff_um island_off_ff_um island_on_ff_um well_ff_um rbias_ohm"
     for folder in "$out"/fom/$junction/*/; do
       printf '%s' "$(cat "$folder/point")"

@@ -10,18 +10,16 @@
 .csparam device_width={device_width}
 .csparam rf_hz={rf_hz}
 
-* Junction sizes are scaled from switch_stack_big (doc/junction_p1db.md): an island of
-* 390 um2 and 116 um for 320 um of device, and a deep n-well of 1417 um2 and 158.8 um for
-* three such devices, of which each device carries a third.
-.param island_area={390/320*device_width} island_perimeter={116/320*device_width}
-.param well_area={1417/960*device_width} well_perimeter={158.8/960*device_width}
+* Junction sizes per um of device come from setup.sp, for the drawing that device_fom.sh names
+.param island_area={island_area_um*device_width} island_perimeter={island_perimeter_um*device_width}
+.param well_area={well_area_um*device_width} well_perimeter={well_perimeter_um*device_width}
 
 * one device of the stack as pontoon::switch_stack writes it, with its island junction
 .subckt switch_device d s g b nw
 XM1 d gate s body sky130_fd_pr__nfet_01v8 W={finger_width} L=0.150 AD=2.352 AS=2.352 PD=17.09 PS=17.09 m={fingers}
-XRG g gate body sky130_fd_pr__res_xhigh_po_0p35 L=3.435
-XRB b body body sky130_fd_pr__res_xhigh_po_0p35 L=3.435
-XRD d s body sky130_fd_pr__res_xhigh_po_0p35 L=3.435
+XRG g gate 0 sky130_fd_pr__res_xhigh_po_0p35 L=3.435
+XRB b body 0 sky130_fd_pr__res_xhigh_po_0p35 L=3.435
+XRD d s nw sky130_fd_pr__res_xhigh_po_0p35 L=3.435
 Xisland body nw island_junction area={island_area} perim={island_perimeter}
 .ends switch_device
 

@@ -280,3 +280,101 @@ not covered here.
      - Each layout fault's build remakes the extraction and reduction in its copy.
      - Comes with the reduced extraction and the switch's layout faults (later issue).
 
+   * - R19
+     - Our own netlist with resistor expressions such as ``{rcn*0.0042}`` is refused by signoff,
+       which reads every value of an ``extracted`` netlist as a plain number, and a cell has only
+       one ``extracted`` file.
+     - high
+     - As the review: the reduced netlist is the only ``extracted``, with plain values at the
+       high resistor corner and plain tc1 and tc2; Magic's full network scaled the same way is
+       the reference of the R14 check.
+     - Comes with the reduced netlist (build order step 8). Not covered yet.
+   * - R20
+     - The stack fault cannot fail a 15 dBm row: the three-stack compresses above 21 dBm, the
+       two-stack near 19 dBm.
+     - high
+     - The fault is judged against our own P1dB target row, at the level that the three-stack
+       meets with margin and the two-stack misses, at the fewest points that tell them apart.
+     - Comes with the transient benches (step 9). Not covered yet.
+   * - R21
+     - On measured rates the switch's transients need about 114 CPU minutes in CI.
+     - high
+     - One edge each way from the operating point, about 100 ns, the stack fault at the fewest
+       points, the reduced netlist's cost measured before the targets are fixed.
+     - Comes with the transient benches (step 9). Not covered yet.
+   * - R22
+     - Once ``sp4t`` has a layout, every bench runs on the extracted netlist, and a P1dB run on
+       Magic's rc network overruns the bench's 30 minutes.
+     - high
+     - The transient benches enter ``signoff/sp4t.toml`` only with the reduced netlist.
+     - The switch layout issue keeps them pending; step 9 brings them.
+   * - R23
+     - The honest estimate of about 1.58 dB added the junction's extra capacitance and the
+       p-well's loss as if they were independent, where the junction seen through the p-well's
+       resistance might cost up to 0.43 dB and put the arms near 1.9 dB.
+     - high
+     - Measured instead of estimated: the honest view (``design/sp4t_arms/honest.tcl``) puts the
+       kit's junctions on the island nodes of Magic's p-well network. The first drawing reads
+       1.603 dB at ss, 1.62 V, 125 C, of which the p-well's resistance is 0.198 dB (against
+       0.141 dB with Magic's linear well). The second drawing reads 1.290 dB, the p-well's part
+       0.011 dB.
+     - ``design/sp4t_arms/table.sh`` and ``split.sh``, ``doc/sp4t_sizing.md`` (Honest view,
+       Second drawing).
+   * - S12
+     - Magic extracts the p-well to deep n-well junction as 0.12 fF/um2 of area and the deep
+       n-well to substrate likewise, with no sidewall and no bias. At 1.62 V reverse, ss,
+       125 C the kit's pw2dn gives 0.297 fF/um2 and 0.330 fF/um, and its ps2dn 0.043 fF/um2 and
+       0.75 fF/um, so an island of the first drawing holds 254 fF against Magic's 91 fF. The
+       signed-off insertion loss is 0.17 dB optimistic on the first drawing and 0.08 dB on the
+       second for this alone.
+     - high
+     - The honest view replaces each of Magic's well capacitors by the kit's junction with its
+       share of the layout's area and perimeter. The design is held to the honest figure, and a
+       row that signoff passes and the honest view misses stands as ``honest:ROW``.
+     - ``honest_junction_hand`` in ``tests/test_honest.tcl`` (the junctions of one island
+       against the model's equations within 1%, with area and perimeter swapped 7 to 8% away),
+       ``honest_case_shares``, and ``split.sh``.
+   * - S13
+     - ngspice 45 drops the model's tc on the kit's res_xhigh_po body, whose value holds v(), so
+       every bias resistor keeps its 27 C value at -40 and 125 C (25085 to 25123 ohm at tt).
+     - medium
+     - The honest view uses a copy of the resistor with the kit's law written into the body's
+       expression and the model's tc set to zero. At ss a 25 kohm resistor reads 34.08, 28.74
+       and 22.11 kohm at -40, 27 and 125 C. It costs 0.028 to 0.032 dB at ss, 125 C.
+     - ``split.sh`` (resistors row), ``doc/sp4t_sizing.md`` (Honest view).
+   * - S14
+     - Halving the metal coupling across each device was the issue's first lever. Every strip
+       drawing that did it raised the wiring: 0.118 fF/um at 3.91 ohm against 0.249 fF/um at
+       2.78 ohm on the 3 x 30 x 16 um stack, and wiring costs about 0.09 dB an ohm.
+     - medium
+     - Not drawn. On the honest netlist that trade costs 0.053 dB, and the cheapest one (source
+       pads every 1 um, 0.200 fF/um at 2.98 ohm) is a wash. Of what remains, 0.070 fF/um is
+       the li strips themselves.
+     - ``design/sp4t_arms/levers.sh``; the strip probes were measured with
+       ``make -C design/wiring SHAPES="3x30x16"`` on drawings that were not kept.
+   * - S15
+     - A second licon column halves the licon floor but widens every drain and source from
+       0.28 to 0.62 um, 2.2 times the junction area.
+     - medium
+     - Not drawn: on the honest netlist it costs 0.039 dB on the first drawing and 0.011 dB on
+       the second.
+     - ``design/sp4t_arms/levers.sh`` (second_licon row).
+   * - S16
+     - Magic's island capacitance runs 4 to 21% above 0.12 fF/um2 of the drawn island, more on
+       small islands. Our check of the honest view's capacitors held 20% and refused the 5-finger
+       shunt arms of the second drawing (21%).
+     - low
+     - The check's bound became 40%, which still refuses a factor of 2 or the wrong cell. The
+       extra is an edge term of about 0.03 to 0.04 fF/um that we did not trace; the honest view
+       replaces it in any case.
+     - ``honest_case_magic_rate`` (39% taken, 41% refused).
+   * - S17
+     - The gate and body resistors sat inside the p-well islands and over the deep n-well, so
+       about half of each island and a third of the well held no device but added junction and
+       p-well loss: 1.603 dB honest on the first drawing.
+     - high
+     - Second drawing: the resistors sit over the substrate outside the deep n-well's ring and
+       reach the devices on met2, and each island holds only its device and taps. Honest
+       1.290 dB, which meets the 1.30 dB target.
+     - ``design/sp4t_arms/table.sh`` on the kept drawing; every ``switch_stack`` set through
+       ``signoff run signoff/primitives.toml``; random draws at seeds 11 and 13.

@@ -66,6 +66,18 @@ N stacked nfet_01v8 in one deep n-well, each device in its own p-well island wit
 
 Sets: `min` (1 x 1 x 0.42 um), `mid` (2 x 4 x 2 um), `big` (3 x 10 x 32 um, 25 kohm, extracted with wire resistance), and the regression sets `edge1` (a random set whose resistor column fell on half a grid step), `edge2` (65 fingers at L 0.16, the most that LU.2.1 allows), `edge3` (the `min` device with 3515 ohm resistors, the smallest accepted), `edge4` (a random set whose long drain-source resistor reached past its island), `edge5` (the same with the shortest gate and body resistors on a one-finger device) and `edge6` (runs of 8, 8 and 5 fingers between body taps). `arm` is the SP4T's series arm, three devices of 36 x 16 um (`doc/sp4t_sizing.md`).
 
+The `arm` set's figures, with wiring at Magic's typical values (tt, 27 C) and the wells as drawn:
+
+| figure | value | run |
+|---|---|---|
+| wiring, D to S, three devices (RC extraction less schematic Ron) | 2.42 ohm (3.94 ohm of devices) | `make -C design/wiring SHAPES="3x30x16 3x36x16"` |
+| metal coupling across each device (C-only extraction) | 0.249 fF/um | the same |
+| each p-well island | 289.9 um2, 68.1 um of edge | `tclsh design/sp4t_arms/wells.tcl build/mag/switch_stack_arm.mag` |
+| deep n-well with its n-well band | 1508.2 um2, 168.1 um of edge | the same |
+| SP4T of eight such arms (80 um shunt arms), worst insertion loss at ss, 1.62 V, 125 C, honest view | 1.290 dB | `design/sp4t_arms/table.sh`, `doc/sp4t_sizing.md` |
+
+At 30 x 16 um fingers the same drawing gives 2.74 ohm and 0.249 fF/um, against 2.78 ohm and 0.249 fF/um before the resistors left the islands.
+
 ### ptap_ring
 
 A closed p-tap guard ring (psubdiff, licon, li, mcon, met1) around an inner box, drawn around one nfet_01v8 of the smallest size, whose body is the ring's net. The device sits at the inner box's lower left corner, so that it stays within LU.2 of the ring however large the box is.

@@ -70,3 +70,9 @@ The five faults re-run their rows at the nine points, 45 fault runs: 36 of `sp` 
 - the bias time constants stay where they are. `design/sp4t_arms/bias.sh` measured the worst insertion loss at ss, 1.62 V, 125 C on the extracted 480 um switch as 1.447 dB at 25 kohm, 1.498 dB at 12.5 kohm, 1.573 dB at 8.3 kohm, 1.477 dB at 50 kohm and 1.549 dB at 100 kohm (about 30 CPU-s for the six `sp` runs and 50 for the three extractions), so 25 kohm gives the least loss (R16), and 12.5 kohm would halve the settling for 0.05 dB.
 
 With both, a P1dB run is about 170 s and the nine runs and the stack fault about 50 CPU minutes, still over the switch's 45-minute share, so the switching bench has to settle from the operating point of the state it leaves rather than from a staircase. This is the budget that the switch's benches are written against.
+
+## The honest view (outside CI)
+
+`design/sp4t_arms/table.sh` on the kept drawing (3 x 576 um series and 3 x 80 um shunt arms), three processes at a time on the eight-core machine shared with other jobs: 10 extractions of the two arms in 270 CPU-s, and 36 `sp` runs (honest, scaled, extracted and schematic at the nine points) in 504 CPU-s, 277 s of wall in all. The honest view adds 9 of the 36 runs and the conversion of 18 netlists by `honest.tcl`, under a second each. `split.sh` and `levers.sh` each run 4 and 7 `sp` runs at one point on the honest netlists, under a minute of wall.
+
+In CI the test `honest_junction_hand` extracts `switch_stack_arm` with `signoff extract` (parasitics "rc") and runs one small AC deck; its time is in the test runner's line above once the next clean-clone run is recorded.

@@ -1,8 +1,8 @@
 # SP4T arm sizing
 
-Each arm of the switch is a `switch_stack` of three nfet_01v8 (L 0.15) with 16 um fingers and 25 kohm gate, body and drain-source resistors, drawn as `doc/stack_wiring.md` describes. We chose series devices of 36 fingers (576 um) and shunt devices of 5 fingers (80 um), the `switch_stack_arm` set. Eight extracted arms assembled as the switch, with their wiring resistance set for each point's resistor corner and temperature, give a worst insertion loss of 1.408 dB at ss, 1.62 V, 125 C, a worst isolation of 27.3 dB and a worst |S11| of -12.4 dB. That meets the 1.5 dB row by 0.09 dB but misses the arms' target of 1.30 dB (R17), which was to leave 0.10 dB for the switch's RF routing and 0.10 dB of margin. The attempts and what limits the loss are below.
+Each arm of the switch is a `switch_stack` of three nfet_01v8 (L 0.15) with 16 um fingers and 25 kohm gate, body and drain-source resistors, drawn as `doc/stack_wiring.md` describes, with each p-well island cut down to its device and body taps and the gate and body resistors outside the deep n-well (the second drawing, below). We chose series devices of 36 fingers (576 um) and shunt devices of 5 fingers (80 um), the `switch_stack_arm` set. Eight extracted arms assembled as the switch give a worst insertion loss of 1.290 dB at ss, 1.62 V, 125 C in the honest view, which adds to the extraction the kit's well junctions, each point's wiring corner and temperature, and the bias resistors' temperature law. That meets the arms' target of 1.30 dB (R17) by 0.01 dB, which leaves 0.10 dB of the 1.5 dB row for the switch's RF routing and 0.10 dB of margin. Isolation is 26.45 dB and |S11| -12.22 dB at the same point.
 
-The sizing program alone first chose 480 um and 128 um. With the wiring and coupling of the present drawing it predicts a worst loss of 1.261 dB for the chosen sizes, 0.147 dB under the extracted arms, a gap that the p-well's resistance explains (below). Everything under "Device figures" to "Predicted figures" is the program's view.
+The first drawing, which the sizing step chose, read 1.408 dB with only the wiring scaled and 1.603 dB in the honest view. The honest view and the two attempts that brought it down are at the end of this note. The sections from "Device figures" to "Predicted figures" are the sizing program's view, and their tables are those of the first drawing unless they say otherwise.
 
 The figures come from two steps. An ngspice deck gives the device's figures per um of width at the nine points, and a Tcl program builds the switch from them and from a wiring model, solves it as a network and picks the sizes. The program's network agrees with an ngspice deck of the same switch built from the kit's devices within 0.02 dB of insertion loss at every point.
 
@@ -124,6 +124,8 @@ The program also prints the worst loss with one thing changed. For the first dra
 
 ## Extracted-arm switch
 
+This section is the first drawing as the sizing step measured it.
+
 `design/sp4t_arms/table.sh` builds the series and shunt cells, extracts them with `signoff extract` (parasitics "rc"), assembles the switch from eight of them with throw 1 selected and runs ngspice `sp` over 925 to 2170 MHz at the nine points (`design/sp4t_arms/README.md`). Its "scaled" netlists are extracted at each point with a copy of Magic's technology file in which every wiring layer and contact carries the kit's resistor corner and temperature law, so each extracted resistor follows its own layer. At ss, 125 C that takes the series arm's wiring from 2.79 to 4.44 ohm (480 um). "Extracted" is `signoff extract` as installed, with Magic's typical values at every point, and "schematic" the devices alone as `switch_stack` emits them.
 
 Chosen sizes, 3 x 576 um series and 3 x 80 um shunt arms (`SERIES="-stack 3 -fingers 36 -width 16.0 ..." SHUNT="-stack 3 -fingers 5 -width 16.0 ..." design/sp4t_arms/table.sh`), beside the sizing program at the same sizes with Magic's linear wells (`tclsh design/sp4t_sizing.tcl -table build/sizing/device_fom_linear.txt -drawing kept -series 36 -shunt 5`):
@@ -172,7 +174,7 @@ What limits the loss at ss, 1.62 V, 125 C, for the chosen sizes:
 - Wider series devices stop paying at about 576 um, where the three off arms' capacitance at RFC outweighs the falling on resistance; the shunt width barely matters.
 - Larger bias resistors lower the schematic's loss but raise the extracted switch's, because their longer bodies widen the islands; smaller ones cost what R16 expected.
 
-Not tried: a second licon column (about 1 ohm an arm less at the high corner, for more junction capacitance), moving the bias resistors out of the islands, the p-well's resistance reduced by strapping the body taps in metal, and low-threshold devices.
+Not tried at this step: a second licon column, moving the bias resistors out of the islands, strapping the body taps in metal, and low-threshold devices. The second drawing (below) moved the resistors out, and the second licon column was tried on the honest netlist.
 
 ### What the signed-off figure contains
 
@@ -180,26 +182,135 @@ The switch's insertion loss row will be judged by signoff on Magic's extraction,
 
 Two things that the extraction itself leaves out stay outside both netlists. Magic's well capacitance is linear and about a third of the kit's junction at reverse bias: with the kit's junctions the sizing program reads 0.14 dB more loss (1.427 against 1.289 dB at 512 um). And the bias resistors carry no temperature coefficient in ngspice 45 (about 0.03 dB). Both raise the loss that silicon would show above any figure here, so the margin to the 1.5 dB row at ss, 125 C is smaller than 0.09 dB, and may be none.
 
+## Honest view
+
+The honest view is the scaled extraction of each point with two things put back that neither Magic's netlist nor ngspice holds. `design/sp4t_arms/honest.tcl` builds it from each extracted arm and the arm's layout, and `table.sh` runs it as its first column.
+
+- Magic writes each p-well island's capacitance to the deep n-well as a few linear capacitors (0.12 fF/um2 of area, no sidewall) on nodes of the island's extracted p-well network, and the deep n-well's capacitance to the substrate likewise on a few NW nodes. Each of those capacitors becomes the kit's junction on the same two nodes, `sky130_fd_pr__model__parasitic__diode_pw2dn` from the island node to NW or `sky130_fd_pr__model__parasitic__diode_ps2dn` from VSS to NW. Each junction carries the capacitor's share of its island's or well's area and perimeter, which `design/sp4t_arms/wells.tcl` measures on the cell's layout (the deep n-well less the n-well for each island, the deep n-well with its n-well band for the well). So the p-well's resistance stays in series with the junction (R23). The diodes' rs is set to zero, as in `design/device_fom.sh`.
+- Every gate, body and drain-source resistor, and the deep n-well feeds, use a copy of the kit's res_xhigh_po whose body carries the kit's temperature law, 1 + tc1 (T - 25) + tc2 (T - 25)^2 with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 (`write_honest_models` in `design/sp4t_arms/common.sh`). The kit's own body ignores its model's tc in ngspice 45, because its value holds v(). A 25 kohm resistor reads 28.88 kohm at ss at every temperature as the kit has it, and 34.08, 28.74 and 22.11 kohm at -40, 27 and 125 C in the copy.
+
+Each honest run also prints its junctions' operating point (`show d : vd`), and `table.sh` prints the largest junction voltage over the nine points, with a warning if it is above zero. In every run here the largest was -1.62 V, at ss, so no junction was forward biased at the operating point. This is a DC check. The junction under a large RF swing is for the P1dB bench (R7).
+
+The junction capacitance that the view adds was compared once with a hand calculation, in the test `honest_junction_hand`. The junctions on the first island of the extracted `switch_stack_arm`, with the island at 0 V and the deep n-well at 1.62 V, ss, 125 C, draw their capacitance from one AC source at 1 MHz. By hand, cj (1 + cta dT) / (1 + V / (pb - tpb dT))^mj with the pw2dn model's parameters (dT = 95 K) gives 0.2970 fF/um2, and the sidewall term 0.3302 fF/um.
+
+| drawing | island | hand | ngspice | with area and perimeter swapped |
+|---|---|---|---|---|
+| first | 728.4 um2, 114.8 um | 254.22 fF | 253.81 fF | 274.62 fF |
+| second | 289.9 um2, 68.1 um | 108.58 fF | 108.42 fF | 115.96 fF |
+
+The test holds the two within 1%, and the swapped value lies 7 to 8% away. Magic's linear capacitance for the same islands is 91.3 and 37.0 fF, so at the slow, hot point the kit's junction is 2.8 to 2.9 times Magic's.
+
+### The first drawing in the honest view
+
+`design/sp4t_arms/table.sh` on the first drawing at the chosen sizes, worst figures at ss, 1.62 V, 125 C, and `design/sp4t_arms/split.sh`, which takes the view apart at that point:
+
+| netlist | insertion loss | isolation | S11 |
+|---|---|---|---|
+| scaled (wiring at the point's corner and temperature) | 1.408 dB | 27.33 dB | -12.39 dB |
+| scaled, resistors with their temperature law | 1.436 dB | 27.36 dB | -12.44 dB |
+| scaled, the kit's junctions | 1.577 dB | 27.26 dB | -11.67 dB |
+| honest (both) | 1.603 dB | 27.28 dB | -11.71 dB |
+| scaled, p-well resistors shorted | 1.267 dB | 27.13 dB | -11.74 dB |
+| honest, p-well resistors shorted | 1.405 dB | 26.31 dB | -10.59 dB |
+
+So the honest figure of the first drawing was 1.603 dB. The estimate of about 1.58 dB in the plan held, and R23's fear of up to 1.9 dB did not come true: the p-well's resistance cost 0.198 dB with the kit's junctions against 0.141 dB with Magic's.
+
+## Second drawing
+
+The levers were tried first on the honest netlists of the first drawing, by scaling parts of the netlist at ss, 125 C (`design/sp4t_arms/levers.sh`). That tells what each lever can buy before anything is drawn.
+
+| change to the honest netlist | first drawing | second drawing |
+|---|---|---|
+| none | 1.603 dB | 1.290 dB |
+| coupling across the devices halved | -0.078 dB | -0.073 dB |
+| wiring of the channel nets halved | -0.173 dB | -0.167 dB |
+| wiring of the channel nets 1.406 times | +0.138 dB | +0.133 dB |
+| coupling 0.474 times, wiring 1.406 times (the best coupling probe below) | +0.053 dB | +0.054 dB |
+| drain and source junction area 2.214 times | +0.138 dB | +0.106 dB |
+| a second licon column: wiring 0.72 times, junction area 2.214 times | +0.039 dB | +0.011 dB |
+| island and well junctions 0.6 times | -0.193 dB | -0.064 dB |
+
+Wiring is the dearest part, at about 0.09 dB an ohm an arm at ss, 125 C. So the coupling cannot be bought with wiring. In a probe of five strip drawings on the 3 x 30 x 16 um stack (`make -C design/wiring`), every drawing that halved the coupling raised the wiring. Dropping the drain strips' met2 strap and the source strips' full met1 gave 0.118 fF/um at 3.91 ohm, against 0.249 fF/um at 2.78 ohm. Pads every 1 um on the source strips gave 0.200 fF/um at 2.98 ohm. On the netlist the first of these costs 0.053 dB and the second is a wash, so neither was drawn. Of the remaining 0.118 fF/um, 0.070 fF/um is the li strips themselves. A second licon column halves the licon part but more than doubles the drain and source junctions, and it loses on both drawings. The wells were the lever.
+
+Two drawings were made and recorded, each built and run through `table.sh` at the chosen sizes. Wiring and coupling are Magic's, at tt, 27 C, on the 3 x 30 x 16 um stack (`make -C design/wiring SHAPES="3x30x16"`). Island and well sizes are `wells.tcl` on the arm.
+
+| drawing | honest IL | isolation | S11 | scaled IL | wiring | coupling | island | deep n-well and band |
+|---|---|---|---|---|---|---|---|---|
+| first (the sizing step's) | 1.603 dB | 27.28 dB | -11.71 dB | 1.408 dB | 2.78 ohm | 0.249 fF/um | 728.4 um2, 114.8 um | 2535.4 um2, 205.4 um |
+| attempt 1: gate and body resistors over the substrate outside the deep n-well's ring, routed across it on met2 | 1.340 dB | 26.32 dB | -11.87 dB | 1.210 dB | 2.77 ohm | 0.249 fF/um | 429.4 um2, 83.4 um | 1565.7 um2, 172.5 um |
+| attempt 2 (kept): each island cut to its device and body taps; buses, route landings and drain-source resistors over the n-well | 1.290 dB | 26.45 dB | -12.22 dB | 1.184 dB | 2.74 ohm | 0.249 fF/um | 289.9 um2, 68.1 um | 1508.2 um2, 168.1 um |
+
+All figures are worst at ss, 1.62 V, 125 C, with 3 x 576 um series and 3 x 80 um shunt arms. The first attempt did more than the netlist trial promised (-0.263 dB against -0.193 dB), because the p-well that it removed lay under the resistors, far from the devices behind the most p-well resistance. With it gone, the p-well's resistance costs 0.028 dB in the honest view, and 0.011 dB after the second attempt. The third attempt allowed was not made, because the second met the target.
+
+Three levers of the issue were not drawn. Strapping the body taps in metal attacks the p-well's resistance, which now costs 0.011 dB. One deep n-well a device would add two rings of sidewall, and the well junction's sidewall (0.75 fF/um at 1.62 V reverse, ss, 125 C, by the ps2dn model's equations) is what dominates the well's capacitance to the substrate (126 of 190 fF on the kept arm, against 0.043 fF/um2 of area). Buses on met4 and met5 were probed with met4 alone, which left the extracted Ron unchanged; Magic would not stack via4 on via3 over the same area.
+
+The kept drawing taken apart at ss, 125 C (`split.sh`):
+
+| netlist | insertion loss | isolation | S11 |
+|---|---|---|---|
+| scaled | 1.184 dB | 26.57 dB | -13.28 dB |
+| scaled, resistors with their temperature law | 1.216 dB | 26.60 dB | -13.34 dB |
+| scaled, the kit's junctions | 1.261 dB | 26.41 dB | -12.17 dB |
+| honest | 1.290 dB | 26.45 dB | -12.22 dB |
+| honest, p-well resistors shorted | 1.279 dB | 26.41 dB | -12.14 dB |
+
+### Widths
+
+The sizing program was run again with the kept drawing's wells (`design/device_fom.sh`, whose default is now the second drawing's wells; `big` gives the first drawing's). The wiring and coupling of the kept drawing are within 1.5% of the program's `kept` column (2.74 against 2.78 ohm at 30 x 16 um, 0.249 fF/um), so that column stands. The program's sweep has its least worst loss at 640 um (1.236 dB) and picks 576 um (1.246 dB), the narrowest within 0.01 dB. For the shunt it takes a quarter of the series width, but 80 um reads 1.248 dB against 1.246 dB. We keep 576 and 80 um. The extracted arms agree:
+
+| series width | honest worst IL | isolation | S11 |
+|---|---|---|---|
+| 480 um, attempt 1 | 1.376 dB | 27.70 dB | -12.63 dB |
+| 576 um, attempt 1 | 1.340 dB | 26.32 dB | -11.87 dB |
+| 672 um, attempt 1 | 1.349 dB | 25.25 dB | -11.16 dB |
+| 528 um, kept | 1.312 dB | 27.15 dB | -12.61 dB |
+| 576 um, kept | 1.290 dB | 26.45 dB | -12.22 dB |
+| 640 um, kept | 1.285 dB | 25.69 dB | -11.76 dB |
+
+640 um is 0.005 dB better than 576 um, for 0.8 dB less isolation, 0.5 dB worse |S11| and 11% more area. The program reads 0.04 dB less loss than the honest view at 576 um (1.248 against 1.290 dB), because it leaves out the p-well's resistance and the bias resistors' temperature law.
+
+### The kept drawing at the nine points
+
+`SERIES="-stack 3 -fingers 36 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" SHUNT="-stack 3 -fingers 5 -width 16.0 ..." design/sp4t_arms/table.sh` on the drawing of commit d647265, which `layout/` holds unchanged:
+
+| point | IL honest | IL scaled | IL extracted | IL schematic | isolation honest | S11 honest |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 0.788 | 0.764 | 0.784 | 0.426 | 30.20 | -13.59 |
+| tt, 1.8 V, 27 C | 0.909 | 0.863 | 0.864 | 0.503 | 29.12 | -13.39 |
+| tt, 1.8 V, 125 C | 1.068 | 0.993 | 0.970 | 0.600 | 27.93 | -13.21 |
+| ss, 1.62 V, -40 C | 0.980 | 0.921 | 0.851 | 0.482 | 28.37 | -12.68 |
+| ss, 1.62 V, 27 C | 1.108 | 1.026 | 0.933 | 0.560 | 27.55 | -12.45 |
+| ss, 1.62 V, 125 C | 1.290 | 1.184 | 1.062 | 0.677 | 26.45 | -12.22 |
+| ff, 1.98 V, -40 C | 0.618 | 0.623 | 0.707 | 0.362 | 32.80 | -14.61 |
+| ff, 1.98 V, 27 C | 0.782 | 0.764 | 0.831 | 0.483 | 30.57 | -14.39 |
+| ff, 1.98 V, 125 C | 0.956 | 0.907 | 0.952 | 0.596 | 29.02 | -14.21 |
+
+All in dB; insertion loss is the worst of the band, always at 2170 MHz. Every worst figure falls at ss, 1.62 V, 125 C. Magic's own extraction, which signoff judges, reads 0.228 dB less than the honest view there, so a switch that passes signoff's row with less margin than that can miss it in silicon. At ff the honest view reads a little less than the extraction, because the low corner and -40 C lower the wiring.
+
 ## Open points
 
-- The program leaves out the p-well's resistance, which the extracted arms carry (0.14 dB at ss, 125 C, above).
-- The kept drawing's split by part is estimated from two totals. Its coupling and wiring come from the 480 um cell, and the program assumes that both hold at 512 um.
-- The bus fit rests on two stacks with different finger widths (10 x 32 and 20 x 16 um).
-- Junction areas and perimeters scale linearly with W from `switch_stack_big`, which overstates the deep n-well's perimeter for wide devices.
-- The bias resistors carry no temperature coefficient in simulation. With the kit's tc1 and tc2 they would be near 20 kohm at 125 C, which by the 12.5 kohm row costs about 0.03 dB more.
+- The honest figure meets 1.30 dB by 0.01 dB. The switch's routing will have to stay within its 0.10 dB.
+- The sizing program leaves out the p-well's resistance and the bias resistors' temperature law, and reads 0.04 dB optimistic on the kept drawing. Its wiring column is the earlier drawing's, 1.5% above the kept one.
+- The honest view keeps Magic's wiring capacitance at typical values at every corner. The substrate is one ideal node in every netlist here, so its resistance is in none of them.
+- Magic's island capacitance runs 4 to 21% above its 0.12 fF/um2 of drawn area (more on the small shunt islands). We did not trace the extra, which is replaced by the kit's junction in the honest view.
+- met4 over the 2.9 um buses, tried on the 3 x 30 x 16 um stack, left the extracted Ron unchanged at 7.516 ohm, which we did not explain. It was not kept.
 
 ## Commands
 
 From the project's root:
 
 ```
-design/device_fom.sh
+design/device_fom.sh                      # the kept drawing's wells; "design/device_fom.sh build/sizing big" for the first
 tclsh design/sp4t_sizing.tcl -check build/sizing/check
 tclsh design/sp4t_sizing.tcl -drawing kept -check build/sizing/check_kept
 tclsh design/sp4t_sizing.tcl -table build/sizing/device_fom_linear.txt -series 30 -bus 2.4
 tclsh design/sp4t_sizing.tcl -drawing kept -table build/sizing/device_fom_linear.txt -series 32
 for fingers in 20 30 40; do tclsh design/sp4t_sizing.tcl -table build/sizing/device_fom_linear.txt -series $fingers -bus 0.8; done
 tclsh tests/run.tcl -only '*sizing*'
+SERIES="-stack 3 -fingers 36 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" \
+  SHUNT="-stack 3 -fingers 5 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" \
+  sh -c 'design/sp4t_arms/table.sh && design/sp4t_arms/split.sh && design/sp4t_arms/levers.sh'
+tclsh tests/run.tcl -only '*honest*'
 ```
 
 The driver takes about 3 s. The program takes about 30 s with its sweeps, 3 s with `-series`, and 25 s more with `-check`. It exits 1 when the worst figures miss the 1.30 dB target or a row, and 2 on a missing or garbled table. The outputs of these runs are in `build/sizing/`.

@@ -1,6 +1,6 @@
 # Wiring resistance and coupling of switch_stack
 
-Each finger of `pontoon::switch_stack` reaches its buses through one column of licon cuts (185 ohm a cut at 0.34 um pitch), an li strip, an mcon column and a met1 strip. The strips that run to the top bus are strapped on met2 over their length. The strips that run to the bottom bus are strapped on met3 instead, through a via1 and via2 stack on a narrow met2 pad every 2 um, so that no two neighbouring strips, which are a drain and a source, share a strap metal. Both buses are 2.9 um of met1, met2 and met3 joined by via arrays, and a bus shared by two devices (n1, n2) is drawn as one piece across both. For three 480 um devices this wiring adds 2.78 ohm to the devices' 4.73 ohm, and the metal couples 0.249 fF/um across each device.
+Each finger of `pontoon::switch_stack` reaches its buses through one column of licon cuts (185 ohm a cut at 0.34 um pitch), an li strip, an mcon column and a met1 strip. The strips that run to the top bus are strapped on met2 over their length. The strips that run to the bottom bus are strapped on met3 instead, through a via1 and via2 stack on a narrow met2 pad every 2 um, so that no two neighbouring strips, which are a drain and a source, share a strap metal. Both buses are 2.9 um of met1, met2 and met3 joined by via arrays, and a bus shared by two devices (n1, n2) is drawn as one piece across both. For three 480 um devices this wiring adds 2.74 ohm to the devices' 4.73 ohm, and the metal couples 0.249 fF/um across each device. The resistors and buses have since left the p-well islands (`doc/sp4t_sizing.md`, Second drawing), which moved the wiring by 0.04 ohm and the coupling not at all.
 
 ## Runs
 
@@ -18,6 +18,8 @@ The table is made by `make -C design/wiring` from the project's root (`SHAPES="3
 | switch_stack_3x40x8p000_... | 40 x 8 um | 7.128 | 7.128 | 10.813 | 3.68 | 0.254 |
 | switch_stack_3x30x16p000_... (480 um) | 30 x 16 um | 4.731 | 4.731 | 7.516 | 2.78 | 0.249 |
 
+The table above is of the drawing before the second one. On the second drawing, `SHAPES="3x30x16 3x36x16"` gave 7.473 ohm RC, 2.74 ohm of wiring and 0.249 fF/um for 30 x 16 um, and 6.360 ohm RC, 2.42 ohm and 0.249 fF/um for the arm's 36 x 16 um; the other rows were not run again.
+
 At 480 um a device, 40 x 12 um fingers gave 2.74 ohm and 0.251 fF/um, 60 x 8 um 2.85 ohm and 0.254 fF/um, and 24 x 20 um 3.34 ohm and 0.248 fF/um (`SHAPES="3x40x12 3x60x8 3x24x20"`).
 
 ## How the drawing got there
@@ -34,7 +36,8 @@ Each step below was built and measured on the 480 um arm (3 x 30 x 16 um) with `
 | 3.0 um buses, the same, a via stack every 1 um | 2.73 | 0.263 |
 | 3.0 um buses, a via stack every 2 um | 2.77 | 0.249 |
 | 4.0 um buses, a via stack every 2 um | 2.66 | 0.249 |
-| 2.9 um buses, a via stack every 2 um (kept) | 2.78 | 0.249 |
+| 2.9 um buses, a via stack every 2 um | 2.78 | 0.249 |
+| the same, bias resistors outside the deep n-well, buses over the n-well (second drawing, kept) | 2.74 | 0.249 |
 
 Strapping every strip on one metal puts each drain strip 0.17 um from two source strips on both met1 and met2. Dropping the straps halves the coupling but doubles the strips' resistance, which at 16 um fingers costs more than the buses save. Putting the two kinds of strip on different metals keeps most of both gains. Buses of 3 um and more run into met2's wide-metal spacing (met2.3a, met2.3b), so they stay at 2.9 um. A second licon column, which would halve the licon floor (about 1.6 ohm an arm at 480 um and 27 C) at the cost of wider strips and more junction capacitance, was not drawn or measured.
 

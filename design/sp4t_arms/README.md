@@ -1,6 +1,6 @@
 # SP4T from eight extracted arms
 
-These decks put the switch together from eight `switch_stack` cells and run ngspice `sp` at the nine points of `signoff/sp4t.limits.toml` (tt at 1.8 V, ss at 1.62 V with high R and C, ff at 1.98 V with low R and C, each at -40, 27 and 125 C). Throw 1 is selected. Its series arm has G at vdd and its shunt arm G at 0, while the other throws have series G at 0 and shunt G at vdd. B is 0 V, VSS is ground, and each arm's NW is fed from vdd through its own res_xhigh_po of 0.35 x 3.435 um (25 kohm), as in `design/junction`. Ports are 50 ohm: RFC is port 1 and RF1 to RF4 are ports 2 to 5.
+These decks put the switch together from eight `switch_stack` cells and run ngspice `sp` at the nine points of `signoff/sp4t.limits.toml` (tt at 1.8 V, ss at 1.62 V with high R and C, ff at 1.98 V with low R and C, each at -40, 27 and 125 C). Throw 1 is selected. Its series arm has G at vdd and its shunt arm G at 0, while the other throws have series G at 0 and shunt G at vdd. B is 0 V, VSS is ground, and each arm's NW is fed from vdd through its own res_xhigh_po of 0.35 x 3.435 um (25 kohm), as in `design/junction`, defined as `well_feed` in each run's `setup.sp`. Ports are 50 ohm: RFC is port 1 and RF1 to RF4 are ports 2 to 5.
 
 | figure | meaning |
 |---|---|
@@ -16,11 +16,16 @@ From the project's root:
     SERIES="-stack 3 -fingers 20 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" design/sp4t_arms/table.sh
     design/sp4t_arms/bias.sh
 
-`table.sh` prints one row a point with the loss, isolation and |S11| of three netlists, and the worst of each column:
+`table.sh` prints one row a point with the loss, isolation and |S11| of four netlists, and the worst of each column:
 
+- honest: the scaled netlist with the kit's well junctions in place of Magic's linear well capacitors, and bias resistors that follow the kit's temperature law (below),
 - scaled: extracted arms whose wiring resistance is set for the point's resistor corner and temperature (next section),
 - extracted: `signoff extract` as installed, whose wiring carries Magic's typical values at every point,
 - schematic: the netlist that the primitive emits, devices alone.
+
+It also prints the largest junction voltage that the honest runs saw at their operating point, which is above zero only where a junction is forward biased.
+
+`split.sh` takes the honest view apart at one point (`POINT`, default ss_125) after a table run of the same `SERIES` and `SHUNT`: each of its two changes alone, and the p-well's resistors shorted in the scaled and honest views. `levers.sh` scales parts of the honest netlists at that point (the coupling across the devices, the wiring of the channel nets, the drain and source junction area, the well junctions) to tell what a drawing lever could buy before it is drawn.
 
 `bias.sh` rebuilds both arms with gate and body resistors of 25, 12.5 and 8.3 kohm (`BIAS_OHMS`), keeps the drain-source resistors at their value, and prints the worst loss of the scaled and schematic switch at ss, 1.62 V, 125 C (`BIAS_POINT`). Both take `SERIES` and `SHUNT` as `pontoon::switch_stack` parameters.
 
@@ -38,6 +43,12 @@ These are the parts that are not scaled:
 - p-well and deep n-well resistance have no kit value and keep Magic's.
 - Magic takes integer milliohms, so metal values are rounded by up to 0.3%.
 - The kit's continuous parameter set, which the device models use, puts met1 at 0.143 ohm/sq at the high corner where `rescap` has 0.139. We follow `rescap`.
+
+## Honest view
+
+`honest.tcl EXTRACTED.spice CELL.mag HONEST.spice` writes the honest netlist of one cell. `wells.tcl CELL.mag` measures each p-well island (deep n-well not under n-well) and each deep n-well with its n-well band on the cell's layout, as area and perimeter. Magic puts each island's capacitance to the deep n-well on a few nodes of the island's p-well resistor network, and the deep n-well's capacitance to the substrate on a few NW nodes. Each of those capacitors becomes a kit diode on the same two nodes (`pw2dn` from the island to NW, `ps2dn` from VSS to NW) with the capacitor's share of the area and perimeter, so the p-well's resistance stays in series with the junction. The island of each device net is found from the well coordinates in Magic's node names, and Magic's total for each island and well must lie within 40% of 0.12 fF/um2 of the measured area, or the conversion stops. Every `sky130_fd_pr__res_xhigh_po_0p35` becomes `honest_xhigh_po_0p35`.
+
+`write_honest_models` in `common.sh` writes `models/honest.spice` from the kit: both diodes with rs set to zero, and a copy of res_xhigh_po whose body multiplies its value by the kit's temperature law at `honest_celsius`, with the model's own tc zeroed. Every run loads it, and the honest runs feed the deep n-wells through the copy too. ngspice 45 ignores the tc of the kit's body, whose value depends on v().
 
 ## Outputs
 
