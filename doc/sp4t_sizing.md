@@ -8,7 +8,7 @@ The figures come from two steps. An ngspice deck gives the device's figures per 
 
 ## Device figures
 
-`design/device_fom.sp` simulates one device of 30 x 16 um as `switch_stack` writes it (AD and AS of 2.352 um2 a finger), with its three 25 kohm res_xhigh_po_0p35 of L 3.435 um (the length that `pontoon::xres_length 25000` gives). Each res_xhigh_po has its substrate terminal on the body, as in the primitive. The device's p-well island sits on a deep n-well node through the kit's pw2dn junction, scaled from `switch_stack_big` at 390 um2 and 116 um of perimeter per 320 um of device (`doc/junction_p1db.md`). The deck also gives the device's third of the deep n-well's ps2dn junction to the substrate, scaled from the same cell's 1417 um2 and 158.8 um per three devices. Both kit diodes are copied with rs set to zero. With the kit's rs of 900e-12 ohm for 1 um2, the AC solution was so stiff that the shunt figures moved by several percent with the solver and with unrelated instances in the deck.
+`design/device_fom.sp` simulates one device of 30 x 16 um as `switch_stack` writes it (AD and AS of 2.352 um2 a finger), with its three 25 kohm res_xhigh_po_0p35 of L 3.435 um (the length that `pontoon::xres_length 25000` gives). The gate and body resistors have their substrate terminal on ground and the drain-source resistor on the deep n-well, as the second drawing places them. The device's p-well island sits on a deep n-well node through the kit's pw2dn junction, and the deck also gives the device's third of the deep n-well's ps2dn junction to the substrate. Their sizes per um of device come from a drawing that `device_fom.sh` names. The table below is of the first drawing (`design/device_fom.sh build/sizing big`), scaled from `switch_stack_big` at 390 um2 and 116 um of perimeter per 320 um of device and 1417 um2 and 158.8 um per three devices (`doc/junction_p1db.md`). It was made with every resistor's substrate terminal on the body, and with today's terminals the ss, 125 C row moves by 0.2% at most. The default is the second drawing's arm, 289.9 um2 and 68.1 um per 576 um, and 1508.2 um2 and 168.1 um per three devices. Both kit diodes are copied with rs set to zero. With the kit's rs of 900e-12 ohm for 1 um2, the AC solution was so stiff that the shunt figures moved by several percent with the solver and with unrelated instances in the deck.
 
 `design/device_fom.sh` runs the deck at the nine points, three at a time on one thread each, and writes `build/sizing/device_fom.txt`. A process corner takes the resistor and capacitor corner that `signoff/sp4t.limits.toml` pairs with it, so ss gets high R and C and ff gets low R and C. The kit's hh and ll sections hold tt devices, so the driver builds each point's models from the kit's ss or ff section with the files of hh or ll (`parameters_res_high.spice`, `rescap/res_high__cap_high*.spice` and their low twins) in place of the nominal ones. This is the same set of files that signoff includes for its corners.
 
