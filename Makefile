@@ -3,9 +3,12 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIME = /usr/bin/time -f "time: $@ wall %e s, cpu %U+%S s"
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/sp4t.toml
+# xschem in batch; a HOME of its own, because xschem can exit without a netlist where HOME
+# has no .xschem
+XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layout cell signoff tests ring-check centroid-check test random-sets timing clean
+.PHONY: all layout cell schematic signoff tests ring-check centroid-check test random-sets timing clean
 
 all: signoff
 
@@ -21,13 +24,21 @@ cell:
 	$(MAGIC) layout/cell.tcl $(ARGS) < /dev/null > build/cell.out 2>&1; \
 		status=$$?; grep -a "^cell:" build/cell.out; exit $$status
 
-signoff: layout
+# the SP4T's schematic netlist: xschem's export with the arm subcircuits that layout emits
+schematic: layout
+	rm -rf build/xschem
+	mkdir -p build/xschem/home/.xschem
+	$(XSCHEM) -o build/xschem --netlist_filename sp4t.spice xschem/sp4t.sch > build/xschem/sp4t.out 2>&1 \
+		|| { cat build/xschem/sp4t.out; exit 1; }
+	tclsh tools/schematic_netlist.tcl build/xschem/sp4t.spice build/netlist build/netlist/sp4t.spice
+
+signoff: layout schematic
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(TIME) signoff run $$config || exit 1; \
 	done
 
-tests: layout
+tests: layout schematic
 	$(TIME) tclsh tests/run.tcl
 
 # every built cell that holds a tap ring, listed by the build

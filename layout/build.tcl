@@ -1,4 +1,4 @@
-# Batch build of every named parameter set, and the list of cells that hold a ring:
+# Batch build of every named parameter set and of the SP4T's arms, and the list of cells that hold a ring:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 
 source [file join [file dirname [info script]] pontoon.tcl]
@@ -16,6 +16,18 @@ foreach {primitive set parameters} $pontoon::sets {
         lappend ringed build/mag/$message.mag
     }
 }
+# the SP4T's arm cells, which its schematic names
+source [file join [file dirname [info script]] blocks sp4t.tcl]
+if {[catch {pontoon::sp4t_arm_cells} message]} {
+    puts stderr "build: sp4t arms: $message"
+    set status 1
+} else {
+    foreach {role cell} $message {
+        puts "build: $cell"
+        lappend ringed build/mag/$cell.mag
+    }
+}
+
 set handle [open build/ring_cells w]
 puts $handle [join $ringed \n]
 close $handle

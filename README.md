@@ -15,6 +15,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
+| `make schematic` | the SP4T's schematic netlist, `build/netlist/sp4t.spice` |
 | `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
 | `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
 | `bash .ci/run` | CI: installs what is missing, runs `make test`, prints the open items |
@@ -212,6 +213,46 @@ The ring's own capacitance to the substrate does not show in `ptap_ring`, becaus
 
 Primitives made of rows of fingers describe their rows, bars and buses to `rowed_draw` in `layout/rows.tcl`, as `matched_pair` and `current_mirror` do, and size their ring from a dry run of the same drawing (`measure`). A primitive NAME lives in `layout/NAME.tcl` (or beside a related one) in the `pontoon` namespace, and provides four procs that `pontoon::make` (`layout/primitive.tcl`) calls in order: `NAME_defaults` (its parameters and their defaults), `NAME_check` (every bound, through the shared `need_count`, `need_size` and `need_ohms`, and the cell name through `with_name`), `NAME_netlist` (the subcircuit text) and `NAME_draw` (the paint, into the current cell). `proc NAME {args} {return [make NAME $args]}` makes it callable. Rule values go in `layout/rules.tcl` under the kit's names, never as bare numbers in a proc. Add the file to `layout/pontoon.tcl`, its `min`, `mid` and `big` sets to `layout/params.tcl` (and its name to `ringed` if it draws a ring), its cells to `signoff/primitives.toml`, and its netlist counts and bad inputs to `tests/test_netlist.tcl` and `tests/test_inputs.tcl`.
 
+## SP4T receive switch
+
+The switch connects its common port RFC to one of four throws. Each throw has a series arm from RFC and a shunt arm to VSS, each a `switch_stack` of three devices with floating gates and bodies behind 25 kohm: 3 x 576 um series and 3 x 80 um shunt devices (`doc/sp4t_sizing.md`). A selected throw has its series arm on and its shunt arm off, and the other throws are grounded through their shunt arms. Each arm sits in its own deep n-well, fed from NW through a 25 kohm res_xhigh_po so that the well follows the bodies at RF. The control decoder comes later, so all eight controls are pins.
+
+| pin | use |
+|---|---|
+| RFC | common port, 50 ohm, to the LNA |
+| RF1 to RF4 | throws for EGSM 900, DCS 1800, PCS 1900 and WCDMA |
+| C1 to C4 | series arm gates, 1.8 V, one high at a time |
+| C1B to C4B | shunt arm gates, the complements of C1 to C4 |
+| NW | deep n-well bias, tied to VDD outside |
+| VSS | substrate, guard ring and body bias |
+
+The schematic is `xschem/sp4t.sch`, with its symbol `xschem/sp4t.sym`. Each arm is an instance of `xschem/switch_stack.sym` naming the cell that `layout/blocks/sp4t.tcl` builds from the arm's parameters, so the arms are the primitive's own subcircuits and no cell is a black box. To open it, and to export its netlist:
+
+    xschem --rcfile xschem/xschemrc xschem/sp4t.sch
+    make schematic
+
+`xschem/xschemrc` reads the kit's xschemrc in place and adds this folder to the symbol path. `make schematic` builds the arm cells (`make layout`), netlists the schematic in batch into `build/xschem/sp4t.spice`, and `tools/schematic_netlist.tcl` joins it with the arms' subcircuits into `build/netlist/sp4t.spice`, which signoff reads. Nothing of it is committed.
+
+The bench `benches/sp4t_sp.sp` runs ngspice `sp` with five 50 ohm ports (port 1 RFC, ports 2 to 5 RF1 to RF4) for each of the four states, at 28 frequencies from 925 to 2170 MHz. It prints the worst insertion loss (`il_db`, -dB S(k+1,1) with throw k on), the worst isolation at 2170 MHz over every off throw and state (`iso_db`) and the worst |S11| (`s11_db`). An `.ac` run of each state, with RFC driven through its 50 ohm, gives the same insertion loss as 20 log(2 |V(RFk)|), the reflection at RFC from its source's voltage and current, and the isolation to the next throw; `xcheck_gap_db` is the largest gap between each of these and its `sp` twin. One point on the schematic:
+
+    signoff sim signoff/sp4t.toml sp --schematic --corner ss
+
+Until the switch's layout lands, `signoff run signoff/sp4t.toml` judges these rows on the schematic only (their `ROW/schematic` items) and the rows themselves stand pending. From that run on this machine, at commit a7b45a3 with this bench (worst of the band and the four states, in dB):
+
+| corner | insertion loss | isolation | S11 | cross-check gap |
+|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 0.426 | 37.40 | -22.85 | 1.4e-14 |
+| tt, 1.8 V, 27 C | 0.503 | 35.72 | -22.41 | 1.8e-14 |
+| tt, 1.8 V, 125 C | 0.600 | 33.86 | -21.58 | 1.4e-14 |
+| ss, 1.62 V, -40 C | 0.482 | 35.36 | -21.93 | 1.4e-14 |
+| ss, 1.62 V, 27 C | 0.560 | 33.96 | -21.43 | 1.8e-14 |
+| ss, 1.62 V, 125 C | 0.677 | 32.11 | -20.47 | 1.4e-14 |
+| ff, 1.98 V, -40 C | 0.362 | 40.58 | -23.88 | 1.4e-14 |
+| ff, 1.98 V, 27 C | 0.483 | 37.26 | -23.41 | 1.4e-14 |
+| ff, 1.98 V, 125 C | 0.598 | 35.07 | -22.58 | 1.8e-14 |
+
+The schematic holds the devices and resistors alone. The extracted arms add about 0.39 dB at ss, 125 C, and the kit's junctions and wiring corner 0.23 dB more (`doc/sp4t_sizing.md`). On the schematic, `sp` and `.ac` are one linear solution, so the gap is rounding. The cross-check is there to catch a wrong port number or dB sign in the deck, and the three planted faults (`port_swap_throws`, `port_swap_common`, `db_sign`) move it to 38.9, 39.9 and 0.72 dB or more. The insertion loss was checked once against a hand calculation at tt, 27 C (test `schematic_sp_hand`: 0.503 dB against 0.478 dB by hand).
+
 ## Own checks
 
 | check | command | fails on |
@@ -229,12 +270,12 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | netgen | LVS (through signoff) |
 | KLayout with the kit's DRC deck | DRC (through signoff) |
 | ngspice 45 | benches and the resistor test |
-| xschem 3.4 | schematics of the blocks, when they come |
+| xschem 3.4 | the SP4T's schematic and symbol; `make schematic` netlists it in batch |
 | tclsh 8.6 | the test runner and the own checks |
 | tcllib | JSON reading in `tools/random_sets.tcl` (not used by CI) |
 | SKY130 kit (`sky130A` under `$PDK_ROOT`) | rules, models, Magic technology |
 
-`.ci/run` installs a missing tool from Debian's packages. Debian names netgen `netgen-lvs`, and its Magic and netgen may be older than the 8.3.629 and 1.5.321 builds this project was run with. The kit and `signoff` are not in any registry; CI stops with a message where either is missing.
+`.ci/run` installs a missing tool from Debian's packages. Debian names netgen `netgen-lvs`, and its Magic and netgen may be older than the 8.3.629 and 1.5.321 builds this project was run with. The kit, xschem and `signoff` are not in Debian's packages; CI stops with a message where one is missing.
 
 ## Layout
 
@@ -242,8 +283,10 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 |---|---|
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
 | `layout/check/` | the ring check and the centroid check |
+| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes and cells) |
+| `xschem/` | the SP4T's schematic and symbols, and the xschemrc that reads the kit's |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
-| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp` |
+| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp` |
 | `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |
