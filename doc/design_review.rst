@@ -32,10 +32,12 @@ not covered here.
        SIGNOFF OPEN and pass CI.
      - high
      - Wildcard rows stand only until the first layout of their configuration. ``primitives:*`` was
-       replaced by exact rows when the switch stack landed; ``sp4t:*`` is replaced at the switch
-       layout.
-     - For ``primitives``: the faults run of ``signoff run signoff/primitives.toml``. The halved
-       series width run comes with the switch layout (step 5).
+       replaced by exact rows when the switch stack landed. ``sp4t:*`` was replaced by exact rows
+       when the schematic and its sp bench came in, before the layout, because signoff noted that
+       the wildcard covered none of the rows that failed.
+     - For ``primitives``: the faults run of ``signoff run signoff/primitives.toml``. For
+       ``sp4t``: its three bench faults and the exact ``sp4t:spec:`` rows. The halved series
+       width run comes with the switch layout.
    * - R3
      - P1dB read as a node-voltage ratio, or power as A^2/(2 x 50), passes a switch whose real P1dB
        is several dB under 15 dBm.
@@ -58,13 +60,18 @@ not covered here.
      - medium
      - The ``.ac`` run also gives the reflection at RFC and one isolation, each held to its ``sp``
        counterpart.
-     - Comes with the sp bench (step 4): faults ``port_swap_throws`` and ``port_swap_common``.
+     - Faults ``port_swap_throws`` and ``port_swap_common`` in ``signoff/sp4t.toml``, run by
+       ``signoff run signoff/sp4t.toml`` on the schematic at the nine points: both caught by
+       ``spec:il_crosscheck``, with gaps of 38.9 dB and more. In this deck the common-port swap
+       shows most in the isolation pair, because RF1 as port 1 makes every other state's
+       "insertion loss" a path through two off arms.
    * - R6
      - The ``il_crosscheck`` row and its faults had no printed figure.
      - medium
      - The sp deck prints ``xcheck_gap_db``.
-     - Comes with the sp bench (step 4): ``signoff run signoff/sp4t.toml --only spec`` and fault
-       ``db_sign``.
+     - ``signoff run signoff/sp4t.toml``: the row ``il_crosscheck`` has a value at every point
+       (1.4e-14 to 1.8e-14 dB on the schematic), and fault ``db_sign`` is caught (0.72 dB and
+       more).
    * - R7
      - At ff, 125 C, 1.62 V the floating body beside RFC rises 1.4 V above NW; in silicon the
        junction clamps it, and Magic extracts only a linear capacitance, so the signed-off P1dB is

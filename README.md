@@ -237,7 +237,7 @@ The bench `benches/sp4t_sp.sp` runs ngspice `sp` with five 50 ohm ports (port 1 
 
     signoff sim signoff/sp4t.toml sp --schematic --corner ss
 
-Until the switch's layout lands, `signoff run signoff/sp4t.toml` judges these rows on the schematic only (their `ROW/schematic` items) and the rows themselves stand pending. From that run on this machine, at commit a7b45a3 with this bench (worst of the band and the four states, in dB):
+Until the switch's layout lands, `signoff run signoff/sp4t.toml` judges these rows on the schematic only (their `ROW/schematic` items) and the rows themselves stand pending. From that run on this machine at commit 0c77854 (worst of the band and the four states, in dB):
 
 | corner | insertion loss | isolation | S11 | cross-check gap |
 |---|---|---|---|---|

@@ -76,3 +76,8 @@ With both, a P1dB run is about 170 s and the nine runs and the stack fault about
 `design/sp4t_arms/table.sh` on the kept drawing (3 x 576 um series and 3 x 80 um shunt arms), three processes at a time on the eight-core machine shared with other jobs: 10 extractions of the two arms in 270 CPU-s, and 36 `sp` runs (honest, scaled, extracted and schematic at the nine points) in 504 CPU-s, 277 s of wall in all. The honest view adds 9 of the 36 runs and the conversion of 18 netlists by `honest.tcl`, under a second each. `split.sh` and `levers.sh` each run 4 and 7 `sp` runs at one point on the honest netlists, under a minute of wall.
 
 In CI the test `honest_junction_hand` extracts `switch_stack_arm` with `signoff extract` (parasitics "rc") and runs one small AC deck; its time is in the test runner's line above once the next clean-clone run is recorded.
+
+## The SP4T's sp bench on the schematic
+
+`signoff run signoff/sp4t.toml` at commit 0c77854 on the eight-core machine: the sp bench at the nine points and at tt for the stretch row (10 runs, each four states of `sp` and `.ac` at 28 frequencies), then the three bench faults at the nine points (27 runs). One run takes 1.4 s of CPU (1.28 s user, most of it loading the kit's models), so the 37 runs are about 52 CPU-s; the whole `signoff run` took 14.8 s of wall and 58 CPU-s with its copies for the faults. On Magic's rc arms one state of `sp` at 84 frequencies was 4 to 5 CPU-s, so the four states on the extracted switch may cost about 20 s a run and 12 CPU minutes for 37 runs, against the 4 minutes that the budget table above counts, because that table counted one state a run. It is measured when the layout lands.
+
