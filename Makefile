@@ -37,6 +37,13 @@ signoff: layout schematic
 		echo "signoff run $$config"; \
 		$(TIME) signoff run $$config || exit 1; \
 	done
+	@$(MAKE) --no-print-directory worst-corner
+
+# each row's worst value against its limit, from the last sign-off's values.csv
+.PHONY: worst-corner
+worst-corner:
+	tclsh tools/worst_corner.tcl build/signoff/sp4t/spec/values.csv signoff/sp4t.toml
+	tclsh tools/worst_corner.tcl build/signoff/primitives/spec/values.csv signoff/primitives.toml
 
 tests: layout schematic
 	$(TIME) tclsh tests/run.tcl
