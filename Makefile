@@ -28,8 +28,8 @@ cell:
 schematic: layout
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem
-	$(XSCHEM) -o build/xschem --netlist_filename sp4t.spice xschem/sp4t.sch > build/xschem/sp4t.out 2>&1 \
-		|| { cat build/xschem/sp4t.out; exit 1; }
+	$(XSCHEM) -l build/xschem/sp4t.log -o build/xschem --netlist_filename sp4t.spice xschem/sp4t.sch \
+		> build/xschem/sp4t.out 2>&1 || { cat build/xschem/sp4t.out build/xschem/sp4t.log; exit 1; }
 	tclsh tools/schematic_netlist.tcl build/xschem/sp4t.spice build/netlist build/netlist/sp4t.spice
 
 signoff: layout schematic

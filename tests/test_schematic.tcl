@@ -52,7 +52,7 @@ test schematic_symbol_pins {
     set pins [symbol_pins [file join $project xschem sp4t.sym]]
     set ports {}
     foreach line [split [read_file [file join $project xschem sp4t.sch]] \n] {
-        if {[regexp {^C \{iopin\.sym\} .*lab=(\S+)\}$} $line -> name]} {
+        if {[regexp {^C \{i?o?pin\.sym\} .*lab=(\S+)\}$} $line -> name]} {
             lappend ports $name
         }
     }

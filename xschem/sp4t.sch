@@ -11,14 +11,14 @@ C {iopin.sym} -480 40 0 1 {name=p2 lab=RF1}
 C {iopin.sym} -480 80 0 1 {name=p3 lab=RF2}
 C {iopin.sym} -480 120 0 1 {name=p4 lab=RF3}
 C {iopin.sym} -480 160 0 1 {name=p5 lab=RF4}
-C {iopin.sym} -480 220 0 1 {name=p6 lab=C1}
-C {iopin.sym} -480 260 0 1 {name=p7 lab=C2}
-C {iopin.sym} -480 300 0 1 {name=p8 lab=C3}
-C {iopin.sym} -480 340 0 1 {name=p9 lab=C4}
-C {iopin.sym} -480 400 0 1 {name=p10 lab=C1B}
-C {iopin.sym} -480 440 0 1 {name=p11 lab=C2B}
-C {iopin.sym} -480 480 0 1 {name=p12 lab=C3B}
-C {iopin.sym} -480 520 0 1 {name=p13 lab=C4B}
+C {ipin.sym} -480 220 0 1 {name=p6 lab=C1}
+C {ipin.sym} -480 260 0 1 {name=p7 lab=C2}
+C {ipin.sym} -480 300 0 1 {name=p8 lab=C3}
+C {ipin.sym} -480 340 0 1 {name=p9 lab=C4}
+C {ipin.sym} -480 400 0 1 {name=p10 lab=C1B}
+C {ipin.sym} -480 440 0 1 {name=p11 lab=C2B}
+C {ipin.sym} -480 480 0 1 {name=p12 lab=C3B}
+C {ipin.sym} -480 520 0 1 {name=p13 lab=C4B}
 C {iopin.sym} -480 580 0 1 {name=p14 lab=NW}
 C {iopin.sym} -480 620 0 1 {name=p15 lab=VSS}
 C {switch_stack.sym} 0 0 0 0 {name=series1 cell=switch_stack_3x36x16p000_l0p150_rg25000_rb25000_rds25000}
