@@ -8,7 +8,7 @@ CONFIGS = signoff/primitives.toml signoff/sp4t.toml
 # has no .xschem
 XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layout cell schematic signoff tests ring-check centroid-check test random-sets timing clean
+.PHONY: all layout cell schematic picture signoff tests ring-check centroid-check test random-sets timing clean
 
 all: signoff
 
@@ -16,6 +16,7 @@ layout:
 	rm -rf build/mag build/gds build/netlist
 	mkdir -p build
 	$(TIME) $(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
+	$(MAGIC) layout/blocks/write_gds.tcl sp4t < /dev/null >> build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep "^build:\|^time:" build/layout.out
 
 # one cell with chosen parameters: make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"
@@ -31,6 +32,10 @@ schematic: layout
 	$(XSCHEM) -l build/xschem/sp4t.log -o build/xschem --netlist_filename sp4t.spice xschem/sp4t.sch \
 		> build/xschem/sp4t.out 2>&1 || { cat build/xschem/sp4t.out build/xschem/sp4t.log; exit 1; }
 	tclsh tools/schematic_netlist.tcl build/xschem/sp4t.spice build/netlist build/netlist/sp4t.spice
+
+# a picture of the switch's layout, build/sp4t.png
+picture: layout
+	klayout -zz -rd gds=build/gds/sp4t.gds -rd png=build/sp4t.png -r tools/layout_png.py
 
 signoff: layout schematic
 	@for config in $(CONFIGS); do \

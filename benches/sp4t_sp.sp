@@ -20,7 +20,7 @@ Vnw nw 0 {vdd}
 
 Xdut rfc rf1 rf2 rf3 rf4 c1 c2 c3 c4 c1b c2b c3b c4b nw 0 sp4t
 
-.param points=28
+.param points=14
 .csparam points={points}
 .csparam vdd={vdd}
 

@@ -16,16 +16,18 @@ foreach {primitive set parameters} $pontoon::sets {
         lappend ringed build/mag/$message.mag
     }
 }
-# the SP4T's arm cells, which its schematic names
+# the SP4T and its arm cells, which its schematic names
 source [file join [file dirname [info script]] blocks sp4t.tcl]
-if {[catch {pontoon::sp4t_arm_cells} message]} {
-    puts stderr "build: sp4t arms: $message"
+if {[catch {pontoon::sp4t_build} message]} {
+    puts stderr "build: sp4t: $message"
     set status 1
 } else {
-    foreach {role cell} $message {
+    foreach {role cell} $pontoon::sp4t_cells {
         puts "build: $cell"
         lappend ringed build/mag/$cell.mag
     }
+    puts "build: $message"
+    lappend ringed build/mag/$message.mag
 }
 
 set handle [open build/ring_cells w]

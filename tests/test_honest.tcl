@@ -85,7 +85,7 @@ test honest_case_refused {
         far.spice "*island at 200,200: Magic's capacitors hold 3.51 fF, 225% from 9.00 um2*"
         no_coordinate.spice "*island net b1t0 has no single well coordinate*"
         garbled.spice "*line 9: unreadable capacitance 0.81e-1x"
-        no_well.spice "*has no capacitor from NW to VSS"
+        no_well.spice "*has no capacitor from the deep n-well at -80,-80 to VSS"
     } {
         set status [catch {honest::convert [honest_case $name] [honest_case cell.mag] \
             [file join $folder out.spice]} message]

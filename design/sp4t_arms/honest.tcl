@@ -47,18 +47,16 @@ namespace eval honest {
         if {![file readable $netlist]} {
             fail "cannot read $netlist"
         }
+        set survey [wells::survey $mag]
         set islands {}
-        set wells {}
-        foreach line [wells::measure $mag] {
-            lassign $line kind x y area perimeter
-            if {$kind eq "island"} {
-                dict set islands $x,$y [list $area $perimeter]
-            } else {
-                lappend wells [list $area $perimeter]
-            }
+        foreach island [dict get $survey islands] {
+            lassign $island x y area perimeter wx wy
+            dict set islands $x,$y [list $area $perimeter $wx,$wy]
         }
-        if {[llength $wells] != 1} {
-            fail "$mag has [llength $wells] deep n-wells, expected one"
+        set wells {}
+        foreach well [dict get $survey wells] {
+            lassign $well x y area perimeter
+            dict set wells $x,$y [list $area $perimeter]
         }
 
         set handle [open $netlist]
@@ -105,9 +103,8 @@ namespace eval honest {
             fail "$mag has [dict size $islands] islands, the netlist [dict size $island_of] device bodies"
         }
 
-        # the well capacitors: island to NW, and NW to VSS
-        set taken {}
-        set total {}
+        # capacitance between each island net and every other net
+        set capacitors {}
         set number 0
         foreach line $lines {
             incr number
@@ -117,18 +114,68 @@ namespace eval honest {
             if {![string is double -strict $value]} {
                 fail "$netlist line $number: unreadable capacitance $value"
             }
+            lappend capacitors [list $number $a $b $value]
+        }
+        set partner {}
+        foreach item $capacitors {
+            lassign $item number a b value
+            foreach {one other} [list [net_of $a] [net_of $b] [net_of $b] [net_of $a]] {
+                if {[dict exists $island_of $one] && ![dict exists $island_of $other]} {
+                    if {![dict exists $partner $one,$other]} {
+                        dict set partner $one,$other 0.0
+                    }
+                    dict set partner $one,$other [expr {[dict get $partner $one,$other] + $value}]
+                }
+            }
+        }
+
+        # An island's deep n-well net is the net it holds the most capacitance to. Every
+        # island of one deep n-well must name the same net, and every net one deep n-well.
+        set well_net_of {}
+        set well_of_net {}
+        dict for {net key} $island_of {
+            set best ""
+            set most 0.0
+            dict for {pair value} $partner {
+                lassign [split $pair ,] one other
+                if {$one eq $net && $value > $most} {
+                    set best $other
+                    set most $value
+                }
+            }
+            if {$best eq ""} {
+                fail "island net $net has no capacitor to a deep n-well"
+            }
+            set well [lindex [dict get $islands $key] 2]
+            if {[dict exists $well_of_net $best] && [dict get $well_of_net $best] ne $well} {
+                fail "net $best holds islands of two deep n-wells"
+            }
+            dict set well_of_net $best $well
+            dict set well_net_of $net $best
+        }
+        foreach well [dict keys $wells] {
+            if {$well ni [dict values $well_of_net]} {
+                fail "the deep n-well at $well has no island in $netlist"
+            }
+        }
+
+        # the well capacitors: island to its deep n-well net, and each deep n-well net to VSS
+        set taken {}
+        set total {}
+        foreach item $capacitors {
+            lassign $item number a b value
             set net_a [net_of $a]
             set net_b [net_of $b]
-            if {$net_b eq "NW"} {
+            if {[dict exists $well_of_net $net_b]} {
                 lassign [list $a $b $net_a $net_b] b a net_b net_a
             }
-            if {$net_a ne "NW"} {
+            if {![dict exists $well_of_net $net_a]} {
                 continue
             }
-            if {[dict exists $island_of $net_b]} {
+            if {[dict exists $island_of $net_b] && [dict get $well_net_of $net_b] eq $net_a} {
                 set group [dict get $island_of $net_b]
             } elseif {$net_b eq "VSS"} {
-                set group well
+                set group well:[dict get $well_of_net $net_a]
             } else {
                 continue
             }
@@ -142,12 +189,14 @@ namespace eval honest {
         # each group against Magic's own rate, then shares of the layout's area and perimeter
         set report {}
         dict for {group capacitance} $total {
-            if {$group eq "well"} {
-                lassign [lindex $wells 0] area perimeter
+            if {[string match well:* $group]} {
+                set key [string range $group 5 end]
+                lassign [dict get $wells $key] area perimeter
+                set label "deep n-well at $key"
             } else {
                 lassign [dict get $islands $group] area perimeter
+                set label "island at $group"
             }
-            set label [expr {$group eq "well" ? "deep n-well" : "island at $group"}]
             set expected [expr {$area * $magic_well_ff * 1e-15}]
             if {abs($capacitance / $expected - 1) > $magic_tolerance} {
                 fail [format "%s: Magic's capacitors hold %.2f fF, %.0f%% from %.2f um2 at %.2f fF/um2" \
@@ -159,11 +208,13 @@ namespace eval honest {
         }
         foreach key [dict keys $islands] {
             if {![dict exists $total $key]} {
-                fail "island at $key has no capacitor to NW in $netlist"
+                fail "island at $key has no capacitor to its deep n-well in $netlist"
             }
         }
-        if {![dict exists $total well]} {
-            fail "$netlist has no capacitor from NW to VSS"
+        foreach key [dict keys $wells] {
+            if {![dict exists $total well:$key]} {
+                fail "$netlist has no capacitor from the deep n-well at $key to VSS"
+            }
         }
 
         set written [list "* $cell, honest view: generated by design/sp4t_arms/honest.tcl from [file tail $netlist] and [file tail $mag]"]
@@ -174,8 +225,8 @@ namespace eval honest {
             incr number
             if {[dict exists $taken $number]} {
                 lassign [dict get $taken $number] group anode cathode value
-                if {$group eq "well"} {
-                    lassign [lindex $wells 0] area perimeter
+                if {[string match well:* $group]} {
+                    lassign [dict get $wells [string range $group 5 end]] area perimeter
                     set model $well_diode
                 } else {
                     lassign [dict get $islands $group] area perimeter

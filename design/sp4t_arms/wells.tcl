@@ -138,6 +138,20 @@ namespace eval wells {
 
     # island and well lines of one cell
     proc measure {path} {
+        set survey [survey $path]
+        set lines {}
+        foreach island [dict get $survey islands] {
+            lappend lines [format "island %d %d %.4f %.4f" {*}[lrange $island 0 3]]
+        }
+        foreach well [dict get $survey wells] {
+            lappend lines [format "well %d %d %.4f %.4f" {*}$well]
+        }
+        return $lines
+    }
+
+    # Islands as {x y area perimeter well_x well_y}, naming the deep n-well that holds each,
+    # and wells as {x y area perimeter}
+    proc survey {path} {
         lassign [read_mag $path] unit shapes
         lassign [grid $shapes] xs ys cover
         set islands [regions $xs $ys $cover {{cover key} {
@@ -161,14 +175,20 @@ namespace eval wells {
                 lappend kept $well
             }
         }
-        set lines {}
+        set held {}
         foreach island $islands {
-            lappend lines [format "island %d %d %.4f %.4f" {*}$island]
+            set owner {}
+            foreach well $kept {
+                if {[inside_region $xs $ys $cover $well {*}[lrange $island 0 1] $unit]} {
+                    set owner [lrange $well 0 1]
+                }
+            }
+            if {$owner eq ""} {
+                fail "$path: the island at [lrange $island 0 1] lies in no deep n-well"
+            }
+            lappend held [concat $island $owner]
         }
-        foreach well $kept {
-            lappend lines [format "well %d %d %.4f %.4f" {*}$well]
-        }
-        return $lines
+        return [dict create islands $held wells $kept]
     }
 
     # whether the well region that starts at the region's corner reaches the point, found

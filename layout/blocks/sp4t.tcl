@@ -1,5 +1,5 @@
-# SP4T receive switch: the sizes of its arms (doc/sp4t_sizing.md) and the arm cells that its
-# schematic and layout are made of
+# SP4T receive switch: the sizes of its arms (doc/sp4t_sizing.md), the arm cells that its
+# schematic and layout are made of, and the layout of the whole switch
 
 namespace eval pontoon {
 
@@ -17,5 +17,365 @@ namespace eval pontoon {
             lappend names $role [switch_stack -out $out {*}$parameters]
         }
         return $names
+    }
+
+    # Floorplan choices of the switch, in um
+    variable sp4t_plan
+    array set sp4t_plan {
+        throw_gap      3.7
+        centre_gap     3.7
+        control_gap    8.0
+        edge_gap       8.0
+        side_gap       5.0
+        control_width  0.5
+        control_pitch  1.2
+        landing        1.2
+        feed_gap       1.0
+    }
+
+    # Bounding box and port boxes of a built cell, in its own um
+    proc cell_ports {cell ports} {
+        load $cell -silent
+        units microns
+        select top cell
+        set info [dict create bbox [lmap value [box values] {format %.3f $value}]]
+        foreach port $ports {
+            if {[catch {findlabel $port} message]} {
+                error "sp4t: $cell has no label $port"
+            }
+            dict set info $port [lmap value [box values] {format %.3f $value}]
+        }
+        return $info
+    }
+
+    # A point of a cell placed with orientation ORIENT (0, 90, 270, h, v or 180, as getcell
+    # takes them; 90 turns clockwise) and its bounding box's lower left at X Y
+    proc placed_point {bbox orient x y px py} {
+        lassign $bbox x1 y1 x2 y2
+        switch $orient {
+            90  {return [list [expr {$x + $py - $y1}] [expr {$y + $x2 - $px}]]}
+            270 {return [list [expr {$x + $y2 - $py}] [expr {$y + $px - $x1}]]}
+            0   {return [list [expr {$x + $px - $x1}] [expr {$y + $py - $y1}]]}
+            h   {return [list [expr {$x + $x2 - $px}] [expr {$y + $py - $y1}]]}
+            v   {return [list [expr {$x + $px - $x1}] [expr {$y + $y2 - $py}]]}
+            180 {return [list [expr {$x + $x2 - $px}] [expr {$y + $y2 - $py}]]}
+        }
+        error "sp4t: unknown orientation $orient"
+    }
+
+    proc placed_box {bbox orient x y box} {
+        lassign $box a b c d
+        lassign [placed_point $bbox $orient $x $y $a $b] p1 q1
+        lassign [placed_point $bbox $orient $x $y $c $d] p2 q2
+        return [list [expr {min($p1, $p2)}] [expr {min($q1, $q2)}] [expr {max($p1, $p2)}] [expr {max($q1, $q2)}]]
+    }
+
+    proc place_cell {cell orient x y} {
+        box values ${x}um ${y}um ${x}um ${y}um
+        return [getcell $cell $orient]
+    }
+
+    # Vias from metal LOW up to metal HIGH over one box, with a pad of every metal between;
+    # Magic's via areas carry their own borders, and the pads reach past them by MARGIN
+    proc via_stack {x1 y1 x2 y2 low high {margin 0.1}} {
+        set metals {metal1 metal2 metal3 metal4 metal5}
+        set vias {via1 via2 via3 via4}
+        for {set level $low} {$level <= $high} {incr level} {
+            rect [lindex $metals [expr {$level - 1}]] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+            if {$level < $high} {
+                rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+            }
+        }
+    }
+
+    # A feed resistor to lie on its side: a cell with one upright res_xhigh_po and a via1 onto
+    # met2 at each end, A at the foot and Z at the head. Returns the cell name.
+    proc sp4t_feed_cell {ohms out} {
+        variable device
+        set name sp4t_feed_[expr {round($ohms)}]
+        new_cell $name
+        set body [expr {[xres_length $ohms] - $device(xres_magic_extra)}]
+        xres 0 0 $body
+        set head [expr {[rule licon.1c] + 2 * [rule li.5]}]
+        set top [expr {2 * $head + $body}]
+        foreach label {A Z} y [list 0 [expr {$top - $head}]] {
+            box_um {*}[head_via 0 $y]
+            label $label center metal2
+        }
+        select top cell
+        cellname timestamp $name 1
+        set here [pwd]
+        file mkdir [file join $out mag]
+        cd [file join $out mag]
+        save $name
+        cd $here
+        return $name
+    }
+}
+
+namespace eval pontoon {
+
+    # The switch's cells into OUT: the arms, the feed resistor and sp4t.mag. Its GDS is written
+    # by layout/blocks/write_gds.tcl in a Magic of its own, because Magic left the URPM
+    # implant out of the arms within sp4t once each arm had had its own GDS written in the same
+    # session. Its netlist is the schematic's (make schematic). The arms' names are left in
+    # sp4t_cells.
+    proc sp4t_build {{out build}} {
+        set name [sp4t_draw $out]
+        select top cell
+        cellname timestamp $name 1
+        set here [pwd]
+        cd [file join $out mag]
+        save $name
+        cd $here
+        return $name
+    }
+
+    # The switch: four series arms round RFC in the middle, each shunt arm beside its throw,
+    # all inside one p-tap guard ring. Each series arm turns its drain end (D) to the middle
+    # and its gate bus (G) to the control channel between the rows; each shunt arm turns its
+    # drain end to its series arm's source end (S), where the throw is, and its gate bus to the
+    # outer channel. Returns the cell name.
+    proc sp4t_draw {{out build}} {
+        variable sp4t_plan
+        array set plan [array get sp4t_plan]
+        variable sp4t_cells
+        set cells [sp4t_arm_cells $out]
+        set sp4t_cells $cells
+        set series [dict get $cells series]
+        set shunt [dict get $cells shunt]
+        set feed [sp4t_feed_cell 25000 $out]
+
+        set here [pwd]
+        cd [file join $out mag]
+        set ports {D S G B NW VSS}
+        set info [dict create $series [cell_ports $series $ports] $shunt [cell_ports $shunt $ports] \
+            $feed [cell_ports $feed {A Z}]]
+        cd $here
+
+        new_cell sp4t
+        lassign [dict get $info $series bbox] sx1 sy1 sx2 sy2
+        lassign [dict get $info $shunt bbox] hx1 hy1 hx2 hy2
+        set series_width [expr {$sx2 - $sx1}]
+        set shunt_width [expr {$hx2 - $hx1}]
+        set height [expr {$sy2 - $sy1}]
+        set top_row [expr {$height + $plan(control_gap)}]
+
+        # arms: name, cell, orientation, lower left x, row (0 bottom, 1 top)
+        set left_series [expr {$shunt_width + $plan(throw_gap)}]
+        set right_series [expr {$left_series + $series_width + $plan(centre_gap)}]
+        set right_shunt [expr {$right_series + $series_width + $plan(throw_gap)}]
+        set width [expr {$right_shunt + $shunt_width}]
+        set total [expr {$top_row + $height}]
+        set place {}
+        foreach {arm cell orient x row} [list \
+                series1 $series 180 $left_series 1  series2 $series h $left_series 0 \
+                series3 $series v $right_series 1   series4 $series 0 $right_series 0 \
+                shunt1 $shunt h 0.0 1               shunt2 $shunt 180 0.0 0 \
+                shunt3 $shunt 0 $right_shunt 1      shunt4 $shunt v $right_shunt 0] {
+            set y [expr {$row * $top_row}]
+            place_cell $cell $orient $x $y
+            set bbox [dict get $info $cell bbox]
+            foreach port $ports {
+                dict set place $arm $port [placed_box $bbox $orient $x $y [dict get $info $cell $port]]
+            }
+            dict set place $arm row $row
+        }
+
+        # the guard ring round the whole switch, VSS
+        set ring [ptap_ring_around [expr {-$plan(side_gap)}] [expr {-$plan(edge_gap)}] \
+            [expr {$width + $plan(side_gap)}] [expr {$total + $plan(edge_gap)}] 0.0 1 VSS 15]
+        lassign $ring ox1 oy1 ox2 oy2
+        set tap [tap_width 1]
+
+        # RFC: a met4 and met5 bar over the drain buses of each row, joined by met5 down the
+        # middle
+        set rfc_x1 [lindex [dict get $place series1 D] 2]
+        set rfc_x2 [lindex [dict get $place series3 D] 0]
+        foreach pair {{series1 series3} {series2 series4}} {
+            lassign $pair left right
+            lassign [dict get $place $left D] x1 y1
+            lassign [dict get $place $right D] - - x2 y2
+            rf_bar $x1 $y1 $x2 $y2 [list [dict get $place $left D] [dict get $place $right D]]
+        }
+        set low [lindex [dict get $place series2 D] 1]
+        set high [lindex [dict get $place series1 D] 3]
+        set margin $plan(landing)
+        rect metal5 [expr {$rfc_x1 - $margin}] $low [expr {$rfc_x2 + $margin}] $high
+        set middle [expr {($low + $high) / 2.0}]
+        pin RFC metal5 $rfc_x1 [expr {$middle - 1.0}] $rfc_x2 [expr {$middle + 1.0}] 1
+
+        # throws: a bar from each series arm's source bus to its shunt arm's drain bus
+        foreach k {1 2 3 4} {
+            set source [dict get $place series$k S]
+            set drain [dict get $place shunt$k D]
+            set x1 [expr {min([lindex $source 0], [lindex $drain 0])}]
+            set x2 [expr {max([lindex $source 2], [lindex $drain 2])}]
+            lassign $source - y1 - y2
+            rf_bar $x1 $y1 $x2 $y2 [list $source $drain]
+            set gap_x1 [expr {min([lindex $source 2], [lindex $drain 2])}]
+            set gap_x2 [expr {max([lindex $source 0], [lindex $drain 0])}]
+            pin RF$k metal5 $gap_x1 $y1 $gap_x2 $y2 [expr {$k + 1}]
+        }
+
+        # each shunt arm's source bus to VSS: met4 out to a via stack on the outer ring
+        foreach k {1 2 3 4} {
+            lassign [dict get $place shunt$k S] x1 y1 x2 y2
+            via_area via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+            if {$k <= 2} {
+                set ring_x [expr {$ox1 + $tap / 2.0}]
+                rect metal4 [expr {$ring_x - $margin}] $y1 $x2 $y2
+            } else {
+                set ring_x [expr {$ox2 - $tap / 2.0}]
+                rect metal4 $x1 $y1 [expr {$ring_x + $margin}] $y2
+            }
+            set half [expr {$margin / 2.0}]
+            set mid [expr {($y1 + $y2) / 2.0}]
+            via_stack [expr {$ring_x - $half}] [expr {$mid - $half}] [expr {$ring_x + $half}] [expr {$mid + $half}] 1 4
+        }
+
+        # each arm's body bus to its own guard ring (VSS), a via1 on the ring
+        foreach arm [dict keys $place] {
+            lassign [dict get $place $arm B] x1 y1 x2 y2
+            lassign [dict get $place $arm VSS] - ry1 - ry2
+            set ring_y [expr {abs($ry1 - $y1) < abs($ry2 - $y2) ? $ry1 + $tap / 2.0 : $ry2 - $tap / 2.0}]
+            body_landing $x1 $x2 $y1 $y2 $ring_y
+        }
+
+        # Controls: each gate bus down a met2 jog to a met1 track of its own, which runs to the
+        # nearer side and leaves the ring on met2. Series arms turn their gate buses to the
+        # middle channel, shunt arms to the outer channels.
+        set step $plan(control_pitch)
+        foreach {arm pin index track} [list \
+                series1 C1 6 [expr {$top_row - 2 * $step}]   series2 C2 7 [expr {$height + 2 * $step}] \
+                series3 C3 8 [expr {$top_row - 2 * $step}]   series4 C4 9 [expr {$height + 2 * $step}] \
+                shunt1 C1B 10 [expr {$total + $step}]         shunt2 C2B 11 [expr {-$step}] \
+                shunt3 C3B 12 [expr {$total + $step}]         shunt4 C4B 13 [expr {-$step}]] {
+            set left [expr {[string index $arm end] <= 2}]
+            control_route [dict get $place $arm G] $track $left $ox1 $ox2 $tap $pin $index $plan(control_width)
+        }
+
+        # Deep n-well feeds: from each arm's n-well ring a met2 stub out to the gap beside it,
+        # met2 along the gap to the outer channel, and a 25 kohm res_xhigh_po lying in that
+        # channel, whose far end rises to the NW bus on met3
+        set feed_info [dict get $info $feed]
+        set feed_length [expr {[lindex [dict get $feed_info bbox] 3] - [lindex [dict get $feed_info bbox] 1]}]
+        set feed_top [expr {$total + 3 * $step}]
+        set feed_bottom [expr {-3 * $step}]
+        foreach {arm side} {series1 right series3 left series2 right series4 left
+                            shunt1 right shunt3 left shunt2 right shunt4 left} {
+            set row [dict get $place $arm row]
+            lassign [dict get $place $arm NW] nx1 ny1 nx2 ny2
+            lassign [dict get $place $arm VSS] vx1 vy1 vx2 vy2
+            set line_x [expr {$side eq "right" ? $vx2 + $plan(feed_gap) : $vx1 - $plan(feed_gap)}]
+            set stub_y [expr {$row ? $ny2 - 1.0 : $ny1 + 1.0}]
+            set feed_y [expr {$row ? $feed_top : $feed_bottom}]
+            feed_route $feed $feed_info $nx1 $nx2 $stub_y $line_x $feed_y $side $feed_length
+        }
+        set bus_left [expr {$ox1 + $tap + 2.0}]
+        set bus_right [expr {$ox2 - $tap - 2.0}]
+        foreach y [list $feed_top $feed_bottom] {
+            rect metal3 $bus_left [expr {$y - 0.5}] $bus_right [expr {$y + 0.85}]
+        }
+        rect metal3 $bus_left [expr {$feed_bottom - 0.5}] [expr {$bus_left + 1.0}] [expr {$feed_top + 0.85}]
+        pin NW metal3 $bus_left [expr {$total / 2.0}] [expr {$bus_left + 1.0}] [expr {$total / 2.0 + 1.0}] 14
+        return sp4t
+    }
+
+    # A gate bus to its control pin: a met2 jog from the bus to TRACK, a met1 track to the
+    # side, and met2 across the guard ring to the pin
+    proc control_route {gate track left ox1 ox2 tap pin index width} {
+        lassign $gate x1 y1 x2 y2
+        set via [via1_side]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set jx1 [snap [expr {$cx - $via / 2.0}]]
+        set jx2 [expr {$jx1 + $via}]
+        set ty1 [snap [expr {$track - $via / 2.0}]]
+        set ty2 [expr {$ty1 + $via}]
+        via1_box $jx1 $ty1 $jx2 $ty2
+        rect metal2 $jx1 [expr {min($y1, $ty1)}] $jx2 [expr {max($y2, $ty2)}]
+        set half [expr {$width / 2.0}]
+        if {$left} {
+            set end [expr {$ox1 + $tap + 0.5}]
+            rect metal1 $end [expr {$track - $half}] $jx2 [expr {$track + $half}]
+            via1_box $end $ty1 [expr {$end + $via}] $ty2
+            rect metal2 [expr {$ox1 - 0.5}] $ty1 [expr {$end + $via}] $ty2
+            pin $pin metal2 [expr {$ox1 - 0.5}] $ty1 $ox1 $ty2 $index
+        } else {
+            set end [expr {$ox2 - $tap - 0.5}]
+            rect metal1 $jx1 [expr {$track - $half}] $end [expr {$track + $half}]
+            via1_box [expr {$end - $via}] $ty1 $end $ty2
+            rect metal2 [expr {$end - $via}] $ty1 [expr {$ox2 + 0.5}] $ty2
+            pin $pin metal2 $ox2 $ty1 [expr {$ox2 + 0.5}] $ty2 $index
+        }
+    }
+
+    # An arm's n-well ring to its feed resistor: via1 on the ring at STUB_Y, a met2 stub to
+    # LINE_X, met2 along to FEED_Y, and the resistor lying from there away from the line, its
+    # near end (A) on the line and its far end (Z) up to the NW bus on met3
+    proc feed_route {feed info nx1 nx2 stub_y line_x feed_y side length} {
+        set via [via1_side]
+        set vy1 [snap [expr {$stub_y - $via / 2.0}]]
+        set vy2 [expr {$vy1 + $via}]
+        set cx [expr {($nx1 + $nx2) / 2.0}]
+        set vx1 [snap [expr {$cx - $via / 2.0}]]
+        via1_box $vx1 $vy1 [expr {$vx1 + $via}] $vy2
+        set lx1 [snap [expr {$line_x - $via / 2.0}]]
+        set lx2 [expr {$lx1 + $via}]
+        rect metal2 [expr {min($vx1, $lx1)}] $vy1 [expr {max($vx1 + $via, $lx2)}] $vy2
+
+        # the resistor's bounding box turned on its side is LENGTH long and its width high
+        set bbox [dict get $info bbox]
+        set thick [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        set ry [snap [expr {$feed_y - $thick / 2.0}]]
+        if {$side eq "right"} {
+            set orient 270
+            set rx [snap [expr {$line_x - $length + $via / 2.0}]]
+        } else {
+            set orient 90
+            set rx [snap [expr {$line_x - $via / 2.0}]]
+        }
+        place_cell $feed $orient $rx $ry
+        set near [placed_box $bbox $orient $rx $ry [dict get $info A]]
+        set far [placed_box $bbox $orient $rx $ry [dict get $info Z]]
+        rect metal2 $lx1 [expr {min($vy1, [lindex $near 1])}] $lx2 [expr {max($vy2, [lindex $near 3])}]
+        rect metal2 {*}$near
+        lassign $far fx1 fy1 fx2 fy2
+        set cx [expr {($fx1 + $fx2) / 2.0}]
+        set cy [expr {($fy1 + $fy2) / 2.0}]
+        set half [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0}]
+        via_area via2 [expr {$cx - 0.5}] [expr {$cy - $half}] [expr {$cx + 0.5}] [expr {$cy + $half}]
+        set pad [expr {$half + [rule via2.4a] - [rule via2.4]}]
+        rect metal2 [expr {$cx - 0.6}] [snap [expr {$cy - $pad}]] [expr {$cx + 0.6}] [snap [expr {$cy + $pad}]]
+        rect metal3 [expr {$cx - 0.6}] [snap [expr {$cy - $pad}]] [expr {$cx + 0.6}] [snap [expr {$cy + $pad}]]
+    }
+
+    # A met4 and met5 bar over an RF node, with via3 down onto each bus's met3 and via4 up
+    # over the bar's length
+    proc rf_bar {x1 y1 x2 y2 buses} {
+        rect metal4 $x1 $y1 $x2 $y2
+        rect metal5 $x1 $y1 $x2 $y2
+        foreach bus $buses {
+            lassign $bus a b c d
+            via_area via3 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        }
+        via_area via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    }
+
+    proc via_area {layer x1 y1 x2 y2} {
+        rect $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    }
+
+    # met2 from a body bus's via to a via1 on the guard ring at RING_Y
+    proc body_landing {x1 x2 y1 y2 ring_y} {
+        set via [via1_side]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set vx1 [snap [expr {$cx - $via / 2.0}]]
+        set vx2 [expr {$vx1 + $via}]
+        set vy1 [snap [expr {$ring_y - $via / 2.0}]]
+        set vy2 [expr {$vy1 + $via}]
+        via1_box $vx1 $vy1 $vx2 $vy2
+        rect metal2 $vx1 [expr {min($y1, $vy1)}] $vx2 [expr {max($y2, $vy2)}]
     }
 }

@@ -233,7 +233,7 @@ The schematic is `xschem/sp4t.sch`, with its symbol `xschem/sp4t.sym`. Each arm 
 
 `xschem/xschemrc` reads the kit's xschemrc in place and adds this folder to the symbol path. `make schematic` builds the arm cells (`make layout`), netlists the schematic in batch into `build/xschem/sp4t.spice`, and `tools/schematic_netlist.tcl` joins it with the arms' subcircuits into `build/netlist/sp4t.spice`, which signoff reads. Nothing of it is committed.
 
-The bench `benches/sp4t_sp.sp` runs ngspice `sp` with five 50 ohm ports (port 1 RFC, ports 2 to 5 RF1 to RF4) for each of the four states, at 28 frequencies from 925 to 2170 MHz. It prints the worst insertion loss (`il_db`, -dB S(k+1,1) with throw k on), the worst isolation at 2170 MHz over every off throw and state (`iso_db`) and the worst |S11| (`s11_db`). An `.ac` run of each state, with RFC driven through its 50 ohm, gives the same insertion loss as 20 log(2 |V(RFk)|), the reflection at RFC from its source's voltage and current, and the isolation to the next throw; `xcheck_gap_db` is the largest gap between each of these and its `sp` twin. One point on the schematic:
+The bench `benches/sp4t_sp.sp` runs ngspice `sp` with five 50 ohm ports (port 1 RFC, ports 2 to 5 RF1 to RF4) for each of the four states, at 14 frequencies from 925 to 2170 MHz (every worst figure falls at 2170 MHz, and 28 frequencies gave the same figures on the schematic). It prints the worst insertion loss (`il_db`, -dB S(k+1,1) with throw k on), the worst isolation at 2170 MHz over every off throw and state (`iso_db`) and the worst |S11| (`s11_db`). An `.ac` run of each state, with RFC driven through its 50 ohm, gives the same insertion loss as 20 log(2 |V(RFk)|), the reflection at RFC from its source's voltage and current, and the isolation to the next throw; `xcheck_gap_db` is the largest gap between each of these and its `sp` twin. One point on the schematic:
 
     signoff sim signoff/sp4t.toml sp --schematic --corner ss
 
