@@ -285,7 +285,10 @@ not covered here.
      - A layout fault run on a copy would meet a reduced netlist built from the unpatched layout.
      - medium
      - Each layout fault's build remakes the extraction and reduction in its copy.
-     - Comes with the reduced extraction and the switch's layout faults (later issue).
+     - The width fault's build is ``make layout schematic`` in its copy, and signoff extracts
+       the copy's layout again, so the fault meets a netlist of its own layout: caught at 1.535 dB
+       (``signoff run signoff/sp4t.toml``). The reduced extraction, and its remaking in the copy,
+       come later.
 
    * - R19
      - Our own netlist with resistor expressions such as ``{rcn*0.0042}`` is refused by signoff,
@@ -385,3 +388,27 @@ not covered here.
        1.290 dB, which meets the 1.30 dB target.
      - ``design/sp4t_arms/table.sh`` on the kept drawing; every ``switch_stack`` set through
        ``signoff run signoff/primitives.toml``; random draws at seeds 11 and 13.
+   * - S18
+     - Magic wrote the SP4T's GDS without the URPM implant (79/20) in its arm cells, when each arm
+       had had its own GDS written earlier in the same session. Every arm resistor then extracted
+       as res_generic_po, and LVS failed on 72 resistors.
+     - high
+     - ``layout/blocks/write_gds.tcl`` writes sp4t's GDS in a Magic of its own, after the build
+       has saved the .mag files. Reading the cells back with ``flush`` in the same session did
+       not help.
+     - ``signoff run signoff/sp4t.toml``: LVS matches 104 devices and 15 ports.
+   * - S19
+     - The series width fault is caught at one point only, by 0.035 dB: the halved arms read
+       1.535 dB at ss, 1.62 V, 125 C on Magic's extraction, and 1.5 dB or less at the other
+       eight. A kinder extraction or a better drawing could leave it uncaught.
+     - medium
+     - Written down, not changed. The honest view reads more loss at every point, but signoff
+       judges Magic's netlist.
+     - Faults run of ``signoff run signoff/sp4t.toml``.
+   * - S20
+     - The switch's routing costs about 3 dB of isolation: 24.2 dB worst on the extracted switch
+       against 27.2 dB for the eight arms alone. The cause is not traced.
+     - medium
+     - None yet; 3.5 dB of margin remains in the honest view (23.49 dB).
+     - ``design/sp4t_arms/layout.sh``, ``doc/sp4t_sizing.md`` (The laid-out switch).
+

@@ -10,6 +10,7 @@ for file in build/mag/sp4t.mag build/gds/sp4t.gds build/netlist/sp4t.spice; do
   [ -f "$root/$file" ] || { echo "no $file; run make layout schematic first" >&2; exit 1; }
 done
 start_run layout
+drawn="$(cd "$root" && git rev-parse --short HEAD)$(cd "$root" && git diff --quiet HEAD -- layout xschem benches || echo ' with uncommitted changes')"
 points=$(awk '{ print $1 }' <<< "$corner_points")
 
 # a flat copy of the layout for wells.tcl
@@ -91,7 +92,7 @@ for point in $points; do
 done > "$run/junctions.txt"
 
 {
-  echo "sp4t from $(cd "$root" && git rev-parse --short HEAD)$(cd "$root" && git diff --quiet HEAD -- layout xschem benches || echo ' with uncommitted changes')"
+  echo "sp4t built from $drawn when this run started"
   echo
   echo "| point | IL honest | scaled | extracted | isolation honest | scaled | extracted | S11 honest | scaled | extracted |"
   echo "|---|---|---|---|---|---|---|---|---|---|"

@@ -16,6 +16,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
 | `make schematic` | the SP4T's schematic netlist, `build/netlist/sp4t.spice` |
+| `make picture` | a PNG of the SP4T's layout, `build/sp4t.png` |
 | `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
 | `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
 | `bash .ci/run` | CI: installs what is missing, runs `make test`, prints the open items |
@@ -237,7 +238,7 @@ The bench `benches/sp4t_sp.sp` runs ngspice `sp` with five 50 ohm ports (port 1 
 
     signoff sim signoff/sp4t.toml sp --schematic --corner ss
 
-Until the switch's layout lands, `signoff run signoff/sp4t.toml` judges these rows on the schematic only (their `ROW/schematic` items) and the rows themselves stand pending. From that run on this machine at commit 0c77854 (worst of the band and the four states, in dB):
+Before the layout landed, `signoff run signoff/sp4t.toml` judged these rows on the schematic only (their `ROW/schematic` items). From that run on this machine at commit 0c77854 (worst of the band and the four states, in dB):
 
 | corner | insertion loss | isolation | S11 | cross-check gap |
 |---|---|---|---|---|
@@ -252,6 +253,34 @@ Until the switch's layout lands, `signoff run signoff/sp4t.toml` judges these ro
 | ff, 1.98 V, 125 C | 0.598 | 35.07 | -22.58 | 1.8e-14 |
 
 The schematic holds the devices and resistors alone. The extracted arms add about 0.39 dB at ss, 125 C, and the kit's junctions and wiring corner 0.23 dB more (`doc/sp4t_sizing.md`). On the schematic, `sp` and `.ac` are one linear solution, so the gap is rounding. The cross-check is there to catch a wrong port number or dB sign in the deck, and the three planted faults (`port_swap_throws`, `port_swap_common`, `db_sign`) move it to 38.9, 39.9 and 0.72 dB or more. The insertion loss was checked once against a hand calculation at tt, 27 C (test `schematic_sp_hand`: 0.503 dB against 0.478 dB by hand).
+
+### Layout
+
+`layout/blocks/sp4t.tcl` draws the top cell `sp4t` from the two arm cells and one feed resistor cell, and `make layout` writes `build/mag/sp4t.mag` and `build/gds/sp4t.gds`. The four series arms sit in two rows round RFC, each turned so that its drain bus faces the middle. RFC is a met4 and met5 bar over the drain buses of each row, joined by met5 down the middle. Each shunt arm sits beside its series arm's source bus, where one met4 and met5 bar makes the throw, and its own source bus drops to VSS on met4 and a via stack on the outer guard ring. The gate buses reach the control pins on met2 jogs and met1 tracks, the series arms' in the channel between the rows and the shunt arms' in the outer channels. Each arm's n-well ring reaches its own 25 kohm res_xhigh_po in the outer channels on met2, and the far ends of the eight resistors meet on a met3 bus, the NW pin. One p-tap ring, VSS, holds it all. `make picture` renders the layout to `build/sp4t.png` with KLayout.
+
+| pin | layer | place |
+|---|---|---|
+| RFC | met5 | the middle |
+| RF1 to RF4 | met5 | between each series arm and its shunt arm |
+| C1 to C4, C1B to C4B | met2 | the left (1, 2) and right (3, 4) edges, across the guard ring |
+| NW | met3 | the left channel |
+| VSS | met1 | the guard ring |
+
+From `signoff run signoff/sp4t.toml` on this machine at commit 60550d8: DRC clean in the kit's KLayout deck and Magic's, LVS matches 104 devices and 15 ports, 20386 um2 of bounding box, and 4542 fF of extracted wiring. The `sp` rows on Magic's rc extraction, worst of the band and the four states, in dB:
+
+| corner | insertion loss | isolation | S11 |
+|---|---|---|---|
+| tt, 1.8 V, -40 C | 0.837 | 25.62 | -14.14 |
+| tt, 1.8 V, 27 C | 0.915 | 25.33 | -13.98 |
+| tt, 1.8 V, 125 C | 1.019 | 24.83 | -13.69 |
+| ss, 1.62 V, -40 C | 0.904 | 25.05 | -13.80 |
+| ss, 1.62 V, 27 C | 0.985 | 24.76 | -13.63 |
+| ss, 1.62 V, 125 C | 1.112 | 24.15 | -13.28 |
+| ff, 1.98 V, -40 C | 0.759 | 26.30 | -14.54 |
+| ff, 1.98 V, 27 C | 0.881 | 25.92 | -14.35 |
+| ff, 1.98 V, 125 C | 1.001 | 25.47 | -14.07 |
+
+These figures leave out three things that silicon would show: the kit's well junctions (Magic extracts them as linear capacitors of about a third of the kit's), the wiring's resistor corner and temperature (Magic keeps typical values), and the bias resistors' temperature law (ngspice 45 drops it). `design/sp4t_arms/layout.sh` runs the same bench on the same layout with all three put back (the honest view, `doc/sp4t_sizing.md`): worst insertion loss 1.367 dB, isolation 23.49 dB and |S11| -12.13 dB, all at ss, 1.62 V, 125 C. That meets the rows, with 0.13 dB to spare on the insertion loss against 0.39 dB on Magic's figure. P1dB, switching time and IIP3 have no bench yet (review R22), and stand in `signoff/pending`.
 
 ## Own checks
 
@@ -283,7 +312,7 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 |---|---|
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
 | `layout/check/` | the ring check and the centroid check |
-| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes and cells) |
+| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout) and `write_gds.tcl` |
 | `xschem/` | the SP4T's schematic and symbols, and the xschemrc that reads the kit's |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
 | `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp` |

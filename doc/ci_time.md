@@ -81,3 +81,9 @@ In CI the test `honest_junction_hand` extracts `switch_stack_arm` with `signoff 
 
 `signoff run signoff/sp4t.toml` at commit 0c77854 on the eight-core machine: the sp bench at the nine points and at tt for the stretch row (10 runs, each four states of `sp` and `.ac` at 28 frequencies), then the three bench faults at the nine points (27 runs). One run takes 1.4 s of CPU (1.28 s user, most of it loading the kit's models), so the 37 runs are about 52 CPU-s; the whole `signoff run` took 14.8 s of wall and 58 CPU-s with its copies for the faults. On Magic's rc arms one state of `sp` at 84 frequencies was 4 to 5 CPU-s, so the four states on the extracted switch may cost about 20 s a run and 12 CPU minutes for 37 runs, against the 4 minutes that the budget table above counts, because that table counted one state a run. It is measured when the layout lands.
 
+## The SP4T's layout
+
+`signoff run signoff/sp4t.toml` at commit 60550d8 on the eight-core machine, with `design/sp4t_arms/layout.sh` running beside it for part of the time: 614 s of wall and 45 CPU minutes in all. DRC took 37 s, LVS 23 s, and the rc extraction of the whole switch 106 s (4542 fF and 16815 resistors). Each run of the sp bench on that netlist took about 30 CPU-s at 14 frequencies (55 CPU-s at 28, timed alone), 10 runs for the rows, 27 for the three bench faults and 9 for the width fault, whose build remakes the layout, the schematic and the extraction in its copy (R18). The spec check took 223 s and the faults 388 s of wall.
+
+`design/sp4t_arms/layout.sh` took 1083 s of wall, three processes at a time: 10 extractions of the switch in 1111 CPU-s and 27 runs of the bench at 28 frequencies in 1565 CPU-s.
+

@@ -287,9 +287,30 @@ The sizing program was run again with the kept drawing's wells (`design/device_f
 
 All in dB; insertion loss is the worst of the band, always at 2170 MHz. Every worst figure falls at ss, 1.62 V, 125 C. Magic's own extraction, which signoff judges, reads 0.228 dB less than the honest view there, so a switch that passes signoff's row with less margin than that can miss it in silicon. At ff the honest view reads a little less than the extraction, because the low corner and -40 C lower the wiring.
 
+## The laid-out switch
+
+`design/sp4t_arms/layout.sh` runs the honest view on the whole switch as `layout/blocks/sp4t.tcl` draws it: the sp bench of `signoff/sp4t.toml` (four states) on the layout's own extraction at each point, with the wiring at the point's corner and temperature, the kit's junctions on all 24 islands and 8 deep n-wells, and every res_xhigh_po with its temperature law, the 8 deep n-well feeds included. Beside it are the scaled extraction alone and Magic's extraction as signoff makes it. The run used the build of commit 60550d8, at 28 frequencies (signoff's run at 14 gives the same worst figures, which all fall at 2170 MHz):
+
+| point | IL honest | IL scaled | IL extracted | isolation honest | isolation extracted | S11 honest | S11 extracted |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 0.833 | 0.807 | 0.837 | 25.71 | 25.62 | -13.40 | -14.14 |
+| tt, 1.8 V, 27 C | 0.968 | 0.915 | 0.915 | 25.09 | 25.33 | -13.27 | -13.99 |
+| tt, 1.8 V, 125 C | 1.131 | 1.052 | 1.019 | 24.30 | 24.83 | -13.08 | -13.70 |
+| ss, 1.62 V, -40 C | 1.045 | 0.976 | 0.904 | 24.83 | 25.05 | -12.59 | -13.80 |
+| ss, 1.62 V, 27 C | 1.181 | 1.090 | 0.985 | 24.25 | 24.76 | -12.36 | -13.63 |
+| ss, 1.62 V, 125 C | 1.367 | 1.252 | 1.109 | 23.49 | 24.20 | -12.13 | -13.28 |
+| ff, 1.98 V, -40 C | 0.656 | 0.659 | 0.759 | 26.91 | 26.30 | -14.39 | -14.54 |
+| ff, 1.98 V, 27 C | 0.823 | 0.804 | 0.881 | 26.00 | 25.92 | -14.17 | -14.35 |
+| ff, 1.98 V, 125 C | 1.001 | 0.949 | 1.002 | 25.08 | 25.46 | -13.99 | -14.07 |
+
+All in dB. The largest junction voltage at any operating point was -1.62 V, so no junction was forward biased. `signoff run signoff/sp4t.toml` at the same commit judged the rows on Magic's extraction at 1.112 dB, 24.15 dB and -13.28 dB worst, each at ss, 1.62 V, 125 C; the 0.003 dB between its 1.112 and this run's extracted 1.109 dB is the two runs' model headers, which are built apart.
+
+So the honest worst insertion loss is 1.367 dB, which meets the 1.5 dB row with 0.133 dB to spare, and signoff's figure is 0.255 dB kind. The routing added 0.077 dB to the eight arms' 1.290 dB, within its 0.10 dB. Isolation lost about 3 dB to the routing (24.2 dB on Magic's extraction against 27.2 dB for the arms alone), which we have not traced to one coupling; it keeps 3.5 dB to its row in the honest view. No row that signoff passes is missed by the honest view, so no `honest:` row stands.
+
 ## Open points
 
-- The honest figure meets 1.30 dB by 0.01 dB. The switch's routing will have to stay within its 0.10 dB.
+- The arms' honest figure meets 1.30 dB by 0.01 dB, and the switch's routing took 0.077 dB of its 0.10 dB.
+- The routing costs about 3 dB of isolation, not yet traced.
 - The sizing program leaves out the p-well's resistance and the bias resistors' temperature law, and reads 0.04 dB optimistic on the kept drawing. Its wiring column is the earlier drawing's, 1.5% above the kept one.
 - The honest view keeps Magic's wiring capacitance at typical values at every corner. The substrate is one ideal node in every netlist here, so its resistance is in none of them.
 - Magic's island capacitance runs 4 to 21% above its 0.12 fF/um2 of drawn area (more on the small shunt islands). We did not trace the extra, which is replaced by the kit's junction in the honest view.
@@ -310,6 +331,7 @@ tclsh tests/run.tcl -only '*sizing*'
 SERIES="-stack 3 -fingers 36 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" \
   SHUNT="-stack 3 -fingers 5 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohms 25000 -ds_ohms 25000" \
   sh -c 'design/sp4t_arms/table.sh && design/sp4t_arms/split.sh && design/sp4t_arms/levers.sh'
+make layout schematic && design/sp4t_arms/layout.sh
 tclsh tests/run.tcl -only '*honest*'
 ```
 
