@@ -110,18 +110,24 @@ namespace eval pontoon {
         units microns
     }
 
-    # Writes the layout, its GDS and the netlist, all under out; the timestamp is fixed so
-    # that two builds of the same parameters give the same .mag
-    proc write_cell {name out netlist} {
-        foreach folder {mag gds netlist} {
-            file mkdir [file join $out $folder]
-        }
+    # Saves the current cell as OUT/mag/NAME.mag; the timestamp is fixed so that two builds of
+    # the same parameters give the same .mag
+    proc save_cell {name out} {
+        file mkdir [file join $out mag]
         select top cell
         cellname timestamp $name 1
         set here [pwd]
         cd [file join $out mag]
         save $name
         cd $here
+    }
+
+    # Writes the layout, its GDS and the netlist, all under out
+    proc write_cell {name out netlist} {
+        foreach folder {mag gds netlist} {
+            file mkdir [file join $out $folder]
+        }
+        save_cell $name $out
         gds write [file join $out gds $name.gds]
         set handle [open [file join $out netlist $name.spice] w]
         puts -nonewline $handle $netlist

@@ -221,6 +221,62 @@ junction_voltage() {
        END { if (!count) { print "no junction voltages in " FILENAME > "/dev/stderr"; exit 1 } print high }' "$1"
 }
 
+# A row a point of loss, isolation and |S11| for each view, and the worst of each column, from
+# lines of "point view loss note isolation s11"; a note other than "-" (the loss's frequency)
+# is printed beside the loss
+view_table() {
+  local views=$1 figures=$2
+  awk -v names="$views" '
+    { key = $1 SUBSEP $2
+      loss[key] = sprintf("%.3f", $3) ($4 == "-" ? "" : " (" $4 ")")
+      isolation[key] = sprintf("%.2f", $5); s11[key] = sprintf("%.2f", $6)
+      if (!($1 in seen)) { seen[$1] = 1; order[++count] = $1 }
+      if (!($2 in worst_loss) || $3 > worst_loss[$2]) worst_loss[$2] = $3
+      if (!($2 in worst_isolation) || $5 < worst_isolation[$2]) worst_isolation[$2] = $5
+      if (!($2 in worst_s11) || $6 > worst_s11[$2]) worst_s11[$2] = $6 }
+    END {
+      total = split(names, views, " ")
+      line = "| point"
+      for (v = 1; v <= total; v++) line = line " | loss " views[v]
+      for (v = 1; v <= total; v++) line = line " | isolation " views[v]
+      for (v = 1; v <= total; v++) line = line " | S11 " views[v]
+      print line " |"
+      line = "|---"
+      for (v = 1; v <= 3 * total; v++) line = line "|---"
+      print line "|"
+      for (row = 1; row <= count; row++) {
+        point = order[row]; line = "| " point
+        for (v = 1; v <= total; v++) line = line " | " loss[point, views[v]]
+        for (v = 1; v <= total; v++) line = line " | " isolation[point, views[v]]
+        for (v = 1; v <= total; v++) line = line " | " s11[point, views[v]]
+        print line " |"
+      }
+      line = "| worst"
+      for (v = 1; v <= total; v++) line = line sprintf(" | %.3f", worst_loss[views[v]])
+      for (v = 1; v <= total; v++) line = line sprintf(" | %.2f", worst_isolation[views[v]])
+      for (v = 1; v <= total; v++) line = line sprintf(" | %.2f", worst_s11[views[v]])
+      print line " |"
+    }' "$figures"
+}
+
+# the largest junction voltage over the points of "point voltage" lines; above zero is a
+# forward bias
+junction_report() {
+  awk '{ if (!seen++ || $2 > high) { high = $2; at = $1 } }
+       END { verdict = high > 0 ? ", FORWARD BIAS" : ", every junction reverse biased"
+             printf "largest junction voltage of the honest view: %.3f V at %s%s\n", high, at, verdict }' "$1"
+}
+
+# The folder of the last table.sh run of SERIES, SHUNT and TAG, which must hold the honest
+# view of POINT; sets run, series and shunt
+use_table_run() {
+  run=$out/table_$(parameter_tag "$SERIES")_$(parameter_tag "$SHUNT")${TAG:+_$TAG}
+  [ -d "$run/nets/honest_$1" ] || { echo "no honest view in $run; run table.sh first" >&2; exit 1; }
+  series=$(awk '$1 == "series" { print $2 }' "$run/table.md")
+  shunt=$(awk '$1 == "shunt" { print $2 }' "$run/table.md")
+  [ -n "$series" ] && [ -n "$shunt" ] || { echo "no cell names in $run/table.md" >&2; exit 1; }
+}
+
 figure() {
   awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1/log"
 }

@@ -83,7 +83,7 @@ drain
 for point in $points; do
   for view in honest scaled extracted; do
     folder=$run/sp/$view/$point
-    echo "$point $view $(figure "$folder" il_db) $(figure "$folder" iso_db) $(figure "$folder" s11_db) $(figure "$folder" xcheck_gap_db)"
+    echo "$point $view $(figure "$folder" il_db) - $(figure "$folder" iso_db) $(figure "$folder" s11_db) $(figure "$folder" xcheck_gap_db)"
   done
 done > "$run/figures.txt"
 for point in $points; do
@@ -94,34 +94,9 @@ done > "$run/junctions.txt"
 {
   echo "sp4t built from $drawn when this run started"
   echo
-  echo "| point | IL honest | scaled | extracted | isolation honest | scaled | extracted | S11 honest | scaled | extracted |"
-  echo "|---|---|---|---|---|---|---|---|---|---|"
-  awk '
-    { key = $1 SUBSEP $2
-      loss[key] = sprintf("%.3f", $3); isolation[key] = sprintf("%.2f", $4); s11[key] = sprintf("%.2f", $5)
-      if (!($1 in seen)) { seen[$1] = 1; order[++count] = $1 }
-      if (!($2 in worst_loss) || $3 > worst_loss[$2]) worst_loss[$2] = $3
-      if (!($2 in worst_isolation) || $4 < worst_isolation[$2]) worst_isolation[$2] = $4
-      if (!($2 in worst_s11) || $5 > worst_s11[$2]) worst_s11[$2] = $5 }
-    END {
-      split("honest scaled extracted", views, " ")
-      for (row = 1; row <= count; row++) {
-        point = order[row]; line = "| " point
-        for (v = 1; v <= 3; v++) line = line " | " loss[point, views[v]]
-        for (v = 1; v <= 3; v++) line = line " | " isolation[point, views[v]]
-        for (v = 1; v <= 3; v++) line = line " | " s11[point, views[v]]
-        print line " |"
-      }
-      line = "| worst"
-      for (v = 1; v <= 3; v++) line = line sprintf(" | %.3f", worst_loss[views[v]])
-      for (v = 1; v <= 3; v++) line = line sprintf(" | %.2f", worst_isolation[views[v]])
-      for (v = 1; v <= 3; v++) line = line sprintf(" | %.2f", worst_s11[views[v]])
-      print line " |"
-    }' "$run/figures.txt"
+  view_table "honest scaled extracted" "$run/figures.txt"
   echo
-  awk '{ if (!seen++ || $2 > high) { high = $2; at = $1 } }
-       END { verdict = high > 0 ? ", FORWARD BIAS" : ", every junction reverse biased"
-             printf "largest junction voltage of the honest view: %.3f V at %s%s\n", high, at, verdict }' "$run/junctions.txt"
+  junction_report "$run/junctions.txt"
   echo
   echo "| part | runs | CPU s |"
   echo "|---|---|---|"

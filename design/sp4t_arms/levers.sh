@@ -8,11 +8,7 @@ source "$(dirname "$0")/common.sh"
 
 point=${POINT:-ss_125}
 [ -n "$(point_field "$point" 2)" ] || { echo "no point $point" >&2; exit 1; }
-run=$out/table_$(parameter_tag "$SERIES")_$(parameter_tag "$SHUNT")${TAG:+_$TAG}
-[ -d "$run/nets/honest_$point" ] || { echo "no honest view in $run; run table.sh first" >&2; exit 1; }
-series=$(awk '$1 == "series" { print $2 }' "$run/table.md")
-shunt=$(awk '$1 == "shunt" { print $2 }' "$run/table.md")
-[ -n "$series" ] && [ -n "$shunt" ] || { echo "no cell names in $run/table.md" >&2; exit 1; }
+use_table_run "$point"
 
 # name, factor on the capacitors between neighbouring channel nets (D, n1, n2, S), factor on
 # the wiring resistors inside each channel net, factor on every device's AD and AS, factor on

@@ -7,11 +7,7 @@ source "$(dirname "$0")/common.sh"
 
 point=${POINT:-ss_125}
 [ -n "$(point_field "$point" 2)" ] || { echo "no point $point" >&2; exit 1; }
-run=$out/table_$(parameter_tag "$SERIES")_$(parameter_tag "$SHUNT")${TAG:+_$TAG}
-[ -d "$run/nets/honest_$point" ] || { echo "no honest view in $run; run table.sh first" >&2; exit 1; }
-series=$(awk '$1 == "series" { print $2 }' "$run/table.md")
-shunt=$(awk '$1 == "shunt" { print $2 }' "$run/table.md")
-[ -n "$series" ] && [ -n "$shunt" ] || { echo "no cell names in $run/table.md" >&2; exit 1; }
+use_table_run "$point"
 
 # junctions alone: the honest netlist with the kit's resistors and well feeds; resistor law
 # alone: the scaled netlist with the honest resistors and well feeds

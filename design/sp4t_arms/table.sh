@@ -56,34 +56,9 @@ done > "$run/junctions.txt"
   echo "series $series"
   echo "shunt $shunt"
   echo
-  echo "| point | loss honest (at MHz) | scaled | extracted | schematic | isolation honest | scaled | extracted | schematic | S11 honest | scaled | extracted | schematic |"
-  echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
-  awk '
-    { key = $1 SUBSEP $2
-      loss[key] = sprintf("%.3f (%d)", $3, $4); isolation[key] = sprintf("%.2f", $5); s11[key] = sprintf("%.2f", $6)
-      if (!($1 in seen)) { seen[$1] = 1; order[++count] = $1 }
-      if (!($2 in worst_loss) || $3 > worst_loss[$2]) worst_loss[$2] = $3
-      if (!($2 in worst_isolation) || $5 < worst_isolation[$2]) worst_isolation[$2] = $5
-      if (!($2 in worst_s11) || $6 > worst_s11[$2]) worst_s11[$2] = $6 }
-    END {
-      split("honest scaled extracted schematic", views, " ")
-      for (row = 1; row <= count; row++) {
-        point = order[row]; line = "| " point
-        for (v = 1; v <= 4; v++) line = line " | " loss[point, views[v]]
-        for (v = 1; v <= 4; v++) line = line " | " isolation[point, views[v]]
-        for (v = 1; v <= 4; v++) line = line " | " s11[point, views[v]]
-        print line " |"
-      }
-      line = "| worst"
-      for (v = 1; v <= 4; v++) line = line sprintf(" | %.3f", worst_loss[views[v]])
-      for (v = 1; v <= 4; v++) line = line sprintf(" | %.2f", worst_isolation[views[v]])
-      for (v = 1; v <= 4; v++) line = line sprintf(" | %.2f", worst_s11[views[v]])
-      print line " |"
-    }' "$run/figures.txt"
+  view_table "honest scaled extracted schematic" "$run/figures.txt"
   echo
-  awk '{ if (!seen++ || $2 > high) { high = $2; at = $1 } }
-       END { verdict = high > 0 ? ", FORWARD BIAS" : ", every junction reverse biased"
-             printf "largest junction voltage of the honest view: %.3f V at %s%s\n", high, at, verdict }' "$run/junctions.txt"
+  junction_report "$run/junctions.txt"
   echo
   echo "| part | runs | CPU s |"
   echo "|---|---|---|"

@@ -103,13 +103,7 @@ namespace eval pontoon {
             box_um {*}[head_via 0 $y]
             label $label center metal2
         }
-        select top cell
-        cellname timestamp $name 1
-        set here [pwd]
-        file mkdir [file join $out mag]
-        cd [file join $out mag]
-        save $name
-        cd $here
+        save_cell $name $out
         return $name
     }
 }
@@ -123,12 +117,7 @@ namespace eval pontoon {
     # sp4t_cells.
     proc sp4t_build {{out build}} {
         set name [sp4t_draw $out]
-        select top cell
-        cellname timestamp $name 1
-        set here [pwd]
-        cd [file join $out mag]
-        save $name
-        cd $here
+        save_cell $name $out
         return $name
     }
 
@@ -240,7 +229,7 @@ namespace eval pontoon {
             lassign [dict get $place $arm B] x1 y1 x2 y2
             lassign [dict get $place $arm VSS] - ry1 - ry2
             set ring_y [expr {abs($ry1 - $y1) < abs($ry2 - $y2) ? $ry1 + $tap / 2.0 : $ry2 - $tap / 2.0}]
-            body_landing $x1 $x2 $y1 $y2 $ring_y
+            bus_jog [dict get $place $arm B] $ring_y
         }
 
         # Controls: each gate bus down a met2 jog to a met1 track of its own, which runs to the
@@ -286,15 +275,8 @@ namespace eval pontoon {
     # A gate bus to its control pin: a met2 jog from the bus to TRACK, a met1 track to the
     # side, and met2 across the guard ring to the pin
     proc control_route {gate track left ox1 ox2 tap pin index width} {
-        lassign $gate x1 y1 x2 y2
         set via [via1_side]
-        set cx [expr {($x1 + $x2) / 2.0}]
-        set jx1 [snap [expr {$cx - $via / 2.0}]]
-        set jx2 [expr {$jx1 + $via}]
-        set ty1 [snap [expr {$track - $via / 2.0}]]
-        set ty2 [expr {$ty1 + $via}]
-        via1_box $jx1 $ty1 $jx2 $ty2
-        rect metal2 $jx1 [expr {min($y1, $ty1)}] $jx2 [expr {max($y2, $ty2)}]
+        lassign [bus_jog $gate $track] jx1 ty1 jx2 ty2
         set half [expr {$width / 2.0}]
         if {$left} {
             set end [expr {$ox1 + $tap + 0.5}]
@@ -367,15 +349,18 @@ namespace eval pontoon {
         rect $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     }
 
-    # met2 from a body bus's via to a via1 on the guard ring at RING_Y
-    proc body_landing {x1 x2 y1 y2 ring_y} {
+    # A met2 jog from a bus's via box straight across to Y, where a via1 drops to met1;
+    # returns the via1 box
+    proc bus_jog {bus y} {
+        lassign $bus x1 y1 x2 y2
         set via [via1_side]
         set cx [expr {($x1 + $x2) / 2.0}]
         set vx1 [snap [expr {$cx - $via / 2.0}]]
         set vx2 [expr {$vx1 + $via}]
-        set vy1 [snap [expr {$ring_y - $via / 2.0}]]
+        set vy1 [snap [expr {$y - $via / 2.0}]]
         set vy2 [expr {$vy1 + $via}]
         via1_box $vx1 $vy1 $vx2 $vy2
         rect metal2 $vx1 [expr {min($y1, $vy1)}] $vx2 [expr {max($y2, $vy2)}]
+        return [list $vx1 $vy1 $vx2 $vy2]
     }
 }
