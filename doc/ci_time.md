@@ -1,22 +1,27 @@
 # CI time
 
-CI must end within 60 minutes on a two-core machine. We hold its total CPU time under 80 minutes and its wall time on the eight-core machine under 20 minutes. Every figure below was measured on the eight-core development machine (AMD EPYC, `nproc` 8) on 2026-12-20, with other jobs sharing the cores, so wall times are upper bounds.
+CI must end within 60 minutes on a two-core machine. We hold its total CPU time under 80 minutes and its wall time on the eight-core machine under 20 minutes. Every figure below was measured on the eight-core development machine (AMD EPYC, `nproc` 8) on 2026-12-20 and 2026-12-21, with other jobs sharing the cores, so wall times are upper bounds.
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2d0a39c, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. Other jobs shared the machine.
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6d7e207 (the switch's layout), so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. Other jobs shared the machine for part of it.
 
 | stage | wall | CPU |
 |---|---|---|
 | install (nothing was missing) | under 1 s | under 1 s |
-| `make layout` (29 cells: ten switch_stack, three each of ptap_ring, dnw_ring, matched_pair and current_mirror, four mim_array) | 1.5 s | 1.5 s |
-| `tclsh tests/run.tcl` (168 tests) | 95.4 s | 95.2 s |
-| `make ring-check` (22 cells) | 2.0 s | 2.0 s |
-| `make centroid-check` (4 arrays) | 0.2 s | 0.1 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex of 26 cells, three benches of which two run 30 mismatch samples, 4 faults) | 80.6 s | 148.1 s |
-| whole `.ci/run` | 179.7 s | 246.9 s |
+| `make layout` (32 cells: the named sets, the SP4T's two arms, its feed resistor and `sp4t`) and its GDS | 3.0 s | 2.9 s |
+| `make schematic` (xschem in batch, the join) | under 1 s | under 1 s |
+| `tclsh tests/run.tcl` (190 tests) | 174.6 s | 173.7 s |
+| `make ring-check` (25 cells) | 4.0 s | 4.0 s |
+| `make centroid-check` (4 arrays) | 0.1 s | 0.1 s |
+| `signoff run signoff/primitives.toml` (drc, lvs, pex of 26 cells, three benches, 4 faults) | 141.9 s | 259.1 s |
+| `signoff run signoff/sp4t.toml` (drc 58 s, lvs 28 s, rc extraction 126 s, the sp bench at the nine points and tt 408 s, 4 faults 1034 s) | 1446.0 s | 2635.5 s |
+| worst-corner report | under 1 s | under 1 s |
+| whole `.ci/run` | 1770.7 s | about 3080 s |
 
-The run on two cores took three minutes, far under the 60-minute limit. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa).
+The run on two cores took 29.5 minutes, under the 60-minute limit, and about 51 CPU minutes, under 80. The switch is now most of it: 46 runs of the sp bench on Magic's rc extraction of the whole switch (16815 resistors), about 45 CPU-s each alone, of which some 33 s is loading and the operating points and the rest the 14 frequencies. The faults' 36 runs and the width fault's second build and extraction take 17 of its 24 minutes. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view) and 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout).
+
+The transient benches will not fit on this netlist (R21, R22): they need the reduced extraction, and so may the sp faults if more are added.
 
 The tests are serial. Most of their time is Magic starting for each batch run and ngspice loading the kit's combined library for each deck.
 
