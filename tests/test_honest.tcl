@@ -179,3 +179,43 @@ test honest_junction_hand {
     expect {abs($simulated / $swapped - 1) > 0.03} \
         [format "deck %.2f fF cannot be told from the swapped %.2f fF" $simulated $swapped]
 }
+
+# two_wells: a left deep n-well with an island of 9 um2 and 12 um, and a right one whose
+# wider n-well strip leaves an island of 2 x 3 um (6 um2, 10 um), split over two capacitors;
+# each well with its n-well band is 33.64 um2 and 23.2 um. Each island's deep n-well net is
+# the one it holds the most capacitance to, and each net's capacitors to VSS get its own well.
+test honest_case_two_wells {
+    set folder [scratch honest_two_wells]
+    set out [file join $folder pair.spice]
+    honest::convert [honest_case two_wells.spice] [honest_case two_wells.mag] $out
+    set text [read_file $out]
+    foreach line {
+        "Xjunction1 b1__w_200_200t0 well_left honest_pw2dn area=9.0000 perim=12.0000"
+        "Xjunction2 b2__w_2200_200n3 well_right honest_pw2dn area=3.0000 perim=5.0000"
+        "Xjunction3 b2__w_2200_200t0 well_right honest_pw2dn area=3.0000 perim=5.0000"
+        "Xjunction4 VSS well_left honest_ps2dn area=33.6400 perim=23.2000"
+        "Xjunction5 VSS well_right honest_ps2dn area=33.6400 perim=23.2000"
+        "Cw1 b1__w_200_200t0 D1 0.2e-15"
+        "Cw6 b2__w_2200_200t0 D2 0.1e-15"
+    } {
+        expect {[string first "\n$line\n" $text] >= 0} "no line: $line"
+    }
+}
+
+# the right island's capacitors moved to the left well's net
+test honest_case_crossed_wells {
+    set folder [scratch honest_crossed_wells]
+    set status [catch {honest::convert [honest_case crossed_wells.spice] [honest_case two_wells.mag] \
+        [file join $folder out.spice]} message]
+    expect {$status == 1 && [string match "*net well_left holds islands of two deep n-wells" $message]} \
+        "crossed wells gave: $message"
+}
+
+# wells.tcl names the deep n-well that holds each island
+test wells_survey_owner {
+    set survey [wells::survey [honest_case two_wells.mag]]
+    set islands [dict get $survey islands]
+    expect {[llength $islands] == 2} "[llength $islands] islands"
+    expect {[lindex $islands 0] eq {200 200 9.0 12.0 -80 -80}} "left: [lindex $islands 0]"
+    expect {[lindex $islands 1] eq {2200 200 6.0 10.0 1920 -80}} "right: [lindex $islands 1]"
+}

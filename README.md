@@ -288,6 +288,9 @@ These figures leave out three things that silicon would show: the kit's well jun
 |---|---|---|
 | ring closure and connection | `make ring-check` (`layout/check/ring_check.tcl CELL.mag ...` in Magic batch) | a tap diffusion, contact, li, mcon or met1 loop that is not one closed piece around the devices, a ring without its port label, a missing or unreadable cell, a cell without a ring |
 | common centroid | `make centroid-check` (`tclsh layout/check/centroid.tcl CELL.mag ...`) | a group whose centroid is more than half a unit pitch from the array's middle, a ring place that is not a dummy or holds no unit, a hole inside, a unit without its label, a missing or garbled cell |
+| worst corner | `make worst-corner`, after every `signoff run` (`tclsh tools/worst_corner.tcl VALUES.csv CONFIG.toml`) | a missing or garbled values file, configuration or include, a row that no configuration names, a point missing for a row, a unit that differs; it prints each row's worst value, where it falls and its margin, and a missed row as such |
+| schematic netlist | `make schematic` (`tclsh tools/schematic_netlist.tcl`) | a symbol that xschem did not find, a cell with no subcircuit among the primitives' netlists, a netlist that is not one top cell |
+| honest view | `design/sp4t_arms/honest.tcl`, run by `table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
 
 A ring with one side missing passes DRC and LVS, because the device inside keeps its body through the other sides, so the ring check is the only check that sees it (planted fault `ring_segment_deleted`).
 

@@ -19,7 +19,7 @@ Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 
 | worst-corner report | under 1 s | under 1 s |
 | whole `.ci/run` | 1770.7 s | about 3080 s |
 
-The run on two cores took 29.5 minutes, under the 60-minute limit, and about 51 CPU minutes, under 80. The switch is now most of it: 46 runs of the sp bench on Magic's rc extraction of the whole switch (16815 resistors), about 45 CPU-s each alone, of which some 33 s is loading and the operating points and the rest the 14 frequencies. The faults' 36 runs and the width fault's second build and extraction take 17 of its 24 minutes. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view) and 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout).
+The run on two cores took 29.5 minutes, under the 60-minute limit, and about 51 CPU minutes, under 80. The switch is now most of it: 46 runs of the sp bench on Magic's rc extraction of the whole switch (16815 resistors), about 45 CPU-s each alone (55 CPU-s at 28 frequencies, so about 33 s of each run does not depend on the frequencies: loading, and the operating point of each state). The faults' 36 runs and the width fault's second build and extraction take 17 of its 24 minutes. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view) and 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout).
 
 The transient benches will not fit on this netlist (R21, R22): they need the reduced extraction, and so may the sp faults if more are added.
 

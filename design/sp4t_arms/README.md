@@ -27,6 +27,8 @@ It also prints the largest junction voltage that the honest runs saw at their op
 
 `split.sh` takes the honest view apart at one point (`POINT`, default ss_125) after a table run of the same `SERIES` and `SHUNT`: each of its two changes alone, and the p-well's resistors shorted in the scaled and honest views. `levers.sh` scales parts of the honest netlists at that point (the coupling across the devices, the wiring of the channel nets, the drain and source junction area, the well junctions) to tell what a drawing lever could buy before it is drawn.
 
+`layout.sh` runs the same three views on the whole switch as `make layout schematic` built it (`build/mag/sp4t.mag`): the honest view, the scaled extraction and Magic's extraction of `sp4t` at the nine points, each with the sp bench of `signoff/sp4t.toml` (`benches/sp4t_sp.sp`, four states) behind this run's models. It flattens the layout for `wells.tcl` first, and prints the worst of each view and the largest junction voltage. It writes `build/sp4t_arms/layout/`, and takes about 18 minutes of wall on three cores.
+
 `bias.sh` rebuilds both arms with gate and body resistors of 25, 12.5 and 8.3 kohm (`BIAS_OHMS`), keeps the drain-source resistors at their value, and prints the worst loss of the scaled and schematic switch at ss, 1.62 V, 125 C (`BIAS_POINT`). Both take `SERIES` and `SHUNT` as `pontoon::switch_stack` parameters.
 
 Each run first copies `layout/` into its folder and draws every cell from that copy, so a run stays consistent while the stack's drawing is being edited. `LAYOUT` names another copy to draw from, for example a commit's `layout/` written out with `git show`, and `TAG` is added to the run's folder name. Cells go to `build/sp4t_arms/cells` and are shared by name, so only one driver should run at a time.
