@@ -1,4 +1,4 @@
-* two deep n-wells, written by hand in the form of Magic's rc extraction of a flattened block
+* two deep n-wells, made up for the test in the form of Magic's rc extraction of a flattened block
 .subckt pair D1 D2 VSS NWA NWB
 X0 D1 g1 VSS b1__w_200_200t0 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15
 X1 D2 g2 VSS b2__w_2200_200t0 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15

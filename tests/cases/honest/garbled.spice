@@ -1,4 +1,4 @@
-* case, written by hand in the form of Magic's rc extraction of a switch_stack
+* case made up for the test, in the form of Magic's rc extraction of a switch_stack
 .subckt case D S G B NW VSS
 X0 D g1 S b1__w_200_200t0 sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15
 X1 G g1 b1__w_200_200t1 sky130_fd_pr__res_xhigh_po_0p35 l=3.435
