@@ -19,7 +19,8 @@ namespace eval pontoon {
         return $names
     }
 
-    # Floorplan choices of the switch, in um
+    # Floorplan choices of the switch, in um. The arms' deep n-wells keep dnwell.3 (6.3 um)
+    # across the throw and centre gaps.
     variable sp4t_plan
     array set sp4t_plan {
         throw_gap      3.7
@@ -31,6 +32,17 @@ namespace eval pontoon {
         control_pitch  1.2
         landing        1.2
         feed_gap       1.0
+        via_inset      0.1
+        via4_inset     0.4
+        pin_half       1.0
+        pin_reach      0.5
+        stub_inset     1.0
+        bus_inset      2.0
+        bus_below      0.5
+        bus_above      0.85
+        spine_width    1.0
+        via2_half      0.5
+        via2_pad       0.6
     }
 
     # Bounding box and port boxes of a built cell, in its own um
@@ -77,7 +89,7 @@ namespace eval pontoon {
 
     # Vias from metal LOW up to metal HIGH over one box, with a pad of every metal between;
     # Magic's via areas carry their own borders, and the pads reach past them by MARGIN
-    proc via_stack {x1 y1 x2 y2 low high {margin 0.1}} {
+    proc via_stack {x1 y1 x2 y2 low high margin} {
         set metals {metal1 metal2 metal3 metal4 metal5}
         set vias {via1 via2 via3 via4}
         for {set level $low} {$level <= $high} {incr level} {
@@ -186,14 +198,15 @@ namespace eval pontoon {
             lassign $pair left right
             lassign [dict get $place $left D] x1 y1
             lassign [dict get $place $right D] - - x2 y2
-            rf_bar $x1 $y1 $x2 $y2 [list [dict get $place $left D] [dict get $place $right D]]
+            rf_bar $x1 $y1 $x2 $y2 [list [dict get $place $left D] [dict get $place $right D]] \
+                $plan(via_inset) $plan(via4_inset)
         }
         set low [lindex [dict get $place series2 D] 1]
         set high [lindex [dict get $place series1 D] 3]
         set margin $plan(landing)
         rect metal5 [expr {$rfc_x1 - $margin}] $low [expr {$rfc_x2 + $margin}] $high
         set middle [expr {($low + $high) / 2.0}]
-        pin RFC metal5 $rfc_x1 [expr {$middle - 1.0}] $rfc_x2 [expr {$middle + 1.0}] 1
+        pin RFC metal5 $rfc_x1 [expr {$middle - $plan(pin_half)}] $rfc_x2 [expr {$middle + $plan(pin_half)}] 1
 
         # throws: a bar from each series arm's source bus to its shunt arm's drain bus
         foreach k {1 2 3 4} {
@@ -202,7 +215,7 @@ namespace eval pontoon {
             set x1 [expr {min([lindex $source 0], [lindex $drain 0])}]
             set x2 [expr {max([lindex $source 2], [lindex $drain 2])}]
             lassign $source - y1 - y2
-            rf_bar $x1 $y1 $x2 $y2 [list $source $drain]
+            rf_bar $x1 $y1 $x2 $y2 [list $source $drain] $plan(via_inset) $plan(via4_inset)
             set gap_x1 [expr {min([lindex $source 2], [lindex $drain 2])}]
             set gap_x2 [expr {max([lindex $source 0], [lindex $drain 0])}]
             pin RF$k metal5 $gap_x1 $y1 $gap_x2 $y2 [expr {$k + 1}]
@@ -211,7 +224,8 @@ namespace eval pontoon {
         # each shunt arm's source bus to VSS: met4 out to a via stack on the outer ring
         foreach k {1 2 3 4} {
             lassign [dict get $place shunt$k S] x1 y1 x2 y2
-            via_area via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+            set inset $plan(via_inset)
+            via_area via3 [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
             if {$k <= 2} {
                 set ring_x [expr {$ox1 + $tap / 2.0}]
                 rect metal4 [expr {$ring_x - $margin}] $y1 $x2 $y2
@@ -221,7 +235,8 @@ namespace eval pontoon {
             }
             set half [expr {$margin / 2.0}]
             set mid [expr {($y1 + $y2) / 2.0}]
-            via_stack [expr {$ring_x - $half}] [expr {$mid - $half}] [expr {$ring_x + $half}] [expr {$mid + $half}] 1 4
+            via_stack [expr {$ring_x - $half}] [expr {$mid - $half}] [expr {$ring_x + $half}] [expr {$mid + $half}] \
+                1 4 $plan(via_inset)
         }
 
         # each arm's body bus to its own guard ring (VSS), a via1 on the ring
@@ -242,14 +257,14 @@ namespace eval pontoon {
                 shunt1 C1B 10 [expr {$total + $step}]         shunt2 C2B 11 [expr {-$step}] \
                 shunt3 C3B 12 [expr {$total + $step}]         shunt4 C4B 13 [expr {-$step}]] {
             set left [expr {[string index $arm end] <= 2}]
-            control_route [dict get $place $arm G] $track $left $ox1 $ox2 $tap $pin $index $plan(control_width)
+            control_route [dict get $place $arm G] $track $left $ox1 $ox2 $tap $pin $index \
+                $plan(control_width) $plan(pin_reach)
         }
 
         # Deep n-well feeds: from each arm's n-well ring a met2 stub out to the gap beside it,
         # met2 along the gap to the outer channel, and a 25 kohm res_xhigh_po lying in that
         # channel, whose far end rises to the NW bus on met3
         set feed_info [dict get $info $feed]
-        set feed_length [expr {[lindex [dict get $feed_info bbox] 3] - [lindex [dict get $feed_info bbox] 1]}]
         set feed_top [expr {$total + 3 * $step}]
         set feed_bottom [expr {-3 * $step}]
         foreach {arm side} {series1 right series3 left series2 right series4 left
@@ -258,58 +273,61 @@ namespace eval pontoon {
             lassign [dict get $place $arm NW] nx1 ny1 nx2 ny2
             lassign [dict get $place $arm VSS] vx1 vy1 vx2 vy2
             set line_x [expr {$side eq "right" ? $vx2 + $plan(feed_gap) : $vx1 - $plan(feed_gap)}]
-            set stub_y [expr {$row ? $ny2 - 1.0 : $ny1 + 1.0}]
+            set stub_y [expr {$row ? $ny2 - $plan(stub_inset) : $ny1 + $plan(stub_inset)}]
             set feed_y [expr {$row ? $feed_top : $feed_bottom}]
-            feed_route $feed $feed_info $nx1 $nx2 $stub_y $line_x $feed_y $side $feed_length
+            feed_route $feed $feed_info [expr {($nx1 + $nx2) / 2.0}] $stub_y $line_x $feed_y $side \
+                $plan(via2_half) $plan(via2_pad)
         }
-        set bus_left [expr {$ox1 + $tap + 2.0}]
-        set bus_right [expr {$ox2 - $tap - 2.0}]
+        set bus_left [expr {$ox1 + $tap + $plan(bus_inset)}]
+        set bus_right [expr {$ox2 - $tap - $plan(bus_inset)}]
         foreach y [list $feed_top $feed_bottom] {
-            rect metal3 $bus_left [expr {$y - 0.5}] $bus_right [expr {$y + 0.85}]
+            rect metal3 $bus_left [expr {$y - $plan(bus_below)}] $bus_right [expr {$y + $plan(bus_above)}]
         }
-        rect metal3 $bus_left [expr {$feed_bottom - 0.5}] [expr {$bus_left + 1.0}] [expr {$feed_top + 0.85}]
-        pin NW metal3 $bus_left [expr {$total / 2.0}] [expr {$bus_left + 1.0}] [expr {$total / 2.0 + 1.0}] 14
+        set spine_right [expr {$bus_left + $plan(spine_width)}]
+        rect metal3 $bus_left [expr {$feed_bottom - $plan(bus_below)}] $spine_right [expr {$feed_top + $plan(bus_above)}]
+        set middle [expr {$total / 2.0}]
+        pin NW metal3 $bus_left $middle $spine_right [expr {$middle + $plan(spine_width)}] 14
         return sp4t
     }
 
     # A gate bus to its control pin: a met2 jog from the bus to TRACK, a met1 track to the
-    # side, and met2 across the guard ring to the pin
-    proc control_route {gate track left ox1 ox2 tap pin index width} {
+    # side, and met2 across the guard ring to the pin, which reaches REACH past the ring; the
+    # track stops REACH inside the ring
+    proc control_route {gate track left ox1 ox2 tap pin index width reach} {
         set via [via1_side]
         lassign [bus_jog $gate $track] jx1 ty1 jx2 ty2
         set half [expr {$width / 2.0}]
         if {$left} {
-            set end [expr {$ox1 + $tap + 0.5}]
+            set end [expr {$ox1 + $tap + $reach}]
             rect metal1 $end [expr {$track - $half}] $jx2 [expr {$track + $half}]
             via1_box $end $ty1 [expr {$end + $via}] $ty2
-            rect metal2 [expr {$ox1 - 0.5}] $ty1 [expr {$end + $via}] $ty2
-            pin $pin metal2 [expr {$ox1 - 0.5}] $ty1 $ox1 $ty2 $index
+            rect metal2 [expr {$ox1 - $reach}] $ty1 [expr {$end + $via}] $ty2
+            pin $pin metal2 [expr {$ox1 - $reach}] $ty1 $ox1 $ty2 $index
         } else {
-            set end [expr {$ox2 - $tap - 0.5}]
+            set end [expr {$ox2 - $tap - $reach}]
             rect metal1 $jx1 [expr {$track - $half}] $end [expr {$track + $half}]
             via1_box [expr {$end - $via}] $ty1 $end $ty2
-            rect metal2 [expr {$end - $via}] $ty1 [expr {$ox2 + 0.5}] $ty2
-            pin $pin metal2 $ox2 $ty1 [expr {$ox2 + 0.5}] $ty2 $index
+            rect metal2 [expr {$end - $via}] $ty1 [expr {$ox2 + $reach}] $ty2
+            pin $pin metal2 $ox2 $ty1 [expr {$ox2 + $reach}] $ty2 $index
         }
     }
 
-    # An arm's n-well ring to its feed resistor: via1 on the ring at STUB_Y, a met2 stub to
-    # LINE_X, met2 along to FEED_Y, and the resistor lying from there away from the line, its
-    # near end (A) on the line and its far end (Z) up to the NW bus on met3
-    proc feed_route {feed info nx1 nx2 stub_y line_x feed_y side length} {
+    # An arm's n-well ring to its feed resistor: via1 on the ring at RING_X STUB_Y, a met2 stub
+    # to LINE_X, met2 along to FEED_Y, and the resistor lying from there away from the line,
+    # its near end (A) on the line and its far end (Z) up to the NW bus on met3 through a via2
+    # of 2 HALF by its least width, on pads of 2 PAD
+    proc feed_route {feed info ring_x stub_y line_x feed_y side half pad} {
         set via [via1_side]
-        set vy1 [snap [expr {$stub_y - $via / 2.0}]]
-        set vy2 [expr {$vy1 + $via}]
-        set cx [expr {($nx1 + $nx2) / 2.0}]
-        set vx1 [snap [expr {$cx - $via / 2.0}]]
-        via1_box $vx1 $vy1 [expr {$vx1 + $via}] $vy2
+        lassign [via1_at $ring_x $stub_y] vx1 vy1 vx2 vy2
         set lx1 [snap [expr {$line_x - $via / 2.0}]]
         set lx2 [expr {$lx1 + $via}]
-        rect metal2 [expr {min($vx1, $lx1)}] $vy1 [expr {max($vx1 + $via, $lx2)}] $vy2
+        rect metal2 [expr {min($vx1, $lx1)}] $vy1 [expr {max($vx2, $lx2)}] $vy2
 
-        # the resistor's bounding box turned on its side is LENGTH long and its width high
+        # the resistor's bounding box turned on its side is its length long and its width high
         set bbox [dict get $info bbox]
-        set thick [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        lassign $bbox x1 y1 x2 y2
+        set thick [expr {$x2 - $x1}]
+        set length [expr {$y2 - $y1}]
         set ry [snap [expr {$feed_y - $thick / 2.0}]]
         if {$side eq "right"} {
             set orient 270
@@ -326,40 +344,45 @@ namespace eval pontoon {
         lassign $far fx1 fy1 fx2 fy2
         set cx [expr {($fx1 + $fx2) / 2.0}]
         set cy [expr {($fy1 + $fy2) / 2.0}]
-        set half [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0}]
-        via_area via2 [expr {$cx - 0.5}] [expr {$cy - $half}] [expr {$cx + 0.5}] [expr {$cy + $half}]
-        set pad [expr {$half + [rule via2.4a] - [rule via2.4]}]
-        rect metal2 [expr {$cx - 0.6}] [snap [expr {$cy - $pad}]] [expr {$cx + 0.6}] [snap [expr {$cy + $pad}]]
-        rect metal3 [expr {$cx - 0.6}] [snap [expr {$cy - $pad}]] [expr {$cx + 0.6}] [snap [expr {$cy + $pad}]]
+        set least [expr {([rule via2.1a] + 2 * [rule via2.4]) / 2.0}]
+        via_area via2 [expr {$cx - $half}] [expr {$cy - $least}] [expr {$cx + $half}] [expr {$cy + $least}]
+        set edge [expr {$least + [rule via2.4a] - [rule via2.4]}]
+        foreach layer {metal2 metal3} {
+            rect $layer [expr {$cx - $pad}] [snap [expr {$cy - $edge}]] [expr {$cx + $pad}] [snap [expr {$cy + $edge}]]
+        }
     }
 
     # A met4 and met5 bar over an RF node, with via3 down onto each bus's met3 and via4 up
-    # over the bar's length
-    proc rf_bar {x1 y1 x2 y2 buses} {
+    # over the bar's length, each inset from its edges
+    proc rf_bar {x1 y1 x2 y2 buses inset inset4} {
         rect metal4 $x1 $y1 $x2 $y2
         rect metal5 $x1 $y1 $x2 $y2
         foreach bus $buses {
             lassign $bus a b c d
-            via_area via3 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+            via_area via3 [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
         }
-        via_area via4 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+        via_area via4 [expr {$x1 + $inset4}] [expr {$y1 + $inset4}] [expr {$x2 - $inset4}] [expr {$y2 - $inset4}]
     }
 
     proc via_area {layer x1 y1 x2 y2} {
         rect $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     }
 
+    # A via1 of one cut centred on X Y; returns its box
+    proc via1_at {x y} {
+        set via [via1_side]
+        set vx1 [snap [expr {$x - $via / 2.0}]]
+        set vy1 [snap [expr {$y - $via / 2.0}]]
+        set box [list $vx1 $vy1 [expr {$vx1 + $via}] [expr {$vy1 + $via}]]
+        via1_box {*}$box
+        return $box
+    }
+
     # A met2 jog from a bus's via box straight across to Y, where a via1 drops to met1;
     # returns the via1 box
     proc bus_jog {bus y} {
         lassign $bus x1 y1 x2 y2
-        set via [via1_side]
-        set cx [expr {($x1 + $x2) / 2.0}]
-        set vx1 [snap [expr {$cx - $via / 2.0}]]
-        set vx2 [expr {$vx1 + $via}]
-        set vy1 [snap [expr {$y - $via / 2.0}]]
-        set vy2 [expr {$vy1 + $via}]
-        via1_box $vx1 $vy1 $vx2 $vy2
+        lassign [via1_at [expr {($x1 + $x2) / 2.0}] $y] vx1 vy1 vx2 vy2
         rect metal2 $vx1 [expr {min($y1, $vy1)}] $vx2 [expr {max($y2, $vy2)}]
         return [list $vx1 $vy1 $vx2 $vy2]
     }
