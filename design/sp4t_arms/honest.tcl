@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
-# Honest view of an extracted switch_stack: the kit's junctions in place of Magic's linear
-# well capacitors, and bias resistors that follow their temperature coefficient
-# usage: tclsh honest.tcl EXTRACTED.spice CELL.mag HONEST.spice
+# Honest view of an extracted switch_stack, or of a block of them: the kit's junctions in
+# place of Magic's linear well capacitors, and bias resistors that follow their temperature
+# coefficient
+# usage: tclsh honest.tcl EXTRACTED.spice CELL.mag HONEST.spice   (CELL.mag flat)
 #
-# Magic puts each island's capacitance to the deep n-well on a few nodes of the island's
-# p-well resistor network, and the deep n-well's capacitance to the substrate on a few NW
-# nodes. Each of those capacitors becomes a kit diode on the same two nodes, carrying the
+# Magic puts each island's capacitance to its deep n-well on a few nodes of the island's
+# p-well resistor network, and each deep n-well's capacitance to the substrate on a few of
+# the well net's nodes. Each of those capacitors becomes a kit diode on the same two nodes, carrying the
 # capacitor's share of the island's or well's area and perimeter as the layout draws them,
 # so the p-well's resistance stays in series with the junction.
 
