@@ -411,4 +411,23 @@ not covered here.
      - medium
      - None yet; 3.5 dB of margin remains in the honest view (23.49 dB).
      - ``design/sp4t_arms/layout.sh``, ``doc/sp4t_sizing.md`` (The laid-out switch).
-
+   * - S21
+     - A seeded draw (``tools/random_sets.tcl 515151 10``) gave a ``ptap_ring`` of three contact
+       rows at a gap of 14.2 um that failed LU.2 in Magic's full deck, though our count put its
+       device 14.88 um from the contacts. Magic measures LU.2 from the contact cuts that it reads
+       back from GDS, and it cuts a contact area more than one cut wide on an array centred on
+       the whole connected area, keeping the cuts that fall inside. The band of three rows came
+       out with two rows under the device, the inner one missing, 15.085 um from the device.
+     - high
+     - Each contact row of a tap loop is drawn as a loop of its own, one cut wide, which Magic
+       cuts exactly across its width, so every row is cut and the bound of 14.915 um holds for any
+       number of rows. Only the cells whose rings have two or more rows changed. The switch's
+       cells, whose rings have one, came out identical apart from Magic's timestamps. The other
+       bounds of this kind were checked against the cause: ``switch_stack`` measures LU.2.1 from
+       body taps one cut wide, ``matched_pair`` and ``current_mirror`` from rings of one row, and
+       ``dnw_ring`` holds no diffusion that its n-tap must reach. Pairs and mirrors of both types
+       built at their widest accepted width were clean in DRC and LVS.
+     - Regression sets ``ptap_ring_edge1`` (the set found) and ``edge2`` (the same box at the
+       largest gap), judged by ``signoff run``; ``input_ptap_gap_far_rows3`` and
+       ``input_edge_ptap_gap_inside_rows3``; ``ring_check_contact_rows`` for the ring check,
+       which now takes a contact loop a row.

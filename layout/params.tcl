@@ -16,6 +16,8 @@ namespace eval pontoon {
         ptap_ring min {-width 0.99 -height 1.025 -rows 1 -gap 0.13}
         ptap_ring mid {-width 10.0 -height 8.0 -rows 1 -gap 0.5}
         ptap_ring big {-width 60.0 -height 60.0 -rows 2 -gap 0.5}
+        ptap_ring edge1 {-width 2.675 -height 14.98 -rows 3 -gap 14.2}
+        ptap_ring edge2 {-width 2.675 -height 14.98 -rows 3 -gap 14.235}
 
         dnw_ring min {-width 1.86 -height 1.27 -rows 1}
         dnw_ring mid {-width 10.0 -height 8.0 -rows 1}

@@ -60,7 +60,8 @@ namespace eval pontoon {
         return [list [expr {$ox1 - $well}] [expr {$oy1 - $well}] [expr {$ox2 + $well}] [expr {$oy2 + $well}]]
     }
 
-    # Tap diffusion loop with a contact loop, li and met1 over it, and the net's label on met1
+    # Tap diffusion loop with one contact loop a row, li and met1 over them, and the net's
+    # label on met1
     proc tap_loop {diffusion contact x1 y1 x2 y2 rows net index} {
         set width [tap_width $rows]
         band $diffusion $x1 $y1 $x2 $y2 $width
@@ -70,7 +71,15 @@ namespace eval pontoon {
         set cx2 [expr {$x2 - $cut}]
         set cy2 [expr {$y2 - $cut}]
         set contact_width [expr {$width - 2 * $cut}]
-        band $contact $cx1 $cy1 $cx2 $cy2 $contact_width
+
+        # Magic cuts a contact area wider than one cut on an array centred on the whole
+        # ring, so a band of several rows can lose its inner row; a loop a row is cut whole
+        set pitch [expr {[rule licon.1] + [rule licon.2]}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set in [expr {$row * $pitch}]
+            band $contact [expr {$cx1 + $in}] [expr {$cy1 + $in}] [expr {$cx2 - $in}] [expr {$cy2 - $in}] \
+                [rule licon.1]
+        }
         band mcon $cx1 $cy1 $cx2 $cy2 $contact_width
 
         # li and met1 grown all round, so that the corner cuts are enclosed too

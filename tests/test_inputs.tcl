@@ -43,6 +43,7 @@ set bad_cases {
     ptap_rows_garbled     ptap_ring    {-rows 1.5}             -rows
     ptap_gap_small        ptap_ring    {-gap 0.125}            difftap.11
     ptap_gap_far          ptap_ring    {-gap 14.24}            LU.2
+    ptap_gap_far_rows3    ptap_ring    {-width 2.675 -height 14.98 -rows 3 -gap 14.24} LU.2
     ptap_unknown          ptap_ring    {-inner 5}              -inner
     ptap_kit              ptap_ring    {-kit nokit}            nokit
 
@@ -94,6 +95,7 @@ set edge_cases {
     stack_tap_runs        switch_stack {-fingers 140 -tap_fingers 67}
     ptap_least            ptap_ring    {}
     ptap_gap_inside       ptap_ring    {-gap 14.235}
+    ptap_gap_inside_rows3 ptap_ring    {-width 2.675 -height 14.98 -rows 3 -gap 14.235}
     dnw_least             dnw_ring     {}
     dnw_rows_many         dnw_ring     {-rows 3}
     pair_least            matched_pair {}

@@ -21,7 +21,8 @@ proc ring_cases {} {
     set folder [scratch ring_check]
     run_magic $folder "set out [list $folder]\nsource [list [file join $project tests cases rings draw.tcl]]"
     foreach name {ring_closed ring_psd ring_li ring_metal1 ring_short ring_no_label ring_plain_label
-                  ring_pair_left_first ring_pair_right_first ring_none ring_parent} {
+                  ring_pair_left_first ring_pair_right_first ring_none ring_parent
+                  ring_rows ring_rows_outer ring_rows_middle ring_rows_inner} {
         if {![file exists [file join $folder $name.mag]]} {
             error "case $name was not drawn"
         }
@@ -145,6 +146,26 @@ test ring_check_ring_order {
             "$cell verdict: $own"
     }
     expect {[lindex $reports 0] eq [lindex $reports 1]} "the order changes the report: $reports"
+}
+
+# A tap of three contact rows, each a loop: closed when every loop is, open when any one is cut
+test ring_check_contact_rows {
+    set cases {ring_rows ring_rows_outer ring_rows_middle ring_rows_inner}
+    lassign [run_ring_check {*}[lmap cell $cases {ring_case $cell}]] code lines
+    expect {$code == 1} "a cut contact loop passed: $lines"
+    expect {[string match "*ring 1 (VSS): $every_layer_closed; connected to port VSS;*" \
+        [ring_line $lines ring_rows 1]]} "three closed loops: [ring_line $lines ring_rows 1]"
+    expect {[has_line $lines "ring_check: ring_rows pass (1 ring)"]} "three closed loops failed: $lines"
+    foreach cell [lrange $cases 1 end] {
+        set line [ring_line $lines $cell 1]
+        expect {[layer_state $line psubdiffcont] eq "open"} "$cell: contact not open in: $line"
+        foreach layer {psubdiff li met1} {
+            expect {[layer_state $line $layer] eq "closed"} "$cell: $layer not closed in: $line"
+        }
+        expect {[has_line $lines "ring_check: $cell ring 1 (VSS): psubdiffcont open (3 loops, 1 of them not closed round the devices)"]} \
+            "$cell detail: $lines"
+    }
+    expect {[lindex $lines end] eq "ring_check: 4 cells, 1 pass, 3 FAIL"} "summary: [lindex $lines end]"
 }
 
 test ring_check_missing_file {

@@ -400,6 +400,23 @@ namespace eval ring_check {
             area $area hole_box $hole_box]
     }
 
+    # Contacts drawn as one loop a row: every piece must be a closed loop round the devices
+    proc contact_loops {rects box devices} {
+        if {$rects eq ""} {
+            return [loop_shape $rects $box $devices]
+        }
+        lassign [pieces $rects [index_build $rects]] found
+        if {[llength $found] == 1} {
+            return [loop_shape $rects $box $devices]
+        }
+        set open 0
+        foreach piece $found {
+            set shape [loop_shape [lmap id $piece {lindex $rects $id}] $box $devices]
+            incr open [expr {![dict get $shape closed]}]
+        }
+        return [dict create closed [expr {$open == 0}] pieces [llength $found] loops 1 open $open]
+    }
+
     # The ring's diffusion with its breaks narrower than difftap.3 bridged: the other layers
     # are judged over this, so that a break in the diffusion alone is not also counted as a
     # break in every layer above it
@@ -540,14 +557,21 @@ namespace eval ring_check {
             } else {
                 set types [expr {$layer eq "contact" ? $family($kind,contact) : $family($layer)}]
                 lassign [indexed $cell $types] layer_rects buckets
-                set shape [loop_shape [clipped $layer_rects $buckets $area] $box $devices]
+                set inside [clipped $layer_rects $buckets $area]
+                if {$layer eq "contact"} {
+                    set shape [contact_loops $inside $box $devices]
+                } else {
+                    set shape [loop_shape $inside $box $devices]
+                }
             }
             set label [expr {$layer in {diffusion contact} ? [layer_name $kind $layer] : $layer}]
             if {[dict get $shape closed]} {
                 lappend states "$label closed"
             } else {
                 lappend states "$label open"
-                if {[dict get $shape pieces] == 1 && [dict get $shape holes] == 1} {
+                if {[dict exists $shape loops]} {
+                    set detail "[plural [dict get $shape pieces] loop], [dict get $shape open] of them not closed round the devices"
+                } elseif {[dict get $shape pieces] == 1 && [dict get $shape holes] == 1} {
                     set detail "its hole misses the enclosed devices"
                 } else {
                     set detail "[plural [dict get $shape pieces] piece], [plural [dict get $shape holes] hole]"

@@ -100,6 +100,38 @@ namespace eval ring_case {
         save_cell $name
     }
 
+    # A p-tap ring of three contact rows round the box 0 0 10 5 at a gap of 0.5 um, each
+    # row a loop of its own; one grid step of the named loop's bottom side can be erased
+    # to bare diffusion
+    proc rows_ring {name {broken ""}} {
+        pontoon::new_cell $name
+        pontoon::rect ndiff 1 1 9 4
+        set cut [pontoon::rule licon.1]
+        set pitch [expr {$cut + [pontoon::rule licon.2]}]
+        set enclosure [pontoon::rule licon.7]
+        set width [expr {3 * $pitch - [pontoon::rule licon.2] + 2 * $enclosure}]
+        set ox1 [expr {-0.5 - $width}]
+        set oy1 [expr {-0.5 - $width}]
+        set ox2 [expr {10.5 + $width}]
+        set oy2 [expr {5.5 + $width}]
+        pontoon::band psd $ox1 $oy1 $ox2 $oy2 $width
+        foreach row {0 1 2} loop {outer middle inner} {
+            set in [expr {$enclosure + $row * $pitch}]
+            pontoon::band psc [expr {$ox1 + $in}] [expr {$oy1 + $in}] [expr {$ox2 - $in}] [expr {$oy2 - $in}] $cut
+            if {$loop eq $broken} {
+                pontoon::box_um 5 [expr {$oy1 + $in - 0.01}] [expr {5 + [pontoon::rule grid]}] [expr {$oy1 + $in + $cut + 0.01}]
+                erase psc
+                paint psd
+            }
+        }
+        pontoon::band mcon [expr {$ox1 + $enclosure}] [expr {$oy1 + $enclosure}] \
+            [expr {$ox2 - $enclosure}] [expr {$oy2 - $enclosure}] [expr {$width - 2 * $enclosure}]
+        pontoon::band li $ox1 $oy1 $ox2 $oy2 $width
+        pontoon::band metal1 $ox1 $oy1 $ox2 $oy2 $width
+        pontoon::pin VSS metal1 $ox1 $oy1 [expr {$ox1 + $width}] $oy2 1
+        save_cell $name
+    }
+
     # A device beside its own body tap, with no ring
     proc no_ring {name} {
         pontoon::new_cell $name
@@ -129,4 +161,8 @@ foreach fault {psd li metal1 short no_label plain_label} {
 ring_case::pair ring_pair_left_first {left right}
 ring_case::pair ring_pair_right_first {right left}
 ring_case::no_ring ring_none
+ring_case::rows_ring ring_rows
+foreach loop {outer middle inner} {
+    ring_case::rows_ring ring_rows_$loop $loop
+}
 ring_case::parent ring_parent ring_closed

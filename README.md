@@ -93,9 +93,11 @@ A closed p-tap guard ring (psubdiff, licon, li, mcon, met1) around an inner box,
 |---|---|---|---|---|
 | `-width`, `-height` | um, inner box | none | 0.99 and 1.025 or more (the device, with its diffusion 0.14 um and its poly contact 0.105 um further from the box edge) | difftap.3, licon.9 + psdm.5a, each less the least gap |
 | `-rows` | contact rows in the tap | 1 | 1 or more | |
-| `-gap` | um, inner box to tap | 0.5 | 0.13 to 14.235 | difftap.11; LU.2 for the device's far diffusion corner |
+| `-gap` | um, inner box to tap | 0.5 | 0.13 to 14.235, whatever the rows | difftap.11; LU.2 for the device's far diffusion corner, to the inner row of cuts |
 
-Sets: `min` (0.99 x 1.025 um, one row, gap 0.13 um), `mid` (10 x 8 um, one row), `big` (60 x 60 um, two rows).
+Each row of contacts is drawn as a loop of its own, one cut wide. Magic's full deck measures LU.2 from the contact cuts that it reads back from GDS, and it cuts a contact area wider than one cut on an array centred on the whole connected area, keeping only the cuts that fall inside. A tap of three rows drawn as one band came out with two rows under the device and its inner row 0.205 um short, so the set `edge1`, 14.88 um from the contact area by our count, was 15.085 um from the cuts and failed LU.2. A loop one cut wide is cut exactly across its width, so every row is cut and the bound holds for any number of rows. In `signoff`'s DRC, 40 random boxes with one to three rows were clean at gaps of 14.23 and 14.235 um, and boxes with one, two and three rows drawn at 14.24 um with the bound lifted failed LU.2.
+
+Sets: `min` (0.99 x 1.025 um, one row, gap 0.13 um), `mid` (10 x 8 um, one row), `big` (60 x 60 um, two rows), and the regression sets `edge1` (2.675 x 14.98 um, three rows, gap 14.2 um, a random set that failed LU.2 when the rows were one band) and `edge2` (the same box at the largest gap, 14.235 um).
 
 ### dnw_ring
 
@@ -111,7 +113,7 @@ A deep n-well under the inner box, with its n-well ring and a closed n-tap loop 
 |---|---|---|---|---|
 | `-width` | um, inner box | none | 1.86 or more (the device and its tap, n-diffusion 0.34 um and p-tap 0.13 um from the n-well) | difftap.9, difftap.11 |
 | `-height` | um, inner box | none | 1.27 or more | nwell.2a |
-| `-rows` | contact rows in the tap | 1 | 1 or more; the n-well band widens past two rows | difftap.10 |
+| `-rows` | contact rows in the tap, each a loop of its own as in `ptap_ring` | 1 | 1 or more; the n-well band widens past two rows | difftap.10 |
 
 Sets: `min` (1.86 x 1.27 um), `mid` (10 x 8 um), `big` (60 x 60 um, two rows).
 
@@ -286,7 +288,7 @@ These figures leave out three things that silicon would show: the kit's well jun
 
 | check | command | fails on |
 |---|---|---|
-| ring closure and connection | `make ring-check` (`layout/check/ring_check.tcl CELL.mag ...` in Magic batch) | a tap diffusion, contact, li, mcon or met1 loop that is not one closed piece around the devices, a ring without its port label, a missing or unreadable cell, a cell without a ring |
+| ring closure and connection | `make ring-check` (`layout/check/ring_check.tcl CELL.mag ...` in Magic batch) | a tap diffusion, li, mcon or met1 loop that is not one closed piece around the devices, a contact loop (one a row) that is not closed around them, a ring without its port label, a missing or unreadable cell, a cell without a ring |
 | common centroid | `make centroid-check` (`tclsh layout/check/centroid.tcl CELL.mag ...`) | a group whose centroid is more than half a unit pitch from the array's middle, a ring place that is not a dummy or holds no unit, a hole inside, a unit without its label, a missing or garbled cell |
 | worst corner | `make worst-corner`, after every `signoff run` (`tclsh tools/worst_corner.tcl VALUES.csv CONFIG.toml`) | a missing or garbled values file, configuration or include, a row that no configuration names, a point missing for a row, a unit that differs; it prints each row's worst value, where it falls and its margin, and a missed row as such |
 | schematic netlist | `make schematic` (`tclsh tools/schematic_netlist.tcl`) | a symbol that xschem did not find, a cell with no subcircuit among the primitives' netlists, a netlist that is not one top cell |
