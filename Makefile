@@ -8,7 +8,8 @@ CONFIGS = signoff/primitives.toml signoff/sp4t.toml
 # has no .xschem
 XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layout cell schematic picture signoff tests ring-check centroid-check test random-sets timing clean
+.PHONY: all layout cell schematic picture reduced reduce agreement coupling-check signoff tests ring-check \
+	centroid-check test random-sets timing clean
 
 all: signoff
 
@@ -37,7 +38,29 @@ schematic: layout
 picture: layout
 	klayout -zz -rd gds=build/gds/sp4t.gds -rd png=build/sp4t.png -r tools/layout_png.py
 
-signoff: layout schematic
+# the switch's reduced netlist, which signoff/sp4t.toml simulates: three rc extractions of the
+# laid-out switch through design/sp4t_arms/switch.toml, then design/sp4t_arms/reduce.tcl
+reduced: layout schematic
+	$(TIME) design/sp4t_arms/reduced.sh
+
+# the reduction alone, again from the last extractions
+reduce:
+	REDUCE_ONLY=1 design/sp4t_arms/reduced.sh
+
+# the reduced netlist against Magic's network: each device's coupling, and the sp bench at
+# ss, 1.62 V, 125 C on both with the same physics
+agreement: reduced
+	tclsh tools/agreement.tcl coupling build/netlist/sp4t_reduced.spice build/reduce/magic/27/sp4t.spice
+	mkdir -p build/agreement
+	bash -c 'source design/sp4t_arms/common.sh && out=$(CURDIR)/build/agreement write_models ss high' > build/agreement/models.txt
+	$(TIME) tclsh tools/agreement.tcl sp $$(cat build/agreement/models.txt) build/netlist/sp4t_reduced.spice \
+		build/reduce/reference/sp4t_125.spice 125 1.62 build/agreement/ss_125
+
+# needs no simulation, and reads only what make reduced wrote
+coupling-check:
+	tclsh tools/agreement.tcl coupling build/netlist/sp4t_reduced.spice build/reduce/magic/27/sp4t.spice
+
+signoff: layout schematic reduced
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(TIME) signoff run $$config || exit 1; \
@@ -50,7 +73,7 @@ worst-corner:
 	tclsh tools/worst_corner.tcl build/signoff/sp4t/spec/values.csv signoff/sp4t.toml
 	tclsh tools/worst_corner.tcl build/signoff/primitives/spec/values.csv signoff/primitives.toml
 
-tests: layout schematic
+tests: layout schematic reduced
 	$(TIME) tclsh tests/run.tcl
 
 # every built cell that holds a tap ring, listed by the build
@@ -62,7 +85,7 @@ ring-check: layout
 centroid-check: layout
 	$(TIME) tclsh layout/check/centroid.tcl build/mag/mim_array_*.mag
 
-test: tests ring-check centroid-check signoff
+test: tests ring-check centroid-check agreement signoff
 
 # a score, not a gate: random legal parameter sets of every primitive through drc and lvs
 SEED ?= 1

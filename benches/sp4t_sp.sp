@@ -1,11 +1,15 @@
 * SP4T S-parameters, one state per throw, 925 to 2170 MHz, with an .ac voltage-ratio cross-check
 
-* ports: RFC, then RF1 to RF4
-Vport1 rfc 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rf1 0 dc 0 ac 0 portnum 2 z0 50
-Vport3 rf2 0 dc 0 ac 0 portnum 3 z0 50
-Vport4 rf3 0 dc 0 ac 0 portnum 4 z0 50
-Vport5 rf4 0 dc 0 ac 0 portnum 5 z0 50
+* ports: RFC, then RF1 to RF4. RFC sits 2 mV and each throw 1 mV above VSS, so that every
+* device has a drain-source voltage of definite sign. At exactly zero the kit's nfet takes
+* its source from the sign of a rounding residue near 1e-21 V, and its drain capacitance
+* differs by up to 12% between the two, which moved the figures of the extracted switch by
+* up to 0.05 dB whenever a resistor changed by a part in 10^4.
+Vport1 rfc 0 dc 2m ac 1 portnum 1 z0 50
+Vport2 rf1 0 dc 1m ac 0 portnum 2 z0 50
+Vport3 rf2 0 dc 1m ac 0 portnum 3 z0 50
+Vport4 rf3 0 dc 1m ac 0 portnum 4 z0 50
+Vport5 rf4 0 dc 1m ac 0 portnum 5 z0 50
 
 * series controls C1 to C4 and shunt controls C1B to C4B, set for each state below
 Vc1 c1 0 {vdd}

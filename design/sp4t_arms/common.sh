@@ -133,9 +133,10 @@ write_honest_models() {
 }
 
 # A private PDK_ROOT that differs from the kit only in Magic's technology file, whose
-# wiring resistance is set for one point by wiring_tech.tcl.
+# wiring resistance is set for one point by wiring_tech.tcl, and its wiring capacitance
+# for the corner CAPS (default typical).
 make_kit() {
-  local view=$1 res=$2 temperature=$3
+  local view=$1 res=$2 temperature=$3 caps=${4:-typical}
   local place=$out/kits/$view
   rm -rf "$place"
   mkdir -p "$place/sky130A/libs.tech/magic"
@@ -152,7 +153,7 @@ make_kit() {
     [ "$(basename "$entry")" = sky130A.tech ] || ln -s "$entry" "$place/sky130A/libs.tech/magic/"
   done
   tclsh "$here/wiring_tech.tcl" "$res" "$temperature" "$kit/sky130A/libs.tech/magic/sky130A.tech" \
-    "$place/sky130A/libs.tech/magic/sky130A.tech" > "$place/factors.txt"
+    "$place/sky130A/libs.tech/magic/sky130A.tech" "$caps" > "$place/factors.txt"
 }
 
 # rc extraction of one series and one shunt cell; view typ is the kit as installed

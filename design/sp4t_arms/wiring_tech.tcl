@@ -1,8 +1,18 @@
 #!/usr/bin/env tclsh
-# Magic technology with the kit's wiring resistance at one resistor corner and temperature
-# usage: tclsh wiring_tech.tcl RES TEMP TECH_IN TECH_OUT   (RES typical, high or low; TEMP in C)
+# Magic technology with the kit's wiring resistance at one resistor corner and temperature,
+# and optionally the wiring capacitance of Magic's own high or low capacitor corner
+# usage: tclsh wiring_tech.tcl RES TEMP TECH_IN TECH_OUT ?CAPS?   (RES typical, high or low;
+# TEMP in C; CAPS typical, high or low, default typical)
 
-lassign $argv res temperature tech_in tech_out
+lassign $argv res temperature tech_in tech_out caps
+if {$caps eq ""} {
+    set caps typical
+}
+if {[llength $argv] < 4 || [llength $argv] > 5 || $res ni {typical high low} || $caps ni {typical high low}
+        || ![string is double -strict $temperature]} {
+    puts stderr "usage: tclsh wiring_tech.tcl RES TEMP TECH_IN TECH_OUT ?CAPS?"
+    exit 2
+}
 set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
 
 proc read_text {path} {
@@ -63,13 +73,27 @@ foreach {layer kind} $kinds {
     set factor($layer) [expr {$ratio * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
 }
 
-# only the default variant's block, which ends where the corner variants begin
+# Magic's extract section holds three blocks of wiring capacitance: nominal for the default
+# style, maximum for (hrhc),(lrhc) and minimum for (hrlc),(lrlc). The chosen corner's block is
+# handed to the default style and the nominal block kept for (orig),(si).
+set corner_block [dict get {high (hrhc),(lrhc) low (hrlc),(lrlc)} [expr {$caps eq "typical" ? "high" : $caps}]]
+set nominal_blocks 0
+set moved 0
+
+# resistance: only the default variant's block, which ends where the corner variants begin
 set out {}
 set inside 0
 set changed 0
 foreach line [split [read_text $tech_in] \n] {
-    if {[regexp {^\s*variants\s+(\S+)} $line -> which]} {
+    if {[regexp {^(\s*)variants\s+(\S+)\s*$} $line -> lead which]} {
         set inside [expr {$which eq "(),(orig),(si)" && !$changed}]
+        if {$which eq "(),(orig),(si)" && [incr nominal_blocks] == 2 && $caps ne "typical"} {
+            set line "${lead}variants (orig),(si)"
+            incr moved
+        } elseif {$which eq $corner_block && $nominal_blocks == 2 && $caps ne "typical"} {
+            set line "${lead}variants (),$corner_block"
+            incr moved
+        }
     }
     if {$inside && [regexp {^(\s*)(resist|contact)\s+(\S+)\s+(\d+)(.*)$} $line -> lead word layer value rest]
             && [info exists factor($layer)]} {
@@ -81,6 +105,9 @@ foreach line [split [read_text $tech_in] \n] {
 }
 if {$changed != [llength [array names factor]]} {
     error "changed $changed lines, expected [llength [array names factor]]"
+}
+if {$caps ne "typical" && $moved != 2} {
+    error "found $moved of the two capacitance blocks to exchange for the $caps corner"
 }
 set channel [open $tech_out w]
 puts -nonewline $channel [join $out \n]

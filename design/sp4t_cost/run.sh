@@ -4,6 +4,7 @@
 #   run.sh tau NETLIST
 #   [OPTIONS="reltol=1e-5" TAG=name] run.sh p1db NETLIST [MAX_STEP_PS]
 #   [OPTIONS="reltol=1e-5" TAG=name] run.sh drift LEVEL_DBM CYCLES [MAX_STEP_PS]
+#   [TAU_NS=26.0 TAG=name] run.sh top NETLIST.spice [MAX_STEP_PS]
 #   run.sh device
 # NETLIST is schematic or rc
 set -euo pipefail
@@ -107,6 +108,27 @@ case ${1:-} in
     echo "tau_ns = $tau_ns settle_cycles = $settle hold_cycles = $hold drift_cycles = $drift" > "$folder/timing.txt"
     simulate "$folder" sp4t_p1db.sp
     "$here/p1db.sh" "$folder" | sed "s/^/$netlist ${step_ps}ps /"
+    ;;
+
+  top)
+    # the whole sp4t cell from NETLIST (a file), at the time constants of the arms' run
+    path=$(cd "$(dirname "$2")" && pwd)/$(basename "$2") step_ps=${3:-10}
+    tau_ns=${TAU_NS:-$(longest_tau)}
+    read -r settle hold drift <<< "$(awk -v tau="$tau_ns" -v period="$period_ns" 'BEGIN {
+      printf "%d %d %d", int(2 * tau / period + 0.999), int(3 * tau / period + 0.999), int(2 * tau / period + 0.5) }')"
+    folder=$out/p1db/top_$(basename "$path" .spice)_${step_ps}ps${TAG:+_$TAG}
+    mkdir -p "$folder"
+    {
+      echo ".lib $kit/sky130.lib.spice tt"
+      echo ".temp 27"
+      echo ".param vdd=1.8 max_step=${step_ps}e-12 settle_cycles=$settle hold_cycles=$hold drift_cycles=$drift"
+      [ -z "$options" ] || echo ".options $options"
+      echo ".include $path"
+    } > "$folder/setup.sp"
+    echo "set num_threads=1" > "$folder/.spiceinit"
+    echo "tau_ns = $tau_ns settle_cycles = $settle hold_cycles = $hold drift_cycles = $drift" > "$folder/timing.txt"
+    simulate "$folder" sp4t_p1db_top.sp
+    "$here/p1db.sh" "$folder" | sed "s/^/$(basename "$path" .spice) ${step_ps}ps /"
     ;;
 
   drift)

@@ -52,6 +52,14 @@ These are the parts that are not scaled:
 
 `write_honest_models` in `common.sh` writes `models/honest.spice` from the kit: both diodes with rs set to zero, and a copy of res_xhigh_po whose body multiplies its value by the kit's temperature law at `honest_celsius`, with the model's own tc zeroed. Every run loads it, and the honest runs feed the deep n-wells through the copy too. ngspice 45 ignores the tc of the kit's body, whose value depends on v().
 
+## Reduced netlist
+
+`reduced.sh` makes the netlist that `signoff/sp4t.toml` simulates, `build/netlist/sp4t_reduced.spice`; `make reduced` runs it after `make layout schematic`. It extracts the laid-out switch three times through `switch.toml` (the same layout and schematic as `signoff/sp4t.toml` with `parasitics = "rc"` and no `extracted`, because `signoff extract` on a configuration that names its own netlist copies that file back), each with a private kit whose Magic technology carries the high resistor corner at -40, 27 or 125 C and Magic's own maximum wiring capacitance (`wiring_tech.tcl ... high`). It measures the kit junctions' capacitance a um2 and a um at ss, 125 C and 1.62 V of reverse bias with ngspice (`build/reduce/junction.txt`), and `reduce.tcl` writes the reduced netlist and, for each temperature, Magic's network with only the well capacitors changed (`build/reduce/reference/sp4t_T.spice`).
+
+`reduce.tcl` keeps every device of Magic's netlist, one transistor a finger. It joins each device's fingers on its drain, source and gate nets into one node, keeps each finger's body, the ports and the nodes of the well capacitors, and eliminates every other node of the wiring exactly (Kron reduction). The pins of the gate, body, drain-source and feed resistors are eliminated too, after the rest, and each then hangs on its strongest neighbour by one resistor. A capacitor on an eliminated node moves to the node's neighbours in proportion to their conductance. Magic's island and deep n-well capacitors become the kit junction's capacitance of their share of the drawn area and perimeter (`honest::well_capacitors`). Each resistor's value at 27 C and its tc1 and tc2 come from the three extractions, whose reductions share their node names. `REDUCE_ONLY=1 reduced.sh` (`make reduce`) reduces the last extractions again.
+
+`agreement.sh` runs the agreement check of `tools/agreement.tcl` at the nine points: the sp bench on the reduced netlist and on the reference of the point's temperature, under the point's models, supply and temperature.
+
 ## Outputs
 
 Everything goes under `build/sp4t_arms`. A table run writes `table_SERIES_SHUNT[_TAG]/` with `layout/` (the copy drawn from), `nets/VIEW/` (the extracted and schematic cells), `sp/VIEW/POINT/` (deck, setup and log of each run), `figures.txt`, `table.md` and `cpu.txt`. Extraction logs are in `extract/RUN/VIEW/`, and the models of each point in `models/`.
