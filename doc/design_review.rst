@@ -259,8 +259,13 @@ not covered here.
      - As the plan: the reduced or scaled netlist is trusted only through ``sp`` at the nine
        points against Magic's netlist with the same resistor scaling (within 0.05 dB), each
        device's coupling at least 95% of Magic's, and a planted fault that removes the coupling.
-     - Comes with the switch's configuration and layout (later issue). The scaled netlists of
-       ``design/sp4t_arms`` keep all of Magic's capacitance (1001.68 fF before and after).
+     - ``make agreement`` in CI: ``sp`` at ss, 1.62 V, 125 C on the reduced netlist and on Magic's
+       network of the same extraction converted with the same physics, gaps of -0.0085, +0.0097
+       and -0.0039 dB in loss, isolation and S11, and each of the 24 devices keeping 100.0% of
+       Magic's drain-source capacitance. The fault ``coupling_dropped`` is caught by the coupling
+       comparison alone (20 of 24 devices under 95%). ``design/sp4t_arms/agreement.sh`` outside
+       CI: every gap at the nine points within 0.014 dB (``doc/sp4t_sizing.md``). Tests
+       ``agreement_*``.
    * - R15
      - The switch's benches and faults overrun the CI budget: 45 fault runs, and P1dB staircases
        of hundreds of CPU seconds each.
@@ -285,10 +290,10 @@ not covered here.
      - A layout fault run on a copy would meet a reduced netlist built from the unpatched layout.
      - medium
      - Each layout fault's build remakes the extraction and reduction in its copy.
-     - The width fault's build is ``make layout schematic`` in its copy, and signoff extracts
-       the copy's layout again, so the fault meets a netlist of its own layout: caught at 1.535 dB
-       (``signoff run signoff/sp4t.toml``). The reduced extraction, and its remaking in the copy,
-       come later.
+     - The width fault's build is ``make layout schematic reduced`` in its copy, so the copy's
+       reduced netlist comes from three extractions of its own layout: caught at 1.788 dB at ss,
+       1.62 V, 125 C, with 4 of the 9 points over the row (``signoff run signoff/sp4t.toml`` at
+       commit c2311b4). signoff holds the reduced netlist's devices and ports to the schematic.
 
    * - R19
      - Our own netlist with resistor expressions such as ``{rcn*0.0042}`` is refused by signoff,
@@ -298,7 +303,11 @@ not covered here.
      - As the review: the reduced netlist is the only ``extracted``, with plain values at the
        high resistor corner and plain tc1 and tc2; Magic's full network scaled the same way is
        the reference of the R14 check.
-     - Comes with the reduced netlist (build order step 8). Not covered yet.
+     - The reduced netlist is the only ``extracted``. Its resistors carry plain values at 27 C
+       with tc1 and tc2 fitted through extractions at -40, 27 and 125 C with the high corner and
+       the kit's temperature law (test ``reduce_case_tc``), and signoff reads it (pex: 6595 fF and
+       820 resistors). Magic's network of each temperature, converted the same way, is the
+       reference of the R14 check.
    * - R20
      - The stack fault cannot fail a 15 dBm row: the three-stack compresses above 21 dBm, the
        two-stack near 19 dBm.
@@ -317,7 +326,10 @@ not covered here.
        Magic's rc network overruns the bench's 30 minutes.
      - high
      - The transient benches enter ``signoff/sp4t.toml`` only with the reduced netlist.
-     - The switch layout issue keeps them pending; step 9 brings them.
+     - signoff simulates the reduced netlist since commit c2311b4. One five-level staircase on it
+       took 831 CPU-s against 145 on the schematic (``doc/ci_time.md``), 5.5 times the 150 CPU-s
+       target, so the transient issue has to fix its levels and points from that figure; the rows
+       stay pending until then.
    * - R23
      - The honest estimate of about 1.58 dB added the junction's extra capacitance and the
        p-well's loss as if they were independent, where the junction seen through the p-well's
@@ -330,6 +342,36 @@ not covered here.
        0.011 dB.
      - ``design/sp4t_arms/table.sh`` and ``split.sh``, ``doc/sp4t_sizing.md`` (Honest view,
        Second drawing).
+   * - R24
+     - Once ``signoff/sp4t.toml`` names the reduced netlist as ``extracted``, ``signoff extract``
+       on it copies that file, so the reduction would feed on its own output, and on a clean clone
+       the build would fail.
+     - high
+     - Magic's network comes from ``design/sp4t_arms/switch.toml``, the same layout and schematic
+       with ``parasitics = "rc"`` and no ``extracted``. The reduction, ``layout.sh``, the
+       agreement check and the fault builds extract through it.
+     - ``reduce.tcl`` stops on an input whose first line is not Magic's extraction and the
+       agreement check on a reference that says it was extracted by the project (tests
+       ``reduce_refused``, ``agreement_sp_refused``, ``agreement_coupling_refused``); the
+       clean-clone CI run of commit c2311b4 started with no ``build/``.
+   * - R25
+     - An agreement check against the honest view would compare netlists that differ by design
+       (the bias resistors' law, typical capacitance), so a correct reduction could fail 0.05 dB,
+       and a coupling floor applied after a corner factor would pass a reduction that keeps 80%.
+     - high
+     - The reference is Magic's network of the same extraction, with the same resistor values and
+       capacitors and the same junction capacitors on the same nodes, written by ``reduce.tcl``
+       beside the reduced netlist. The coupling is compared within that extraction, before any
+       factor. The honest view stays outside CI.
+     - ``make agreement`` and ``design/sp4t_arms/agreement.sh`` (R14).
+   * - R28
+     - The switch's budget was over its share at the plan's own targets and left out DRC, LVS, the
+       extraction for the reduction and the coupling fault.
+     - high
+     - CI is planned to 90 CPU minutes and every run for the switch is counted in one table.
+     - ``doc/ci_time.md`` (The switch's runs in CI): the clean-clone run at commit c2311b4 took
+       15.5 CPU minutes and 9.2 minutes of wall on two cores, the switch 12 of those minutes. The
+       P1dB staircase is over its target (R22).
    * - S12
      - Magic extracts the p-well to deep n-well junction as 0.12 fF/um2 of area and the deep
        n-well to substrate likewise, with no sidewall and no bias. At 1.62 V reverse, ss,
@@ -398,19 +440,23 @@ not covered here.
        not help.
      - ``signoff run signoff/sp4t.toml``: LVS matches 104 devices and 15 ports.
    * - S19
-     - The series width fault is caught at one point only, by 0.035 dB: the halved arms read
-       1.535 dB at ss, 1.62 V, 125 C on Magic's extraction, and 1.5 dB or less at the other
-       eight. A kinder extraction or a better drawing could leave it uncaught.
+     - The series width fault was caught at one point only, by 0.035 dB: the halved arms read
+       1.535 dB at ss, 1.62 V, 125 C on Magic's extraction, and 1.5 dB or less at the other eight.
+       A kinder extraction or a better drawing could leave it uncaught.
      - medium
-     - Written down, not changed. The honest view reads more loss at every point, but signoff
-       judges Magic's netlist.
-     - Faults run of ``signoff run signoff/sp4t.toml``.
+     - On the reduced netlist, whose wiring and junctions are the slow, hot ones, the halved arms
+       read 1.788 dB at ss, 1.62 V, 125 C and miss the row at 4 of the 9 points.
+     - Faults run of ``signoff run signoff/sp4t.toml`` at commit c2311b4.
    * - S20
      - The switch's routing costs about 3 dB of isolation: 24.2 dB worst on the extracted switch
-       against 27.2 dB for the eight arms alone. The cause is not traced.
+       against 27.2 dB for the eight arms alone.
      - medium
-     - None yet; 3.5 dB of margin remains in the honest view (23.49 dB).
-     - ``design/sp4t_arms/layout.sh``, ``doc/sp4t_sizing.md`` (The laid-out switch).
+     - Traced, not mended: on Magic's network at ss, 1.62 V, 125 C, every VSS resistor scaled by
+       1e-4 raised isolation from 22.67 to 25.79 dB, where the RF nets moved it by 0.12 dB and the
+       gates by 0.001 dB. The shunt arms return to the VSS pin through the guard ring, and the
+       grounded throws share that resistance. A lower-resistance return for the shunt arms is the
+       lever; isolation keeps 2.7 dB to its row on the reduced netlist.
+     - ``design/sp4t_arms/scale_nets.sh``, ``doc/sp4t_sizing.md`` (The laid-out switch).
    * - S21
      - A seeded draw (``tools/random_sets.tcl 515151 10``) gave a ``ptap_ring`` of three contact
        rows at a gap of 14.2 um that failed LU.2 in Magic's full deck, though our count put its
@@ -431,3 +477,31 @@ not covered here.
        largest gap), judged by ``signoff run``; ``input_ptap_gap_far_rows3`` and
        ``input_edge_ptap_gap_inside_rows3``; ``ring_check_contact_rows`` for the ring check,
        which now takes a contact loop a row.
+   * - S22
+     - Every figure of the sp bench on an extracted switch moved by up to 0.007 dB of loss, 0.05
+       dB of isolation and 0.03 dB of S11 when any group of resistors was scaled by 1.0001. Every
+       device sat at exactly zero drain-source voltage, where the kit's nfet takes its source from
+       the sign of a rounding residue near 1e-21 V, and an off finger's drain admittance at 2 GHz
+       differs by about 12% between the two signs.
+     - high
+     - The sp bench holds RFC 2 mV and each throw 1 mV above VSS, so every device has a definite
+       sign; the same perturbations then moved the figures by under 0.0001 dB. The figures that
+       signoff judged on Magic's network before, 1.112 dB among them, carried the rounding.
+     - ``doc/sp4t_sizing.md`` (Rounding at zero drain-source voltage); the agreement check's gaps,
+       which are now repeatable to 0.0001 dB.
+   * - S23
+     - The reduced netlist keeps each of the 492 fingers with its own body, because joining
+       neighbouring bodies moved S11 by 0.06 dB. A five-level P1dB staircase on it takes 831
+       CPU-s, 5.5 times the 150 CPU-s target, and sp 5.8 CPU-s against 5.
+     - high
+     - None in this release; the transient issue fixes its levels and points from the measured
+       figure, or takes a coarser netlist at a measured cost.
+     - ``doc/ci_time.md`` (The switch's runs in CI).
+   * - S24
+     - The reduced netlist reads about 0.009 dB less loss than Magic's network at every point,
+       because each device's fingers share one node on the drain and source nets. The figure
+       signoff judges is that much kind against Magic's network with the same physics.
+     - low
+     - Written down, not changed: it is a fifth of the agreement limit, and the reduced netlist
+       reads 0.003 dB more loss than the honest view at ss, 1.62 V, 125 C.
+     - ``design/sp4t_arms/agreement.sh``, ``doc/sp4t_sizing.md``.

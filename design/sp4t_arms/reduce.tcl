@@ -78,6 +78,8 @@ namespace eval reduce {
         set resistors {}
         set capacitors {}
         set devices {}
+        set magic_wells 0.0
+        set junctions 0.0
         set number 0
         foreach line [dict get $found lines] {
             incr number
@@ -107,12 +109,14 @@ namespace eval reduce {
                         fail "$path line $number: cannot read the capacitor '$line'"
                     }
                     if {[dict exists $taken $number]} {
+                        set magic_wells [expr {$magic_wells + $value}]
                         set group [lindex [dict get $taken $number] 0]
                         lassign [dict get $units [expr {[string match well:* $group] ? "ps2dn" : "pw2dn"}]] \
                             per_area per_perimeter
                         lassign [honest::share $found $number] area perimeter
                         set value [expr {$area * $per_area + $perimeter * $per_perimeter}]
                         set name Cjunction$number
+                        set junctions [expr {$junctions + $value}]
                     }
                     if {$a ne $b} {
                         lappend capacitors [list $name $a $b $value]
@@ -140,7 +144,7 @@ namespace eval reduce {
             fail "$path holds no .subckt line"
         }
         return [dict create cell $cell ports $ports resistors $resistors capacitors $capacitors \
-            devices $devices]
+            devices $devices magic_wells $magic_wells junctions $junctions]
     }
 
     proc is_transistor {model} {
@@ -524,6 +528,8 @@ namespace eval reduce {
         puts $handle ".ends $cell"
         close $handle
         return [list "[llength $device_lines] devices, $resistors resistors, $count capacitors of [format %.4g [expr {$farads * 1e15}]] fF" \
+            [format "wells: the kit's junctions hold %.4g fF where Magic's capacitors held %.4g fF" \
+                [expr {[dict get $base junctions] * 1e15}] [expr {[dict get $base magic_wells] * 1e15}]] \
             "from [join [lmap t $temperatures {dict get $paths $t}] {, }]"]
     }
 

@@ -11,11 +11,13 @@ On a fresh machine with the tools below, from the project's root:
 | command | does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check and the centroid check; this is what CI runs |
+| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check, the centroid check and the agreement check; this is what CI runs |
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
 | `make schematic` | the SP4T's schematic netlist, `build/netlist/sp4t.spice` |
+| `make reduced` | the SP4T's reduced netlist, `build/netlist/sp4t_reduced.spice`, from three rc extractions (about 2 minutes) |
+| `make agreement` | the reduced netlist against Magic's network: each device's coupling, and the sp bench at ss, 1.62 V, 125 C |
 | `make picture` | a PNG of the SP4T's layout, `build/sp4t.png` |
 | `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
 | `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
@@ -268,21 +270,36 @@ The schematic holds the devices and resistors alone. The extracted arms add abou
 | NW | met3 | the left channel |
 | VSS | met1 | the guard ring |
 
-From `signoff run signoff/sp4t.toml` on this machine at commit 60550d8: DRC clean in the kit's KLayout deck and Magic's, LVS matches 104 devices and 15 ports, 20386 um2 of bounding box, and 4542 fF of extracted wiring. The `sp` rows on Magic's rc extraction, worst of the band and the four states, in dB:
+From `signoff run signoff/sp4t.toml` on this machine at commit c2311b4 (the clean-clone CI run of `doc/ci_time.md`): DRC clean in the kit's KLayout deck and Magic's, LVS matches 104 devices and 15 ports, 20386 um2 of bounding box. The `sp` rows run on our own reduced netlist (next section), whose wiring carries the high resistor corner with its temperature law and Magic's maximum capacitance, and whose wells carry the kit junction's capacitance at ss, 125 C and 1.62 V, at every one of the nine points. Worst of the band and the four states, in dB, with Magic's own extraction and the honest view of the same layout beside it (`design/sp4t_arms/layout.sh`, `doc/sp4t_sizing.md`):
 
-| corner | insertion loss | isolation | S11 |
+| corner | insertion loss | Magic's network | honest view | isolation | honest view | S11 | honest view |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 1.023 | 0.837 | 0.834 | 24.53 | 25.72 | -12.44 | -13.39 |
+| tt, 1.8 V, 27 C | 1.136 | 0.916 | 0.969 | 23.93 | 25.11 | -12.29 | -13.25 |
+| tt, 1.8 V, 125 C | 1.285 | 1.023 | 1.140 | 23.22 | 24.32 | -12.01 | -13.03 |
+| ss, 1.62 V, -40 C | 1.095 | 0.904 | 1.045 | 24.01 | 24.84 | -12.15 | -12.58 |
+| ss, 1.62 V, 27 C | 1.211 | 0.986 | 1.183 | 23.43 | 24.27 | -11.98 | -12.34 |
+| ss, 1.62 V, 125 C | 1.383 | 1.115 | 1.380 | 22.67 | 23.51 | -11.65 | -12.06 |
+| ff, 1.98 V, -40 C | 0.940 | 0.760 | 0.656 | 25.15 | 26.91 | -12.77 | -14.38 |
+| ff, 1.98 V, 27 C | 1.096 | 0.882 | 0.824 | 24.45 | 26.02 | -12.60 | -14.16 |
+| ff, 1.98 V, 125 C | 1.258 | 1.002 | 1.006 | 23.74 | 25.15 | -12.33 | -13.96 |
+
+Every signed-off point carries the slow, hot junction and the high-corner wiring, so the signed-off figures are exact at ss, 1.62 V, 125 C, where every worst figure falls, and pessimistic at the other points. Magic's network keeps typical wiring at every point and a linear well capacitance of about a third of the kit's junction, and reads 0.27 dB less loss at the worst point. The honest view puts the kit's junction diodes and the bias resistors' temperature law into Magic's network with the point's own wiring corner and temperature, and keeps Magic's typical capacitance: 1.380 dB worst, against 1.383 dB signed off. The honest view and the signed-off netlist both meet every `sp` row, so no `honest:` row stands. The signed-off netlist leaves out the junctions' dependence on the RF swing and the bias resistors' temperature law, which ngspice 45 drops. P1dB, switching time and IIP3 have no bench yet (review R22), and stand in `signoff/pending`.
+
+The bench holds RFC 2 mV and each throw 1 mV above VSS. With the ports at exactly 0 V every device sat at zero drain-source voltage, where the kit's nfet takes its source from the sign of a rounding residue, and the extracted figures moved by up to 0.05 dB when a resistor changed by a part in 10^4 (`doc/sp4t_sizing.md`, Rounding at zero drain-source voltage).
+
+### Reduced netlist
+
+`make reduced` extracts the laid-out switch three times through `design/sp4t_arms/switch.toml` (Magic's rc network at the high resistor corner and maximum capacitance, at -40, 27 and 125 C), and `design/sp4t_arms/reduce.tcl` writes `build/netlist/sp4t_reduced.spice`, which `signoff/sp4t.toml` names as the switch's `extracted`. It keeps every finger of Magic's extraction with its own body node, joins each device's fingers on its drain, source and gate nets, and eliminates the rest of the wiring exactly: 820 resistors with tc1 and tc2 and 5396 capacitors where Magic's network has 16815 resistors, and `sp` at one point in 7 CPU-s against about 20. Nothing of it is committed.
+
+| figure at ss, 1.62 V, 125 C | reduced | Magic's network, same physics | limit |
 |---|---|---|---|
-| tt, 1.8 V, -40 C | 0.837 | 25.62 | -14.14 |
-| tt, 1.8 V, 27 C | 0.915 | 25.33 | -13.98 |
-| tt, 1.8 V, 125 C | 1.019 | 24.83 | -13.69 |
-| ss, 1.62 V, -40 C | 0.904 | 25.05 | -13.80 |
-| ss, 1.62 V, 27 C | 0.985 | 24.76 | -13.63 |
-| ss, 1.62 V, 125 C | 1.112 | 24.15 | -13.28 |
-| ff, 1.98 V, -40 C | 0.759 | 26.30 | -14.54 |
-| ff, 1.98 V, 27 C | 0.881 | 25.92 | -14.35 |
-| ff, 1.98 V, 125 C | 1.001 | 25.47 | -14.07 |
+| worst insertion loss | 1.3830 dB | 1.3916 dB | within 0.05 dB |
+| worst isolation | 22.6747 dB | 22.6650 dB | within 0.05 dB |
+| worst S11 | -11.6529 dB | -11.6490 dB | within 0.05 dB |
+| drain-source capacitance of each of the 24 devices | 100.0% of Magic's | | 95% or more |
 
-These figures leave out three things that silicon would show: the kit's well junctions (Magic extracts them as linear capacitors of about a third of the kit's), the wiring's resistor corner and temperature (Magic keeps typical values), and the bias resistors' temperature law (ngspice 45 drops it). `design/sp4t_arms/layout.sh` runs the same bench on the same layout with all three put back (the honest view, `doc/sp4t_sizing.md`): worst insertion loss 1.367 dB, isolation 23.49 dB and |S11| -12.13 dB, all at ss, 1.62 V, 125 C. That meets the rows, with 0.13 dB to spare on the insertion loss against 0.39 dB on Magic's figure. P1dB, switching time and IIP3 have no bench yet (review R22), and stand in `signoff/pending`.
+`make agreement` makes this comparison in CI and fails past either limit (`tools/agreement.tcl`), and `design/sp4t_arms/agreement.sh` makes it at the nine points, where the largest gap is 0.013 dB (`doc/sp4t_sizing.md`). The planted fault `coupling_dropped` leaves the coupling capacitors out of the reduction, and the coupling comparison catches it without a simulation.
 
 ## Own checks
 
@@ -292,6 +309,8 @@ These figures leave out three things that silicon would show: the kit's well jun
 | common centroid | `make centroid-check` (`tclsh layout/check/centroid.tcl CELL.mag ...`) | a group whose centroid is more than half a unit pitch from the array's middle, a ring place that is not a dummy or holds no unit, a hole inside, a unit without its label, a missing or garbled cell |
 | worst corner | `make worst-corner`, after every `signoff run` (`tclsh tools/worst_corner.tcl VALUES.csv CONFIG.toml`) | a missing or garbled values file, configuration or include, a row that no configuration names, a point missing for a row, a unit that differs; it prints each row's worst value, where it falls and its margin, and a missed row as such |
 | schematic netlist | `make schematic` (`tclsh tools/schematic_netlist.tcl`) | a symbol that xschem did not find, a cell with no subcircuit among the primitives' netlists, a netlist that is not one top cell |
+| reduced netlist | `make reduced` (`design/sp4t_arms/reduce.tcl`) | an input whose first line is not Magic's extraction, a resistor or capacitor value it cannot read, extractions whose devices, terminals or edges disagree, a missing or garbled junction file, and every failure of the honest view's well capacitors below |
+| agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is under 95% of Magic's; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference that is not Magic's network converted, a missing netlist, a figure missing, printed twice or not a number |
 | honest view | `design/sp4t_arms/honest.tcl`, run by `table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
 
 A ring with one side missing passes DRC and LVS, because the device inside keeps its body through the other sides, so the ring check is the only check that sees it (planted fault `ring_segment_deleted`).

@@ -1,31 +1,57 @@
 # CI time
 
-CI must end within 60 minutes on a two-core machine. We hold its total CPU time under 80 minutes and its wall time on the eight-core machine under 20 minutes. Every figure below was measured on the eight-core development machine (AMD EPYC, `nproc` 8) on 2026-12-20 and 2026-12-21, with other jobs sharing the cores, so wall times are upper bounds.
+CI must end within 60 minutes on a two-core machine. We plan its total CPU time to 90 minutes and hold its wall time on the eight-core machine under 20 minutes. Every figure below was measured on the eight-core development machine (AMD EPYC, `nproc` 8) on 2026-12-20 and 2026-12-21, with other jobs sharing the cores, so wall times are upper bounds.
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6d7e207 (the switch's layout), so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. Other jobs shared the machine for part of it.
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit c2311b4 (the switch on its reduced netlist), with no `build/`, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. An ngspice run of our own shared the machine on a third core.
 
 | stage | wall | CPU |
 |---|---|---|
 | install (nothing was missing) | under 1 s | under 1 s |
-| `make layout` (32 cells: the named sets, the SP4T's two arms, its feed resistor and `sp4t`) and its GDS | 3.0 s | 2.9 s |
+| `make layout` (34 cells) and its GDS | 1.7 s | 1.7 s |
 | `make schematic` (xschem in batch, the join) | under 1 s | under 1 s |
-| `tclsh tests/run.tcl` (190 tests) | 174.6 s | 173.7 s |
-| `make ring-check` (25 cells) | 4.0 s | 4.0 s |
+| `make reduced`: three rc extractions of the switch, three at a time, and the reduction | 114.4 s | 210.5 s |
+| `tclsh tests/run.tcl` (208 tests) | 77.7 s | 77.6 s |
+| `make ring-check` (27 cells) | 3.4 s | 3.4 s |
 | `make centroid-check` (4 arrays) | 0.1 s | 0.1 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex of 26 cells, three benches, 4 faults) | 141.9 s | 259.1 s |
-| `signoff run signoff/sp4t.toml` (drc 58 s, lvs 28 s, rc extraction 126 s, the sp bench at the nine points and tt 408 s, 4 faults 1034 s) | 1446.0 s | 2635.5 s |
+| `make agreement`: coupling, and sp on both netlists at ss, 1.62 V, 125 C | 27.6 s | 27.6 s |
+| `signoff run signoff/primitives.toml` (drc, lvs, pex of 28 cells, three benches, 4 faults) | 73.3 s | 131.6 s |
+| `signoff run signoff/sp4t.toml` (drc 32 s, lvs 16 s, pex 14 s, spec 56 s, 5 faults 198 s) | 254.4 s | 478.1 s |
 | worst-corner report | under 1 s | under 1 s |
-| whole `.ci/run` | 1770.7 s | about 3080 s |
+| whole `.ci/run` | 553.6 s | 931.5 s |
 
-The run on two cores took 29.5 minutes, under the 60-minute limit, and about 51 CPU minutes, under 80. The switch is now most of it: 46 runs of the sp bench on Magic's rc extraction of the whole switch (16815 resistors), about 45 CPU-s each alone (55 CPU-s at 28 frequencies, so about 33 s of each run does not depend on the frequencies: loading, and the operating point of each state). The faults' 36 runs and the width fault's second build and extraction take 17 of its 24 minutes. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view) and 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout).
+The run on two cores took 9.2 minutes and 15.5 CPU minutes, against 29.5 minutes and about 51 CPU minutes at commit 6d7e207, when signoff simulated Magic's network of 16815 resistors. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view), 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout), 1771 s for 6d7e207 (the layout on Magic's network) and 995 s for 723da68 (the tap rings' contact loops, with other runs of ours on the other cores).
 
-The transient benches will not fit on this netlist (R21, R22): they need the reduced extraction, and so may the sp faults if more are added.
+The tests are serial. Most of their time is Magic starting for each batch run and ngspice loading the kit's combined library for each deck. Three of them extract with signoff or run ngspice decks of the switch's arm.
 
-The tests are serial. Most of their time is Magic starting for each batch run and ngspice loading the kit's combined library for each deck.
+Outside CI, `make random-sets` took 60 to 130 s for 16 sets of each of the first three primitives, and about 400 s for 16 switch stacks with body taps of up to 160 fingers, most of it in Magic's DRC. `tools/random_sets.tcl 515151 10` took 14 s in Magic and 644 s in signoff for 60 sets of all six primitives.
 
-Outside CI, `make random-sets` took 60 to 130 s for 16 sets of each of the first three primitives, and about 400 s for 16 switch stacks with body taps of up to 160 fingers, most of it in Magic's DRC.
+## The switch's runs in CI
+
+Every run that `signoff` and our own checks make for the switch, at commit c2311b4. CPU figures of one run were timed alone on one core; the totals are from the clean-clone run above.
+
+| run | count | CPU each | CPU |
+|---|---|---|---|
+| rc extraction for the reduction (`design/sp4t_arms/switch.toml`, three temperatures) | 3 | about 70 s | 210 s with the reduction (6 s) |
+| DRC, LVS, and Magic's extraction that signoff holds the reduced netlist's capacitance to | 1 each | 32, 16 and 14 s of wall | |
+| sp on the reduced netlist (nine points and the stretch row's three corners) | 12 | 5.8 s | 70 s |
+| agreement: sp on the reduced netlist and on Magic's network at ss, 1.62 V, 125 C | 1 each | 5.8 s and 14.2 to 16.4 s | 28 s |
+| coupling comparison, and the coupling fault's two runs of it | 3 | under 1 s | 2 s |
+| faults re-running their sp row on the patched copy (width, two port swaps, dB sign) | 36 | 5.8 s | about 3.5 min |
+| width fault's build: layout, schematic, three extractions, reduction | 1 | about 210 s | 3.5 min |
+| switch's share of the whole run | | | 12 min |
+
+The reduced netlist met the `sp` target of 5 s within 16%: its 492 transistors, each a finger with its own body, cost more than its 820 resistors. One five-level P1dB staircase (0, 15, 17, 19, 21 dBm, 444 ns, 10 ps step, reltol 1e-4, tt, 27 C, `TAU_NS=26.0 design/sp4t_cost/run.sh top NETLIST`) took 831.1 CPU-s on the reduced netlist against 144.8 on the schematic switch and 2037 on Magic's rc arms. That is 5.5 times the 150 CPU-s target: nine runs and the stack fault would take about 2.5 CPU hours. The transient issue has to fix its levels and points from this figure, or run the transients on a netlist with fewer transistors at a measured cost in accuracy (joining the bodies of neighbouring fingers moved |S11| by 0.06 dB, `doc/sp4t_sizing.md`). On the reduced netlist the staircase read a small-signal gain of -1.054 dB and 0.506 dB of compression at 21 dBm, so P1dB lies above 21 dBm at tt, 27 C.
+
+| part of CI | plan | measured at c2311b4 |
+|---|---|---|
+| build, own tests, ring and centroid checks | 8 minutes | 1.4 minutes |
+| primitives sign-off | 5 minutes | 2.2 minutes |
+| switch: reduction, agreement and sign-off | 50 minutes | 12.0 minutes |
+| modulator sign-off | 22 minutes | not built |
+| spare | 5 minutes | |
+| all of CI | 90 minutes | 15.5 minutes |
 
 ## One transient on the extracted arm
 

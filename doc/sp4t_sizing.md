@@ -289,28 +289,70 @@ All in dB; insertion loss is the worst of the band, always at 2170 MHz. Every wo
 
 ## The laid-out switch
 
-`design/sp4t_arms/layout.sh` runs the honest view on the whole switch as `layout/blocks/sp4t.tcl` draws it: the sp bench of `signoff/sp4t.toml` (four states) on the layout's own extraction at each point, with the wiring at the point's corner and temperature, the kit's junctions on all 24 islands and 8 deep n-wells, and every res_xhigh_po with its temperature law, the 8 deep n-well feeds included. Beside it are the scaled extraction alone and Magic's extraction as signoff makes it. The run used the build of commit 60550d8, at 28 frequencies (signoff's run at 14 gives the same worst figures, which all fall at 2170 MHz):
+`design/sp4t_arms/layout.sh` runs the honest view on the whole switch as `layout/blocks/sp4t.tcl` draws it: the sp bench of `signoff/sp4t.toml` (four states) on the layout's own extraction at each point, with the wiring at the point's corner and temperature, the kit's junctions on all 24 islands and 8 deep n-wells, and every res_xhigh_po with its temperature law, the 8 deep n-well feeds included. Beside it are the scaled extraction alone and Magic's extraction as signoff makes it. It extracts through `design/sp4t_arms/switch.toml`, since `signoff/sp4t.toml` now names our reduced netlist. The run below used the sources of commit c2311b4, whose bench holds the ports a few mV above VSS (next section), at 28 frequencies:
 
 | point | IL honest | IL scaled | IL extracted | isolation honest | isolation extracted | S11 honest | S11 extracted |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 0.833 | 0.807 | 0.837 | 25.71 | 25.62 | -13.40 | -14.14 |
-| tt, 1.8 V, 27 C | 0.968 | 0.915 | 0.915 | 25.09 | 25.33 | -13.27 | -13.99 |
-| tt, 1.8 V, 125 C | 1.131 | 1.052 | 1.019 | 24.30 | 24.83 | -13.08 | -13.70 |
-| ss, 1.62 V, -40 C | 1.045 | 0.976 | 0.904 | 24.83 | 25.05 | -12.59 | -13.80 |
-| ss, 1.62 V, 27 C | 1.181 | 1.090 | 0.985 | 24.25 | 24.76 | -12.36 | -13.63 |
-| ss, 1.62 V, 125 C | 1.367 | 1.252 | 1.109 | 23.49 | 24.20 | -12.13 | -13.28 |
-| ff, 1.98 V, -40 C | 0.656 | 0.659 | 0.759 | 26.91 | 26.30 | -14.39 | -14.54 |
-| ff, 1.98 V, 27 C | 0.823 | 0.804 | 0.881 | 26.00 | 25.92 | -14.17 | -14.35 |
-| ff, 1.98 V, 125 C | 1.001 | 0.949 | 1.002 | 25.08 | 25.46 | -13.99 | -14.07 |
+| tt, 1.8 V, -40 C | 0.834 | 0.808 | 0.837 | 25.72 | 25.62 | -13.39 | -14.14 |
+| tt, 1.8 V, 27 C | 0.969 | 0.916 | 0.916 | 25.11 | 25.34 | -13.25 | -13.98 |
+| tt, 1.8 V, 125 C | 1.140 | 1.055 | 1.023 | 24.32 | 24.89 | -13.03 | -13.68 |
+| ss, 1.62 V, -40 C | 1.045 | 0.977 | 0.904 | 24.84 | 25.05 | -12.58 | -13.79 |
+| ss, 1.62 V, 27 C | 1.183 | 1.091 | 0.986 | 24.27 | 24.76 | -12.34 | -13.62 |
+| ss, 1.62 V, 125 C | 1.380 | 1.256 | 1.115 | 23.51 | 24.24 | -12.06 | -13.26 |
+| ff, 1.98 V, -40 C | 0.656 | 0.660 | 0.760 | 26.91 | 26.30 | -14.38 | -14.54 |
+| ff, 1.98 V, 27 C | 0.824 | 0.804 | 0.882 | 26.02 | 25.93 | -14.16 | -14.35 |
+| ff, 1.98 V, 125 C | 1.006 | 0.953 | 1.002 | 25.15 | 25.49 | -13.96 | -14.06 |
 
-All in dB. The largest junction voltage at any operating point was -1.62 V, so no junction was forward biased. `signoff run signoff/sp4t.toml` at the same commit judged the rows on Magic's extraction at 1.112 dB, 24.15 dB and -13.28 dB worst, each at ss, 1.62 V, 125 C; the 0.003 dB between its 1.112 and this run's extracted 1.109 dB is the two runs' model headers, which are built apart.
+All in dB. The largest junction voltage at any operating point was -1.619 V, so no junction was forward biased. The honest worst insertion loss is 1.380 dB, which meets the 1.5 dB row with 0.12 dB to spare. The same run at commit 60550d8, before the ports were biased, read 1.367 dB; each of its figures could move by a few hundredths of a dB on the rounding described below. Isolation keeps 3.5 dB to its row in the honest view. No row that signoff passes is missed by the honest view, so no `honest:` row stands.
 
-So the honest worst insertion loss is 1.367 dB, which meets the 1.5 dB row with 0.133 dB to spare, and signoff's figure is 0.255 dB kind. The routing added 0.077 dB to the eight arms' 1.290 dB, within its 0.10 dB. Isolation lost about 3 dB to the routing (24.2 dB on Magic's extraction against 27.2 dB for the arms alone), which we have not traced to one coupling; it keeps 3.5 dB to its row in the honest view. No row that signoff passes is missed by the honest view, so no `honest:` row stands.
+Isolation lost about 3 dB to the routing (24.2 dB on Magic's extraction against 27.2 dB for the arms alone). The VSS wiring carries most of it. On Magic's network at ss, 1.62 V, 125 C with the reduced netlist's physics (below), every VSS resistor scaled by 1e-4 raised isolation from 22.67 to 25.79 dB, while the same on the RF nets moved it by 0.12 dB and on the gates by 0.001 dB (`design/sp4t_arms/scale_nets.sh VSS 1e-4`, then `'RFC|RF[1-4]'` and `'x(series|shunt)[1-4]_g[1-3]'`, on the sources of commit c2311b4). Each shunt arm returns to the VSS pin through the guard ring, so some ohms of ring sit in series with every shunt arm, and the three grounded throws share them.
+
+## The reduced netlist
+
+`signoff/sp4t.toml` simulates our own netlist of the switch (`design/sp4t_arms/reduced.sh`, `make reduced`). It is Magic's rc network of the laid-out switch at the high resistor corner and Magic's maximum wiring capacitance, with the kit junction's small-signal capacitance at ss, 125 C and 1.62 V of reverse bias in place of Magic's island and deep n-well capacitors, reduced by `design/sp4t_arms/reduce.tcl`:
+
+| | Magic's network | reduced |
+|---|---|---|
+| devices | 492 fingers, 80 resistors | the same |
+| wiring resistors | 16815 (typical), 16799 to 16831 (high corner, three temperatures) | 820, each with tc1 and tc2 |
+| capacitors | 2009 | 5396 |
+| wiring capacitance | 4542 fF (typical) | 6595 fF, 2053 fF of it the wells' junctions |
+| `sp` at ss, 1.62 V, 125 C | 19.5 to 20.4 CPU-s on the converted network | 6.5 to 7.9 CPU-s |
+
+Each transistor stays a finger, as Magic extracts it. The fingers of one device share one node on its drain, source and gate nets, every finger keeps its own body node, and the well junctions keep their nodes. Everything else on a net is eliminated exactly, so what is left of the RF and VSS nets is a few resistors among the port and the devices' merged terminals (10 on RFC), each gate net is one resistor to its gate resistor's pin, and each body net keeps its chain of 36 finger nodes (about 113 ohm between neighbours). The resistors' own pins hang on one resistor each. We tried coarser forms first, on Magic's network at ss, 1.62 V, 125 C with the reduced netlist's physics and the biased bench. One node for each device's body (as one instance of 36 fingers would have) moved |S11| by 0.167 dB and isolation by 0.08 dB, and joining only pairs of neighbouring bodies still moved |S11| by 0.061 dB, because the p-well's 113 ohm between fingers sits in series with the junctions of every finger. Joining the fingers on the drain and source nets moved isolation by 0.010 dB and the loss by 0.004 dB, and on the gate nets by 0.001 dB. A star of the VSS net round its pin, which drops the resistance that the grounded throws share, read isolation 1.2 dB high at tt, 27 C in a run before the bench was biased.
+
+The netlist holds plain numbers, as signoff needs. Each resistor's value at 27 C and its tc1 and tc2 come from three extractions at -40, 27 and 125 C, each with Magic's technology scaled to the kit's high corner and temperature law layer by layer, so at those three temperatures the netlist gives exactly the reduction of that temperature's network. Between them the fit is quadratic, where the kit's law for each layer is quadratic too. Magic numbers the eliminated nodes afresh in each extraction, and resistors' pins too, so each resistor pin is named by its device and pin (`VSS__X12_2`) before the three are matched. The capacitors are placed by the 27 C network. The three netlists' devices, terminals and edges must agree, or the reduction stops.
+
+Every point carries the slow, hot junction and the high-corner wiring, so the netlist is exact only at ss, 125 C, where every worst figure falls, and pessimistic elsewhere. The capacitance is Magic's maximum corner (the `hrhc` variant of its technology), not a factor: at that corner met1's area term rises from 25.78 to 35.7 aF/um2 and its sidewall term falls from 44 to 37.6 aF/um.
+
+### Agreement with Magic's network
+
+The reduction is checked against the network it came from, converted with the same physics: Magic's network of the same temperature with the same resistor values, the same capacitors and the same junction capacitors on the same nodes, and the kit's bias resistors as ngspice simulates them. `make agreement` runs the sp bench on both at ss, 1.62 V, 125 C in CI and compares each device's drain-source capacitance with Magic's before any corner factor; `design/sp4t_arms/agreement.sh` runs the same at the nine points. On the sources of commit c2311b4:
+
+| point | loss reduced | loss Magic | gap | isolation reduced | isolation Magic | gap | S11 reduced | S11 Magic | gap |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 1.023 | 1.033 | -0.0093 | 24.53 | 24.51 | +0.0128 | -12.44 | -12.44 | +0.0081 |
+| tt, 1.8 V, 27 C | 1.136 | 1.145 | -0.0088 | 23.93 | 23.92 | +0.0120 | -12.29 | -12.29 | +0.0052 |
+| tt, 1.8 V, 125 C | 1.285 | 1.294 | -0.0086 | 23.22 | 23.21 | +0.0090 | -12.01 | -12.00 | -0.0047 |
+| ss, 1.62 V, -40 C | 1.095 | 1.104 | -0.0092 | 24.01 | 24.00 | +0.0132 | -12.15 | -12.16 | +0.0086 |
+| ss, 1.62 V, 27 C | 1.211 | 1.220 | -0.0087 | 23.43 | 23.41 | +0.0124 | -11.98 | -11.99 | +0.0055 |
+| ss, 1.62 V, 125 C | 1.383 | 1.392 | -0.0085 | 22.67 | 22.67 | +0.0096 | -11.65 | -11.65 | -0.0039 |
+| ff, 1.98 V, -40 C | 0.940 | 0.949 | -0.0093 | 25.15 | 25.14 | +0.0124 | -12.77 | -12.78 | +0.0076 |
+| ff, 1.98 V, 27 C | 1.096 | 1.105 | -0.0089 | 24.45 | 24.44 | +0.0111 | -12.60 | -12.60 | +0.0050 |
+| ff, 1.98 V, 125 C | 1.258 | 1.266 | -0.0087 | 23.74 | 23.73 | +0.0075 | -12.33 | -12.33 | -0.0054 |
+
+All in dB. Every gap is within 0.014 dB of the 0.05 dB limit's zero, and the reduced netlist reads about 0.009 dB less loss than Magic's at every point, which is the joined fingers. Each of the 24 devices keeps 100.0% of Magic's drain-source capacitance, 173 fF across each series device and 24 to 25 fF across each shunt device.
+
+Beside the honest run of the previous section, the reduced netlist reads 1.383 against 1.380 dB of loss at ss, 1.62 V, 125 C, and 22.67 against 23.51 dB of isolation and -11.65 against -12.06 dB of |S11|, where the honest view keeps Magic's typical wiring capacitance and the bias resistors follow their temperature law. So signoff's figure is now the honest one or worse at the worst point. The reduced netlist leaves out the junctions' dependence on the RF swing and the bias resistors' temperature law.
+
+### Rounding at zero drain-source voltage
+
+While the reduction was being checked, the sp figures of both netlists moved by up to 0.007 dB of loss, 0.05 dB of isolation and 0.03 dB of |S11| when any group of resistors was scaled by 1.0001, and not at all when the same netlist was run again. The cause is the kit's nfet_01v8 at exactly zero drain-source voltage, where every device of the bench sat: it takes its source from the sign of a rounding residue near 1e-21 V, and the drain admittance of an off finger at 2 GHz is 12% larger one way than the other (`-1.656e-4` against `-1.463e-4` S imaginary at ss, 125 C). The schematic, whose devices see no residue, did not move. The sp bench now holds RFC 2 mV and each throw 1 mV above VSS, so every device has a definite sign, and with it the figures moved by under 0.0001 dB on the same perturbations. The figures that signoff judged on Magic's network before this change carry that rounding, a few hundredths of a dB.
 
 ## Open points
 
 - The arms' honest figure meets 1.30 dB by 0.01 dB, and the switch's routing took 0.077 dB of its 0.10 dB.
-- The routing costs about 3 dB of isolation, not yet traced.
+- The routing costs about 3 dB of isolation, most of it in the VSS wiring that the shunt arms return through; not yet mended.
 - The sizing program leaves out the p-well's resistance and the bias resistors' temperature law, and reads 0.04 dB optimistic on the kept drawing. Its wiring column is the earlier drawing's, 1.5% above the kept one.
 - The honest view keeps Magic's wiring capacitance at typical values at every corner. The substrate is one ideal node in every netlist here, so its resistance is in none of them.
 - Magic's island capacitance runs 4 to 21% above its 0.12 fF/um2 of drawn area (more on the small shunt islands). We did not trace the extra, which is replaced by the kit's junction in the honest view.
@@ -333,6 +375,9 @@ SERIES="-stack 3 -fingers 36 -width 16.0 -length 0.15 -gate_ohms 25000 -body_ohm
   sh -c 'design/sp4t_arms/table.sh && design/sp4t_arms/split.sh && design/sp4t_arms/levers.sh'
 make layout schematic && design/sp4t_arms/layout.sh
 tclsh tests/run.tcl -only '*honest*'
+make agreement && design/sp4t_arms/agreement.sh
+design/sp4t_arms/scale_nets.sh VSS 1e-4
+TAU_NS=26.0 design/sp4t_cost/run.sh top build/netlist/sp4t_reduced.spice
 ```
 
 The driver takes about 3 s. The program takes about 30 s with its sweeps, 3 s with `-series`, and 25 s more with `-check`. It exits 1 when the worst figures miss the 1.30 dB target or a row, and 2 on a missing or garbled table. The outputs of these runs are in `build/sizing/`.

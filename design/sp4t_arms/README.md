@@ -58,6 +58,8 @@ These are the parts that are not scaled:
 
 `reduce.tcl` keeps every device of Magic's netlist, one transistor a finger. It joins each device's fingers on its drain, source and gate nets into one node, keeps each finger's body, the ports and the nodes of the well capacitors, and eliminates every other node of the wiring exactly (Kron reduction). The pins of the gate, body, drain-source and feed resistors are eliminated too, after the rest, and each then hangs on its strongest neighbour by one resistor. A capacitor on an eliminated node moves to the node's neighbours in proportion to their conductance. Magic's island and deep n-well capacitors become the kit junction's capacitance of their share of the drawn area and perimeter (`honest::well_capacitors`). Each resistor's value at 27 C and its tc1 and tc2 come from the three extractions, whose reductions share their node names. `REDUCE_ONLY=1 reduced.sh` (`make reduce`) reduces the last extractions again.
 
+`scale_nets.sh PATTERN FACTOR` runs the sp bench at ss, 1.62 V, 125 C on that reference with the resistors of the nets matching PATTERN scaled, beside the reference as it is, to tell what each net's wiring costs.
+
 `agreement.sh` runs the agreement check of `tools/agreement.tcl` at the nine points: the sp bench on the reduced netlist and on the reference of the point's temperature, under the point's models, supply and temperature.
 
 ## Outputs
