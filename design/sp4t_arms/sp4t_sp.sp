@@ -3,12 +3,13 @@
 
 Vdd vdd 0 {vdd}
 
-* ports: RFC, then RF1 to RF4
-Vport1 rfc 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rf1 0 dc 0 ac 1 portnum 2 z0 50
-Vport3 rf2 0 dc 0 ac 1 portnum 3 z0 50
-Vport4 rf3 0 dc 0 ac 1 portnum 4 z0 50
-Vport5 rf4 0 dc 0 ac 1 portnum 5 z0 50
+* ports: RFC, then RF1 to RF4, a few mV above VSS as in benches/sp4t_sp.sp, so that no
+* device sits at exactly zero drain-source voltage
+Vport1 rfc 0 dc 2m ac 1 portnum 1 z0 50
+Vport2 rf1 0 dc 1m ac 1 portnum 2 z0 50
+Vport3 rf2 0 dc 1m ac 1 portnum 3 z0 50
+Vport4 rf3 0 dc 1m ac 1 portnum 4 z0 50
+Vport5 rf4 0 dc 1m ac 1 portnum 5 z0 50
 
 * throw 1 on
 Xseries1 rfc rf1 vdd 0 nw_series1 0 series_arm
