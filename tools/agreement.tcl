@@ -156,12 +156,28 @@ namespace eval agreement {
         return [list $ok $lines]
     }
 
+    # The simulator options that signoff/sp4t.toml gives every bench
+    proc signoff_options {} {
+        variable project
+        set path [file join $project signoff sp4t.toml]
+        set section ""
+        foreach line [split [read_text $path] \n] {
+            if {[regexp {^\s*\[(\w+)\]} $line -> section]} {
+                continue
+            }
+            if {$section eq "spice" && [regexp {^\s*options\s*=\s*"([^"]*)"} $line -> options]} {
+                return $options
+            }
+        }
+        fail "$path gives no options in its \[spice\] section"
+    }
+
     proc deck {models netlist temperature vdd} {
         variable project
         set bench [split [read_text [file join $project benches sp4t_sp.sp]] \n]
         set body [lsearch -all -inline -not -exact [lrange $bench 1 end] .end]
         return [join [list "* sp4t sp bench for the agreement check" ".include $models" ".temp $temperature" \
-            ".param vdd=$vdd" ".option reltol=1e-4" ".include $netlist" {*}$body ".end"] \n]\n
+            ".param vdd=$vdd" ".option [signoff_options]" ".include $netlist" {*}$body ".end"] \n]\n
     }
 
     proc sp {models reduced reference temperature vdd folder} {

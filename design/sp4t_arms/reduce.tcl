@@ -3,18 +3,21 @@
 # three temperatures, and the same networks converted whole as the agreement check's reference
 # usage: tclsh reduce.tcl FLAT.mag JUNCTION.txt OUT.spice REFERENCE_FOLDER TEMP=NETLIST ...
 #
-# We merge the fingers of each device on its drain, source and gate nets, keep every other
-# device pin, every port and every node of a well junction, and eliminate the rest of each
-# net's resistors exactly (Kron reduction). What is left of a net is a few resistors among its
-# ports, merged terminals, finger bodies and junction nodes; a resistor device's pin hangs on
-# one resistor. Each capacitor on an eliminated node moves to the node's neighbours in
-# proportion to their conductance, which is where the node's voltage comes from. Magic's well
-# capacitors become the kit junction's small-signal capacitance.
+# We merge the fingers of each device on its drain, source and gate nets, and take up to six
+# neighbouring fingers along their body chain as one instance each way round, with its body on
+# the run's middle finger. We keep those bodies, every port and every node of a well junction,
+# and eliminate the rest of each net's resistors exactly (Kron reduction). What is left of a
+# net is a few resistors among its ports, merged terminals, run bodies and junction nodes; a
+# resistor device's pin hangs on one resistor. Each capacitor on an eliminated node moves to
+# the node's neighbours in proportion to their conductance, which is where the node's voltage
+# comes from, leaving out neighbours of under 5% of it. Magic's well capacitors become the kit
+# junction's small-signal capacitance.
 
 source [file join [file dirname [info script]] honest.tcl]
 
 namespace eval reduce {
-    variable least_weight 1e-6
+    variable least_weight 0.05
+    variable run_fingers 6
 
     proc fail {message} {
         return -code error "reduce: $message"
@@ -156,7 +159,7 @@ namespace eval reduce {
     # junctions' nodes stay as the strong terminals. The pins of other devices are weak; Magic
     # numbers their nodes afresh in each extraction, so each is named by its first device and
     # pin (NET__DEVICE_PIN). Returns the renaming and the terminals, each strong or weak.
-    proc terminals {network} {
+    proc terminals {network runs} {
         set rename {}
         set kind {}
         set pins_of {}
@@ -172,7 +175,10 @@ namespace eval reduce {
                     dict set rename $pin $merged
                     dict set kind $merged strong
                 }
-                dict set kind [lindex $pins 3] strong
+                if {![dict exists $runs finger $name]} {
+                    fail "the finger $name is in no run"
+                }
+                dict set kind [dict get $runs body [dict get $runs finger $name]] strong
             } else {
                 set index 0
                 foreach pin $pins {
@@ -184,12 +190,51 @@ namespace eval reduce {
         foreach port [concat [dict get $network ports] 0] {
             dict set kind $port strong
         }
+        # The junctions' nodes stay. Magic numbers a deep n-well's nodes afresh in each
+        # extraction, so each such node is named by the junctions it holds: the bodies and
+        # VSS across them (NET__jK, K in the order of those names).
+        set bodies {}
+        foreach device [dict get $network devices] {
+            lassign $device name pins model
+            if {[is_transistor $model]} {
+                dict set bodies [net_of [lindex $pins 3]] 1
+            }
+        }
+        set across {}
         foreach capacitor [dict get $network capacitors] {
             lassign $capacitor name a b
-            if {[string match Cjunction* $name]} {
-                dict set kind $a strong
-                dict set kind $b strong
+            if {![string match Cjunction* $name]} {
+                continue
             }
+            foreach {node other} [list $a $b $b $a] {
+                if {[dict exists $bodies [net_of $node]] || $node in [concat [dict get $network ports] 0]} {
+                    dict set kind $node strong
+                } else {
+                    dict lappend across $node $other
+                }
+            }
+        }
+        set keys {}
+        dict for {node others} $across {
+            dict set keys $node [list [net_of $node] [lsort $others]]
+        }
+        set counts {}
+        dict for {node key} $keys {
+            dict incr counts $key
+            if {[dict get $counts $key] > 1} {
+                fail "two nodes of [net_of $node] hold the same junctions, [join [lindex $key 1] {, }]"
+            }
+        }
+        set index {}
+        foreach node [lsort -command {apply {{x y} {
+                upvar 1 keys keys
+                return [string compare [dict get $keys $x] [dict get $keys $y]]
+            }}} [dict keys $keys]] {
+            set net [net_of $node]
+            dict incr index $net
+            set named ${net}__j[dict get $index $net]
+            dict set rename $node $named
+            dict set kind $named strong
         }
         dict for {pin uses} $pins_of {
             if {[dict exists $rename $pin] || [dict exists $kind $pin]} {
@@ -201,6 +246,170 @@ namespace eval reduce {
             dict set kind $weak weak
         }
         return [list $rename $kind]
+    }
+
+    # Runs of at most run_fingers neighbouring fingers of each transistor, along the chain
+    # that the fingers' body nodes form in the p-well (each finger's node is joined to its
+    # neighbours by the least resistors of the chain). Each run becomes one instance for
+    # each way round that Magic wrote its fingers, with its body on the run's middle node.
+    # Where the bodies form no chain, each finger stays an instance of its own. Returns a
+    # dict: finger (name -> run), body (run -> node), count (runs), alone (transistors whose
+    # fingers stay apart).
+    proc finger_runs {network} {
+        variable run_fingers
+        set fingers {}
+        foreach device [dict get $network devices] {
+            lassign $device name pins model
+            if {[is_transistor $model]} {
+                dict lappend fingers [net_of [lindex $pins 1]] [list $name [lindex $pins 3]]
+            }
+        }
+        array set links {}
+        foreach resistor [dict get $network resistors] {
+            lassign $resistor a b value
+            lappend links($a) [list $b $value]
+            lappend links($b) [list $a $value]
+        }
+        set runs [dict create finger {} body {} count 0 alone {}]
+        dict for {gate members} $fingers {
+            set bodies [lsort -unique [lmap member $members {lindex $member 1}]]
+            set order [body_chain $bodies links]
+            if {$order eq ""} {
+                set order $bodies
+                set size 1
+                dict lappend runs alone $gate
+            } else {
+                set size $run_fingers
+            }
+            set count [expr {([llength $order] + $size - 1) / $size}]
+            set place {}
+            set index 0
+            foreach node $order {
+                set run $gate:[expr {$index * $count / [llength $order]}]
+                dict set place $node $run
+                dict lappend members_of $run $node
+                incr index
+            }
+            foreach member $members {
+                lassign $member name body
+                dict set runs finger $name [dict get $place $body]
+            }
+            for {set run 0} {$run < $count} {incr run} {
+                set nodes [dict get $members_of $gate:$run]
+                dict set runs body $gate:$run [lindex $nodes [expr {[llength $nodes] / 2}]]
+            }
+            dict incr runs count $count
+            unset members_of
+        }
+        return $runs
+    }
+
+    # The body nodes in chain order, or nothing where they form no single chain
+    proc body_chain {bodies links_name} {
+        upvar 1 $links_name links
+        if {[llength $bodies] < 2} {
+            return $bodies
+        }
+        set least ""
+        foreach node $bodies {
+            if {![info exists links($node)]} {
+                return ""
+            }
+            foreach link $links($node) {
+                lassign $link other value
+                if {$other in $bodies && ($least eq "" || $value < $least)} {
+                    set least $value
+                }
+            }
+        }
+        if {$least eq ""} {
+            return ""
+        }
+        set next {}
+        foreach node $bodies {
+            dict set next $node {}
+            foreach link $links($node) {
+                lassign $link other value
+                if {$other in $bodies && $value < 2 * $least && $other ni [dict get $next $node]} {
+                    dict lappend next $node $other
+                }
+            }
+        }
+        set ends [lsearch -all -inline -exact [dict values [dict map {node around} $next {llength $around}]] 1]
+        if {[llength $ends] != 2} {
+            return ""
+        }
+        set start ""
+        dict for {node around} $next {
+            if {[llength $around] > 2} {
+                return ""
+            }
+            if {[llength $around] == 1 && $start eq ""} {
+                set start $node
+            }
+        }
+        set order [list $start]
+        set previous ""
+        while {[llength $order] < [llength $bodies]} {
+            set step [lsearch -all -inline -not -exact [dict get $next [lindex $order end]] $previous]
+            if {[llength $step] != 1 || [lindex $step 0] in $order} {
+                return ""
+            }
+            set previous [lindex $order end]
+            lappend order [lindex $step 0]
+        }
+        return $order
+    }
+
+    # One instance for each run and each way round, with m fingers and their mean junctions
+    proc run_instances {network rename runs} {
+        set groups {}
+        foreach device [dict get $network devices] {
+            lassign $device name pins model parameters
+            if {![is_transistor $model]} {
+                continue
+            }
+            set drain [rename_node $rename [lindex $pins 0]]
+            dict lappend groups [list [dict get $runs finger $name] $drain] $device
+        }
+        set lines {}
+        dict for {key members} $groups {
+            lassign $key run
+            lassign [lindex $members 0] name pins model parameters
+            set pins [lmap pin [lrange $pins 0 2] {rename_node $rename $pin}]
+            lappend pins [dict get $runs body $run]
+            set sums {}
+            set fixed {}
+            foreach member $members {
+                lassign $member - - - values
+                foreach pair $values {
+                    lassign [split $pair =] key value
+                    if {$key in {ad as pd ps}} {
+                        dict set sums $key [expr {[value_or_zero $sums $key] + $value}]
+                    } elseif {$key ne "m"} {
+                        if {[dict exists $fixed $key] && [dict get $fixed $key] ne $value} {
+                            fail "the fingers of run $run differ in $key"
+                        }
+                        dict set fixed $key $value
+                    }
+                }
+            }
+            set count [llength $members]
+            set values [dict values [dict map {key value} $fixed {set value "$key=$value"}]]
+            dict for {key value} $sums {
+                lappend values "$key=[format_value [expr {$value / $count}]]"
+            }
+            lappend values m=$count
+            lappend lines [join [concat $name $pins $model $values]]
+        }
+        return $lines
+    }
+
+    proc value_or_zero {values key} {
+        if {[dict exists $values $key]} {
+            return [dict get $values $key]
+        }
+        return 0.0
     }
 
     proc rename_node {rename node} {
@@ -276,15 +485,22 @@ namespace eval reduce {
                 }
             }
             if {[info exists caps($node)]} {
+                # neighbours under the least weight take no share, and the rest share it all
+                set shares {}
+                set kept 0.0
+                dict for {near g} $neighbours {
+                    if {$g / $total >= $least_weight} {
+                        dict set shares $near $g
+                        set kept [expr {$kept + $g}]
+                    }
+                }
                 dict for {other value} $caps($node) {
                     dict unset caps($other) $node
-                    dict for {near g} $neighbours {
-                        set weight [expr {$g / $total}]
-                        if {$weight < $least_weight || $near eq $other} {
-                            continue
+                    dict for {near g} $shares {
+                        if {$near ne $other} {
+                            add_to caps($near) $other [expr {$value * $g / $kept}]
+                            add_to caps($other) $near [expr {$value * $g / $kept}]
                         }
-                        add_to caps($near) $other [expr {$value * $weight}]
-                        add_to caps($other) $near [expr {$value * $weight}]
                     }
                 }
                 unset caps($node)
@@ -446,9 +662,10 @@ namespace eval reduce {
         set paths [parse_temperatures $pairs]
         set results {}
         set reference_kind ""
+        set runs [finger_runs [read_network [dict get $paths 27] $mag $units]]
         dict for {temperature path} $paths {
             set network [read_network $path $mag $units]
-            lassign [terminals $network] rename kind
+            lassign [terminals $network $runs] rename kind
             set listed [lsort [lmap device [dict get $network devices] {
                 lassign $device name pins model parameters
                 list $name $model $parameters
@@ -510,12 +727,16 @@ namespace eval reduce {
             set farads [expr {$farads + $value}]
         }
 
-        set device_lines {}
+        set device_lines [run_instances $base $base_rename $runs]
         foreach device [dict get $base devices] {
             lassign $device name pins model parameters
-            set pins [lmap pin $pins {rename_node $base_rename $pin}]
-            lappend device_lines [join [concat $name $pins $model $parameters]]
+            if {![is_transistor $model]} {
+                set pins [lmap pin $pins {rename_node $base_rename $pin}]
+                lappend device_lines [join [concat $name $pins $model $parameters]]
+            }
         }
+
+        lassign [bare_names $device_lines $lines] device_lines lines
 
         set cell [dict get $base cell]
         set temperatures [lsort -real [dict keys $paths]]
@@ -527,10 +748,72 @@ namespace eval reduce {
         puts $handle [join $lines \n]
         puts $handle ".ends $cell"
         close $handle
+        set alone [dict get $runs alone]
         return [list "[llength $device_lines] devices, $resistors resistors, $count capacitors of [format %.4g [expr {$farads * 1e15}]] fF" \
+            "[dict get $runs count] runs of fingers[expr {$alone eq "" ? "" : ", each finger apart in [join $alone {, }], whose bodies form no chain"}]" \
             [format "wells: the kit's junctions hold %.4g fF where Magic's capacitors held %.4g fF" \
                 [expr {[dict get $base junctions] * 1e15}] [expr {[dict get $base magic_wells] * 1e15}]] \
             "from [join [lmap t $temperatures {dict get $paths $t}] {, }]"]
+    }
+
+    # The nodes of each element line, with their places in its words
+    proc node_places {words} {
+        set head [string toupper [string index [lindex $words 0] 0]]
+        if {$head in {R C}} {
+            return {1 2}
+        }
+        set places {}
+        set last 0
+        for {set i 1} {$i < [llength $words]} {incr i} {
+            if {[string first = [lindex $words $i]] < 0} {
+                set last $i
+            }
+        }
+        for {set i 1} {$i < $last} {incr i} {
+            lappend places $i
+        }
+        return $places
+    }
+
+    # One node of each net bears the net's own name, as in signoff's extractions, so that a
+    # bench can probe xdut.NET on the schematic and on this netlist alike: the first of the
+    # net's nodes in name order, a resistor's pin last, where no node has the name already
+    proc bare_names {device_lines lines} {
+        set nodes {}
+        foreach line [concat $device_lines $lines] {
+            set words [regexp -all -inline {\S+} $line]
+            foreach place [node_places $words] {
+                dict set nodes [lindex $words $place] 1
+            }
+        }
+        set first {}
+        set pins [lsearch -all -inline -regexp [lsort [dict keys $nodes]] {__X\d+_\d+$}]
+        set others [lsearch -all -inline -not -regexp [lsort [dict keys $nodes]] {__X\d+_\d+$}]
+        foreach node [concat $others $pins] {
+            set net [net_of $node]
+            if {![dict exists $first $net]} {
+                dict set first $net $node
+            }
+        }
+        set rename {}
+        dict for {net node} $first {
+            if {![dict exists $nodes $net]} {
+                dict set rename $node $net
+            }
+        }
+        set result {}
+        foreach group [list $device_lines $lines] {
+            set renamed {}
+            foreach line $group {
+                set words [regexp -all -inline {\S+} $line]
+                foreach place [node_places $words] {
+                    lset words $place [rename_node $rename [lindex $words $place]]
+                }
+                lappend renamed [join $words]
+            }
+            lappend result $renamed
+        }
+        return $result
     }
 
     # The netlist as Magic extracted it, with the wells' capacitors at the kit's junction values

@@ -216,6 +216,13 @@ namespace eval pontoon {
             set x2 [expr {max([lindex $source 2], [lindex $drain 2])}]
             lassign $source - y1 - y2
             rf_bar $x1 $y1 $x2 $y2 [list $source $drain] $plan(via_inset) $plan(via4_inset)
+            # where the shunt arm's drain bus lies beside the source bus in y, as it does
+            # with an even stack, met4 reaches it
+            set low [expr {min([lindex $source 1], [lindex $drain 1])}]
+            set high [expr {max([lindex $source 3], [lindex $drain 3])}]
+            if {$low < $y1 || $high > $y2} {
+                rect metal4 $x1 $low $x2 $high
+            }
             set gap_x1 [expr {min([lindex $source 2], [lindex $drain 2])}]
             set gap_x2 [expr {max([lindex $source 0], [lindex $drain 0])}]
             pin RF$k metal5 $gap_x1 $y1 $gap_x2 $y2 [expr {$k + 1}]

@@ -1,0 +1,8 @@
+* made up for the test: a linear switch without the floating nodes that the P1dB bench probes
+.subckt sp4t RFC RF1 RF2 RF3 RF4 C1 C2 C3 C4 C1B C2B C3B C4B NW VSS
+Rin RFC VSS 50
+Brf1 RF1 VSS v = 0.9*v(RFC)
+Rrf2 RF2 VSS 1meg
+Rrf3 RF3 VSS 1meg
+Rrf4 RF4 VSS 1meg
+.ends sp4t

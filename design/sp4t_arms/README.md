@@ -60,6 +60,8 @@ These are the parts that are not scaled:
 
 `scale_nets.sh PATTERN FACTOR` runs the sp bench at ss, 1.62 V, 125 C on that reference with the resistors of the nets matching PATTERN scaled, beside the reference as it is, to tell what each net's wiring costs.
 
+`junction_p1db.sh` runs the P1dB bench of `signoff/sp4t.toml` (`benches/sp4t_p1db.sp`) at the nine points on the honest view of the last `layout.sh` run, whose islands and deep n-wells carry the kit's junction diodes, with signoff's simulator options and its flat names of inner nets. `LEVELS` gives the bench other levels (`LEVELS="levels=5 dbm1=17 dbm2=19 dbm3=21 dbm4=23"`), `POINTS` fewer points, `JOBS` more runs at once and `TAG` another folder.
+
 `agreement.sh` runs the agreement check of `tools/agreement.tcl` at the nine points: the sp bench on the reduced netlist and on the reference of the point's temperature, under the point's models, supply and temperature.
 
 ## Outputs
