@@ -44,12 +44,14 @@ Xdut rfc rf1 rf2 rf3 rf4 c1 c2 c3 c4 c1b c2b c3b c4b nw 0 sp4t
 set num_threads=1
 set polydegree=3
 setplot const
+let reached = 0
 let stop = 2*hold
 let grid = 10e-12
 let samples = floor(window/grid + 0.5)
 save v(rf1)
 tran $&grid $&stop 0 $&max_step
 set raw = $curplot
+let const.reached = time[length(time) - 1]
 linearize v(rf1)
 set grid_plot = $curplot
 let rf1 = interpolate({$raw}.v(rf1))
@@ -108,6 +110,9 @@ end
 if abs(product_slope - 3) > 0.3
   let off_slope = 1
 end
+if reached < 0.999*stop
+  echo "iip3: no figure, the transient stopped short"
+else
 if off_slope > 0
   echo "iip3: no figure, the slopes are not 1:1 and 3:1 within 0.1 and 0.3"
 else
@@ -115,6 +120,7 @@ else
   let iip3_low = inputs[0] + (fundamentals[0] - products[0])/2
   echo "iip3_low_dbm = $&iip3_low"
   echo "iip3_dbm = $&iip3_dbm"
+end
 end
 .endc
 .end

@@ -65,6 +65,7 @@ set fourgridsize=1000
 set polydegree=3
 setplot const
 let tau = 0
+let reached = 0
 let missing = 0
 let calls = 0
 
@@ -127,6 +128,7 @@ echo "hold_cycles = $&hold_cycles"
 save v(rf1)
 tran $&grid $&stop 0 $&max_step
 set raw = $curplot
+let const.reached = time[length(time) - 1]
 setplot const
 let amplitudes = vector(5)
 let amplitudes[0] = a0
@@ -197,6 +199,10 @@ while level < levels
   end
   let level = level + 1
 end
+if reached < 0.999*stop
+  let reached_ns = reached*1e9
+  echo "p1db: no figure, the transient stopped at $&reached_ns ns"
+else
 if missing > 0
   echo "p1db: no figure, $&missing bias poles were not found"
 else
@@ -212,6 +218,7 @@ else
     echo "p1db_dbm = $&top"
     echo "p1db: a lower bound, the gain fell $&fall dB by the top level"
   end
+end
 end
 end
 .endc

@@ -48,6 +48,7 @@ let on_amplitude = 0
 let t_on = 0
 let t_off = 0
 let crossed = 0
+let stopped = 0
 
 * turn-off first: its cycles before the edge give the on-state amplitude
 foreach turning 0 1
@@ -56,6 +57,9 @@ foreach turning 0 1
   save v(rf1)
   tran $&const.grid $&const.stop 0 $&const.max_step
   set raw = $curplot
+  if time[length(time) - 1] < 0.999*const.stop
+    let const.stopped = const.stopped + 1
+  end
 
   * RF1's amplitude in each whole carrier cycle, on a grid of 40 points a cycle filled by
   * cubic interpolation from the simulated points
@@ -124,6 +128,9 @@ end
 
 let on_mv = on_amplitude*1e3
 echo "on_amplitude_mv = $&on_mv"
+if stopped > 0
+  echo "switching: no figure, $&stopped transients stopped short"
+else
 if crossed < 2
   echo "switching: no figure, RF1 did not cross its level on both edges within the window"
 else
@@ -133,6 +140,7 @@ else
   echo "t_off_ns = $&t_off_ns"
   let t_sw_us = max(t_on, t_off)*1e6
   echo "t_sw_us = $&t_sw_us"
+end
 end
 .endc
 .end

@@ -170,3 +170,12 @@ test p1db_gain_is_insertion_loss {
     expect {$gain ne "" && $loss ne ""} "gain '$gain', loss '$loss'"
     expect {abs($gain + $loss) < 0.05} "small-signal gain $gain dB against $loss dB of loss at 1.9 GHz"
 }
+
+# A transient that stops short gives no figure, on each bench
+test transients_stopped_short {
+    foreach {bench name} {sp4t_p1db.sp p1db_dbm sp4t_switching.sp t_sw_us sp4t_iip3.sp iip3_dbm} {
+        set log [run_bench_case [scratch stopped_[file rootname $bench]] $bench [transient_case breaking.spice]]
+        expect {[printed $log $name] eq ""} "$bench gave $name [printed $log $name] after stopping short"
+        expect {[string match "*no figure*" $log]} "$bench: no message"
+    }
+}
