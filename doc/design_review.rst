@@ -43,17 +43,20 @@ not covered here.
        is several dB under 15 dBm.
      - high
      - Available power A^2/(8 x 50) and gain 20 log(2 V(out, f0) / A) from ``fourier``.
-     - Comes with the p1db bench (step 4): its small-signal gain must equal il_db at 1.9 GHz within
-       0.05 dB, and A = 3.557 V must print 15.0 dBm.
+     - Tests ``p1db_gain_is_insertion_loss`` (the bench's small-signal gain on the schematic at
+       tt, 27 C is -0.49524 dB against 0.49500 dB of sp loss at 1.9 GHz), ``p1db_power_and_bound``
+       (3.557 V prints 15.0 dBm), ``p1db_cubic_curve`` (a made-up cubic switch, 15.97 dBm against
+       15.97 by hand).
    * - R4
      - A settling guard that compares two adjacent cycles passes a level cut after one time
        constant. Gate resistors drawn by squares are 29% high at tt.
      - medium
      - Each level is compared with the gain two time constants earlier. Resistor lengths come from
        the model's effective width.
-     - Resistor sizing: ``resistor_sizing_tt`` (5, 10 and 25 kohm within 0.5% in ngspice) and
-       ``resistor_plan_figures`` (17.5 um gives 129, 148 and 110 kohm with nominal, high and low
-       resistor parameters). The synthetic drifting trace comes with the p1db bench (step 4).
+     - Resistor sizing: ``resistor_sizing_tt`` and ``resistor_plan_figures``. The guard:
+       ``p1db_drift_refused`` (a gain drifting with 70 ns against poles of 10 ns gives no figure);
+       the poles are measured in the bench at each corner (``p1db_cubic_curve`` reads the made-up
+       10 ns within 0.2 ns), and ``p1db_no_probe`` gives no figure where a pole is not found.
    * - R5
      - With RFC and RF1 exchanged in the sp bench, the reciprocal switch keeps the insertion loss
        pair, so the cross-check cannot see the swap.
@@ -314,22 +317,27 @@ not covered here.
      - high
      - The fault is judged against our own P1dB target row, at the level that the three-stack
        meets with margin and the two-stack misses, at the fewest points that tell them apart.
-     - Comes with the transient benches (step 9). Not covered yet.
+     - ``p1db_target`` (at least 20.5 dBm at ff, 1.98 V, 125 C): 22.14 dBm for the switch, 19.27
+       dBm under ``stack_two``, whose build is ``make layout schematic reduced`` (``signoff run
+       signoff/sp4t.toml`` at commit 48410d9). The two-stack and three-stack staircases are in
+       ``doc/sp4t_sizing.md``.
    * - R21
      - On measured rates the switch's transients need about 114 CPU minutes in CI.
      - high
      - One edge each way from the operating point, about 100 ns, the stack fault at the fewest
        points, the reduced netlist's cost measured before the targets are fixed.
-     - Comes with the transient benches (step 9). Not covered yet.
+     - The switching bench has one edge each way from the operating point of the state it leaves,
+       100 ns after the edge; the stack fault runs at one point. Per-run costs are in
+       ``doc/ci_time.md``: 60 to 68 CPU-s a switching run, 104 to 164 a P1dB run, 187 for the
+       target.
    * - R22
      - Once ``sp4t`` has a layout, every bench runs on the extracted netlist, and a P1dB run on
        Magic's rc network overruns the bench's 30 minutes.
      - high
      - The transient benches enter ``signoff/sp4t.toml`` only with the reduced netlist.
-     - signoff simulates the reduced netlist since commit c2311b4. One five-level staircase on it
-       took 831 CPU-s against 145 on the schematic (``doc/ci_time.md``), 5.5 times the 150 CPU-s
-       target, so the transient issue has to fix its levels and points from that figure; the rows
-       stay pending until then.
+     - The transient benches run on the reduced netlist since commit 48410d9; a P1dB run costs 104
+       to 164 CPU-s with runs of six fingers an instance and KLU (``doc/ci_time.md``), and the
+       rows are met.
    * - R23
      - The honest estimate of about 1.58 dB added the junction's extra capacitance and the
        p-well's loss as if they were independent, where the junction seen through the p-well's
@@ -364,6 +372,15 @@ not covered here.
        beside the reduced netlist. The coupling is compared within that extraction, before any
        factor. The honest view stays outside CI.
      - ``make agreement`` and ``design/sp4t_arms/agreement.sh`` (R14).
+   * - R27
+     - A stack fault that remakes layout, extraction and reduction but not the schematic meets a
+       three-device schematic, so signoff refuses the two-device netlist and the row errors, which
+       is no catch.
+     - high
+     - The fault ``stack_two`` patches the layout and the schematic alike, and builds with ``make
+       layout schematic reduced``.
+     - Faults run of ``signoff run signoff/sp4t.toml`` at commit 48410d9: ``p1db_target`` fails
+       with 19.2682 dBm.
    * - R28
      - The switch's budget was over its share at the plan's own targets and left out DRC, LVS, the
        extraction for the reduction and the coupling fault.
@@ -505,3 +522,67 @@ not covered here.
      - Written down, not changed: it is a fifth of the agreement limit, and the reduced netlist
        reads 0.003 dB more loss than the honest view at ss, 1.62 V, 125 C.
      - ``design/sp4t_arms/agreement.sh``, ``doc/sp4t_sizing.md``.
+   * - S25
+     - A P1dB staircase on the reduced netlist with each finger apart cost 831 CPU-s, 5.5 times
+       its target, so nine points would not fit CI.
+     - high
+     - Runs of up to six neighbouring fingers along the body chain become one instance each way
+       round, with the body on the run's middle finger, and every simulation uses KLU: 104 to 164
+       CPU-s a P1dB run. The agreement gaps grew from 0.013 to 0.027 dB at worst.
+     - ``design/sp4t_arms/agreement.sh`` and ``doc/ci_time.md``; tests ``reduce_case_runs`` and
+       ``reduce_case_resistors``.
+   * - S26
+     - Magic numbered a deep n-well's junction node n986 at 27 C and n985 at 125 C in the
+       two-stack switch, so the reduction's three extractions had other terminals and the stack
+       fault's build stopped.
+     - high
+     - Each deep n-well junction node is named by the bodies and VSS across its junctions; two
+       nodes with the same junctions stop the reduction.
+     - Tests ``reduce_case_renumbered_well`` and ``reduce_case_twin_junctions``; the stack fault's
+       build in the faults run.
+   * - S27
+     - At 6 and 12 dBm a tone the two-tone products rose 6:1, not 3:1, and at 0 dBm they met the
+       simulation's floor near -90 dBc, so the intercept held only between.
+     - medium
+     - The short form steps from 3 to 9 dBm and refuses slopes outside 1:1 within 0.1 and 3:1
+       within 0.3. The usual rule of P1dB + 9.6 dB does not hold for this switch (43 to 48 dBm of
+       intercept against about 32).
+     - Tests ``iip3_cubic`` and ``iip3_linear_refused``; ``doc/sp4t_sizing.md`` (Transient rows).
+   * - S28
+     - A fourier window of the P1dB bench that ended on the next level's step read 143 dB, from
+       the cubic interpolation across the tiny steps there, and the guard refused the level, so a
+       correct switch got no figure.
+     - medium
+     - The windows end a cycle before the level does.
+     - Every level of the signoff run of commit 48410d9 settled within 0.026 dB.
+   * - S29
+     - A transient that stops short (the honest view's at tt, 27 C stopped at 275 ns) could leave
+       the extraction reading the last data it has.
+     - medium
+     - Each transient bench gives no figure where its transient ends before its stop time.
+     - Test ``transients_stopped_short``.
+   * - S30
+     - The reduced netlist's bias poles are largest at 125 C (30.9 ns at ss), the honest view's at
+       -40 C (34.8 ns at ss), because ngspice simulates the bias resistors without their
+       temperature law; the P1dB guard at -40 C looks back about 15% less far than it would on
+       silicon.
+     - low
+     - Written down, not changed: the honest view's P1dB at -40 C settles too
+       (``design/sp4t_arms/junction_p1db.sh``).
+     - ``doc/sp4t_sizing.md`` (The junction).
+   * - S31
+     - The switch's drawing joins a shunt arm's drain bus to its series arm's source bus only
+       where they line up, as with stacks of three; with stacks of two the throw was open in LVS.
+     - medium
+     - met4 spans both buses where they differ in height; the three-stack layout came out
+       identical. The two-stack switch still fails met5.2 in DRC, and is built only as the stack
+       fault.
+     - Faults run (``stack_two`` builds and fails ``p1db_target`` with a value).
+   * - S32
+     - With the two tones 1 MHz apart (the full form, outside CI, tt, 27 C) the products rose 3.74
+       dB a dB between 3 and 9 dBm a tone, outside 3:1 within 0.3, so the bench gave no figure;
+       each level's own intercept was 44.5 and 42.3 dBm against 46.0 dBm at 20 MHz.
+     - low
+     - Written down, not changed: the short form's intercept is an upper estimate for tones closer
+       than the bias poles (near 6 MHz), and both lie far above the 24 dBm stretch row.
+     - ``doc/sp4t_sizing.md`` (Second methods).

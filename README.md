@@ -2,7 +2,7 @@
 
 pontoon-cells is a library of parameterised layout primitives for the SKY130 1.8 V devices, written as Magic Tcl procs. One call of a primitive draws a cell and writes its SPICE subcircuit from the same parameters, so LVS compares two descriptions that were made apart. The library is proved by two receiver blocks drawn from it: an SP4T receive switch (925 to 2170 MHz) and a second-order switched-capacitor delta-sigma modulator.
 
-All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The SP4T switch is drawn from them, clean in DRC and LVS and meeting its `sp` rows and area on the extracted layout; its transient benches and the modulator follow. What is still open is listed, one item a row, in `signoff/pending`.
+All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The SP4T switch is drawn from them, clean in DRC and LVS, and meets every row of its specification (insertion loss, isolation, return loss, P1dB, switching time and area) on our own reduced netlist of its layout; the modulator follows. What is still open is listed, one item a row, in `signoff/pending`.
 
 ## Commands
 
@@ -270,36 +270,52 @@ The schematic holds the devices and resistors alone. The extracted arms add abou
 | NW | met3 | the left channel |
 | VSS | met1 | the guard ring |
 
-From `signoff run signoff/sp4t.toml` on this machine at commit c2311b4 (the clean-clone CI run of `doc/ci_time.md`): DRC clean in the kit's KLayout deck and Magic's, LVS matches 104 devices and 15 ports, 20386 um2 of bounding box. The `sp` rows run on our own reduced netlist (next section), whose wiring carries the high resistor corner with its temperature law and Magic's maximum capacitance, and whose wells carry the kit junction's capacitance at ss, 125 C and 1.62 V, at every one of the nine points. Worst of the band and the four states, in dB, with Magic's own extraction and the honest view of the same layout beside it (`design/sp4t_arms/layout.sh`, `doc/sp4t_sizing.md`):
+From `signoff run signoff/sp4t.toml` on this machine at commit 48410d9: DRC clean in the kit's KLayout deck and Magic's, LVS matches 104 devices and 15 ports, 20386 um2 of bounding box. Every row runs on our own reduced netlist (next section), whose wiring carries the high resistor corner with its temperature law and Magic's maximum capacitance, and whose wells carry the kit junction's capacitance at ss, 125 C and 1.62 V, at every one of the nine points. Worst of the band and the four states, in dB, with Magic's own extraction and the honest view of the same layout beside it (`design/sp4t_arms/layout.sh`, `doc/sp4t_sizing.md`):
 
 | corner | insertion loss | Magic's network | honest view | isolation | honest view | S11 | honest view |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 1.023 | 0.837 | 0.834 | 24.53 | 25.72 | -12.44 | -13.39 |
-| tt, 1.8 V, 27 C | 1.136 | 0.916 | 0.969 | 23.93 | 25.11 | -12.29 | -13.25 |
-| tt, 1.8 V, 125 C | 1.285 | 1.023 | 1.140 | 23.22 | 24.32 | -12.01 | -13.03 |
-| ss, 1.62 V, -40 C | 1.095 | 0.904 | 1.045 | 24.01 | 24.84 | -12.15 | -12.58 |
-| ss, 1.62 V, 27 C | 1.211 | 0.986 | 1.183 | 23.43 | 24.27 | -11.98 | -12.34 |
-| ss, 1.62 V, 125 C | 1.383 | 1.115 | 1.380 | 22.67 | 23.51 | -11.65 | -12.06 |
-| ff, 1.98 V, -40 C | 0.940 | 0.760 | 0.656 | 25.15 | 26.91 | -12.77 | -14.38 |
-| ff, 1.98 V, 27 C | 1.096 | 0.882 | 0.824 | 24.45 | 26.02 | -12.60 | -14.16 |
-| ff, 1.98 V, 125 C | 1.258 | 1.002 | 1.006 | 23.74 | 25.15 | -12.33 | -13.96 |
+| tt, 1.8 V, -40 C | 1.035 | 0.837 | 0.834 | 24.54 | 25.72 | -12.45 | -13.39 |
+| tt, 1.8 V, 27 C | 1.148 | 0.916 | 0.969 | 23.94 | 25.11 | -12.30 | -13.25 |
+| tt, 1.8 V, 125 C | 1.298 | 1.023 | 1.140 | 23.23 | 24.32 | -12.03 | -13.03 |
+| ss, 1.62 V, -40 C | 1.108 | 0.904 | 1.045 | 24.02 | 24.84 | -12.17 | -12.58 |
+| ss, 1.62 V, 27 C | 1.225 | 0.986 | 1.183 | 23.44 | 24.27 | -12.00 | -12.34 |
+| ss, 1.62 V, 125 C | 1.397 | 1.115 | 1.380 | 22.69 | 23.51 | -11.67 | -12.06 |
+| ff, 1.98 V, -40 C | 0.950 | 0.760 | 0.656 | 25.17 | 26.91 | -12.79 | -14.38 |
+| ff, 1.98 V, 27 C | 1.107 | 0.882 | 0.824 | 24.46 | 26.02 | -12.61 | -14.16 |
+| ff, 1.98 V, 125 C | 1.269 | 1.002 | 1.006 | 23.75 | 25.15 | -12.35 | -13.96 |
 
-Every signed-off point carries the slow, hot junction and the high-corner wiring, so the signed-off figures are exact at ss, 1.62 V, 125 C, where every worst figure falls, and pessimistic at the other points. Magic's network keeps typical wiring at every point and a linear well capacitance of about a third of the kit's junction, and reads 0.27 dB less loss at the worst point. The honest view puts the kit's junction diodes and the bias resistors' temperature law into Magic's network with the point's own wiring corner and temperature, and keeps Magic's typical capacitance: 1.380 dB worst, against 1.383 dB signed off. The honest view and the signed-off netlist both meet every `sp` row, so no `honest:` row stands. The signed-off netlist leaves out the junctions' dependence on the RF swing and the bias resistors' temperature law, which ngspice 45 drops. P1dB, switching time and IIP3 have no bench yet (review R22), and stand in `signoff/pending`.
+Every signed-off point carries the slow, hot junction and the high-corner wiring, so the signed-off figures are exact at ss, 1.62 V, 125 C, where every worst figure falls, and pessimistic at the other points. Magic's network keeps typical wiring at every point and a linear well capacitance of about a third of the kit's junction, and reads 0.28 dB less loss at the worst point. The honest view puts the kit's junction diodes and the bias resistors' temperature law into Magic's network with the point's own wiring corner and temperature, and keeps Magic's typical capacitance: 1.380 dB worst, against 1.397 dB signed off. The honest view and the signed-off netlist both meet every `sp` row, so no `honest:` row stands. The signed-off netlist leaves out the junctions' dependence on the RF swing and the bias resistors' temperature law, which ngspice 45 drops.
 
 The bench holds RFC 2 mV and each throw 1 mV above VSS. With the ports at exactly 0 V every device sat at zero drain-source voltage, where the kit's nfet takes its source from the sign of a rounding residue, and the extracted figures moved by up to 0.05 dB when a resistor changed by a part in 10^4 (`doc/sp4t_sizing.md`, Rounding at zero drain-source voltage).
 
+The transient rows, from the same run, throw 1 selected:
+
+| corner | P1dB at 1.9 GHz | switching time, on and off | bias pole |
+|---|---|---|---|
+| tt, 1.8 V, -40 C | above 17 dBm (0.04 dB at 17) | 21.8 and 21.7 ns | 24.4 ns |
+| tt, 1.8 V, 27 C | above 17 dBm (0.07 dB) | 23.5 and 23.5 ns | 24.6 ns |
+| tt, 1.8 V, 125 C | above 17 dBm (0.10 dB) | 25.7 and 26.0 ns | 25.4 ns |
+| ss, 1.62 V, -40 C | above 17 dBm (0.02 dB) | 21.9 and 21.2 ns | 30.3 ns |
+| ss, 1.62 V, 27 C | above 17 dBm (0.04 dB) | 23.6 and 23.0 ns | 30.5 ns |
+| ss, 1.62 V, 125 C | above 17 dBm (0.06 dB) | 25.8 and 25.6 ns | 30.9 ns |
+| ff, 1.98 V, -40 C | above 17 dBm (0.05 dB) | 21.4 and 21.3 ns | 20.5 ns |
+| ff, 1.98 V, 27 C | above 17 dBm (0.10 dB) | 22.5 and 22.7 ns | 20.4 ns |
+| ff, 1.98 V, 125 C | above 17 dBm (0.15 dB) | 24.5 and 24.9 ns | 20.4 ns |
+
+P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/sp4t_p1db.sp`), whose 1 dB point lies above its top level at every point, so it prints 17 dBm as a lower bound against the 15 dBm row. The compression at 17 dBm is in brackets. Our own row `p1db_target`, at least 20.5 dBm at ff, 1.98 V, 125 C, with levels to 23 dBm, reads 22.14 dBm; a switch of stacks of two reads 19.27 dBm there, and the planted fault `stack_two` is caught by that row. The switching time runs from 50% of a 100 ps control edge to 90% (on) or 10% (off) of RF1's on-state amplitude at 925 MHz (`benches/sp4t_switching.sp`); the row is 2 us. IIP3, a stretch row, from two tones of 3 and 9 dBm 20 MHz apart round 1.9 GHz (`benches/sp4t_iip3.sp`): 46.0 dBm at tt, 27 C, 43.0 dBm at ss, 125 C and 48.1 dBm at ff, -40 C, against 24 dBm. With the tones 1 MHz apart (outside CI, tt, 27 C) the products rose 3.74 dB a dB and the bench gave no figure; each level's intercept was 42.3 to 44.5 dBm, so the 20 MHz figure is an upper estimate for closer tones. With the kit's junction diodes in Magic's network (`design/sp4t_arms/junction_p1db.sh`), every point also compressed less than 0.12 dB at 17 dBm, and P1dB was 22.32 dBm at ff, 1.98 V, 125 C, so no `honest:p1db` row stands (`doc/sp4t_sizing.md`, Transient rows).
+
 ### Reduced netlist
 
-`make reduced` extracts the laid-out switch three times through `design/sp4t_arms/switch.toml` (Magic's rc network at the high resistor corner and maximum capacitance, at -40, 27 and 125 C), and `design/sp4t_arms/reduce.tcl` writes `build/netlist/sp4t_reduced.spice`, which `signoff/sp4t.toml` names as the switch's `extracted`. It keeps every finger of Magic's extraction with its own body node, joins each device's fingers on its drain, source and gate nets, and eliminates the rest of the wiring exactly: 820 resistors with tc1 and tc2 and 5396 capacitors where Magic's network has 16815 resistors, and `sp` at one point in 7 CPU-s against about 20. Nothing of it is committed.
+`make reduced` extracts the laid-out switch three times through `design/sp4t_arms/switch.toml` (Magic's rc network at the high resistor corner and maximum capacitance, at -40, 27 and 125 C), and `design/sp4t_arms/reduce.tcl` writes `build/netlist/sp4t_reduced.spice`, which `signoff/sp4t.toml` names as the switch's `extracted`. It joins each device's fingers on its drain, source and gate nets, takes up to six neighbouring fingers as one instance each way round that Magic wrote them, with the body on the run's middle finger, keeps the bodies' chain in the p-well, and eliminates the rest of the wiring exactly: 168 transistor instances for Magic's 492 fingers, 481 resistors with tc1 and tc2 and 3328 capacitors where Magic's network has 16815 resistors, and `sp` at one point in 2.5 CPU-s against about 15. Nothing of it is committed.
 
 | figure at ss, 1.62 V, 125 C | reduced | Magic's network, same physics | limit |
 |---|---|---|---|
-| worst insertion loss | 1.3830 dB | 1.3916 dB | within 0.05 dB |
-| worst isolation | 22.6747 dB | 22.6650 dB | within 0.05 dB |
-| worst S11 | -11.6529 dB | -11.6490 dB | within 0.05 dB |
+| worst insertion loss | 1.3968 dB | 1.3916 dB | within 0.05 dB |
+| worst isolation | 22.6897 dB | 22.6650 dB | within 0.05 dB |
+| worst S11 | -11.6743 dB | -11.6490 dB | within 0.05 dB |
 | drain-source capacitance of each of the 24 devices | 100.0% of Magic's | | 95% or more |
 
-`make agreement` makes this comparison in CI and fails past either limit (`tools/agreement.tcl`), and `design/sp4t_arms/agreement.sh` makes it at the nine points, where the largest gap is 0.013 dB (`doc/sp4t_sizing.md`). The planted fault `coupling_dropped` leaves the coupling capacitors out of the reduction, and the coupling comparison catches it without a simulation.
+`make agreement` makes this comparison in CI and fails past either limit (`tools/agreement.tcl`), and `design/sp4t_arms/agreement.sh` makes it at the nine points, where the largest gap is 0.027 dB (`doc/sp4t_sizing.md`). The planted fault `coupling_dropped` leaves the coupling capacitors out of the reduction, and the coupling comparison catches it without a simulation.
 
 ## Own checks
 
@@ -310,6 +326,7 @@ The bench holds RFC 2 mV and each throw 1 mV above VSS. With the ports at exactl
 | worst corner | `make worst-corner`, after every `signoff run` (`tclsh tools/worst_corner.tcl VALUES.csv CONFIG.toml`) | a missing or garbled values file, configuration or include, a row that no configuration names, a point missing for a row, a unit that differs; it prints each row's worst value, where it falls and its margin, and a missed row as such |
 | schematic netlist | `make schematic` (`tclsh tools/schematic_netlist.tcl`) | a symbol that xschem did not find, a cell with no subcircuit among the primitives' netlists, a netlist that is not one top cell |
 | reduced netlist | `make reduced` (`design/sp4t_arms/reduce.tcl`) | an input whose first line is not Magic's extraction, a resistor or capacitor value it cannot read, extractions whose devices, terminals or edges disagree, a missing or garbled junction file, and every failure of the honest view's well capacitors below |
+| transient figures | `benches/sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, run by signoff; tests `p1db_*`, `switching_*`, `iip3_*` on made-up switches | a level whose last window is more than 0.05 dB from the window two bias poles earlier, a bias pole not found, a transient that stops short, an edge that never crosses its level in the window, tones whose products do not rise 3:1 within 0.3 or whose fundamentals do not rise 1:1 within 0.1; each gives no figure |
 | agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is under 95% of Magic's; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference that is not Magic's network converted, a missing netlist, a figure missing, printed twice or not a number |
 | honest view | `design/sp4t_arms/honest.tcl`, run by `table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
 
@@ -339,7 +356,7 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout) and `write_gds.tcl` |
 | `xschem/` | the SP4T's schematic and symbols, and the xschemrc that reads the kit's |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
-| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp` |
+| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp` |
 | `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |

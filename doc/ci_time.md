@@ -4,24 +4,23 @@ CI must end within 60 minutes on a two-core machine. We plan its total CPU time 
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit c2311b4 (the switch on its reduced netlist), with no `build/`, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. An ngspice run of our own shared the machine on a third core.
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 13391b8 (the switch's transient rows), with no `build/`, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. A full-form IIP3 run of our own shared the machine on a third core.
 
 | stage | wall | CPU |
 |---|---|---|
 | install (nothing was missing) | under 1 s | under 1 s |
 | `make layout` (34 cells) and its GDS | 1.7 s | 1.7 s |
 | `make schematic` (xschem in batch, the join) | under 1 s | under 1 s |
-| `make reduced`: three rc extractions of the switch, three at a time, and the reduction | 114.4 s | 210.5 s |
-| `tclsh tests/run.tcl` (208 tests) | 77.7 s | 77.6 s |
-| `make ring-check` (27 cells) | 3.4 s | 3.4 s |
+| `make reduced`: three rc extractions of the switch, three at a time, and the reduction | 108.2 s | 199.1 s |
+| `tclsh tests/run.tcl` (231 tests) | 99.4 s | 99.3 s |
+| `make ring-check` (27 cells) | 3.9 s | 3.9 s |
 | `make centroid-check` (4 arrays) | 0.1 s | 0.1 s |
-| `make agreement`: coupling, and sp on both netlists at ss, 1.62 V, 125 C | 27.6 s | 27.6 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex of 28 cells, three benches, 4 faults) | 73.3 s | 131.6 s |
-| `signoff run signoff/sp4t.toml` (drc 32 s, lvs 16 s, pex 14 s, spec 56 s, 5 faults 198 s) | 254.4 s | 478.1 s |
-| worst-corner report | under 1 s | under 1 s |
-| whole `.ci/run` | 553.6 s | 931.5 s |
+| `make agreement`: coupling, and sp on both netlists at ss, 1.62 V, 125 C | 13.8 s | 13.8 s |
+| `signoff run signoff/primitives.toml` (drc, lvs, pex of 28 cells, three benches, 4 faults) | 87.2 s | 155.2 s |
+| `signoff run signoff/sp4t.toml` (drc 37 s, lvs 18 s, pex 15 s, spec 1448 s, 6 faults 397 s) | 1846.2 s | 3494.4 s |
+| whole `.ci/run` | 2161.2 s | 3968.3 s |
 
-The run on two cores took 9.2 minutes and 15.5 CPU minutes, against 29.5 minutes and about 51 CPU minutes at commit 6d7e207, when signoff simulated Magic's network of 16815 resistors. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view), 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout), 1771 s for 6d7e207 (the layout on Magic's network) and 995 s for 723da68 (the tap rings' contact loops, with other runs of ours on the other cores).
+The run on two cores took 36.0 minutes of wall and 66.1 CPU minutes, of which the switch's sign-off is 58.2. At commit c2311b4, before the transient rows, the same run took 553.6 s and 931.5 CPU-s, with 478.1 CPU-s in the switch's sign-off. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view), 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout), 1771 s for 6d7e207 (the layout on Magic's network), 995 s for 723da68 (the tap rings' contact loops, with other runs of ours on the other cores) and 482.7 s for 219874d.
 
 The tests are serial. Most of their time is Magic starting for each batch run and ngspice loading the kit's combined library for each deck. Three of them extract with signoff or run ngspice decks of the switch's arm.
 
@@ -29,29 +28,36 @@ Outside CI, `make random-sets` took 60 to 130 s for 16 sets of each of the first
 
 ## The switch's runs in CI
 
-Every run that `signoff` and our own checks make for the switch, at commit c2311b4. CPU figures of one run were timed alone on one core; the totals are from the clean-clone run above.
+Every run that `signoff` and our own checks make for the switch, at commit 48410d9. CPU figures of one run were timed alone on one core, with `reltol=1e-4` and KLU as `[spice] options` gives them; the totals are from the clean-clone run of 13391b8 above.
 
 | run | count | CPU each | CPU |
 |---|---|---|---|
-| rc extraction for the reduction (`design/sp4t_arms/switch.toml`, three temperatures) | 3 | about 70 s | 210 s with the reduction (6 s) |
-| DRC, LVS, and Magic's extraction that signoff holds the reduced netlist's capacitance to | 1 each | 32, 16 and 14 s of wall | |
-| sp on the reduced netlist (nine points and the stretch row's three corners) | 12 | 5.8 s | 70 s |
-| agreement: sp on the reduced netlist and on Magic's network at ss, 1.62 V, 125 C | 1 each | 5.8 s and 14.2 to 16.4 s | 28 s |
+| rc extraction for the reduction (`design/sp4t_arms/switch.toml`, three temperatures) | 3 | about 65 s | 199 s with the reduction (6 s) |
+| DRC, LVS, and Magic's extraction that signoff holds the reduced netlist's capacitance to | 1 each | 37, 18 and 15 s of wall | |
+| sp on the reduced netlist (nine points and the stretch row's three corners) | 12 | about 2.5 s | 30 s |
+| P1dB staircase, 0, 15 and 17 dBm, at the nine points | 9 | 104 to 164 s | about 20 min |
+| our P1dB target, levels to 23 dBm, ff, 1.98 V, 125 C | 1 | 187 s | 3 min |
+| switching time, both edges | 9 | 60 to 68 s | about 9.5 min |
+| IIP3 short form, three corners | 3 | 163 to 168 s | 8.3 min |
+| agreement: sp on the reduced netlist and on Magic's network at ss, 1.62 V, 125 C | 1 each | 2.5 s and 11 s | 14 s |
 | coupling comparison, and the coupling fault's two runs of it | 3 | under 1 s | 2 s |
-| faults re-running their sp row on the patched copy (width, two port swaps, dB sign) | 36 | 5.8 s | about 3.5 min |
-| width fault's build: layout, schematic, three extractions, reduction | 1 | about 210 s | 3.5 min |
-| switch's share of the whole run | | | 12 min |
+| faults re-running their sp row on the patched copy (width, two port swaps, dB sign) | 36 | 2.5 s | 1.5 min |
+| width and stack faults' builds: layout, schematic, three extractions, reduction | 2 | about 200 s | 6.7 min |
+| stack fault's run of the target row on its copy | 1 | about 190 s | 3 min |
+| switch's share of the whole run (spec 1448 s and faults 397 s of wall on two cores) | | | 58.2 min |
 
-The reduced netlist met the `sp` target of 5 s within 16%: its 492 transistors, each a finger with its own body, cost more than its 820 resistors. One five-level P1dB staircase (0, 15, 17, 19, 21 dBm, 444 ns, 10 ps step, reltol 1e-4, tt, 27 C, `TAU_NS=26.0 design/sp4t_cost/run.sh top NETLIST`) took 831.1 CPU-s on the reduced netlist against 144.8 on the schematic switch and 2037 on Magic's rc arms. That is 5.5 times the 150 CPU-s target: nine runs and the stack fault would take about 2.5 CPU hours. The transient issue has to fix its levels and points from this figure, or run the transients on a netlist with fewer transistors at a measured cost in accuracy (joining the bodies of neighbouring fingers moved |S11| by 0.06 dB, `doc/sp4t_sizing.md`). On the reduced netlist the staircase read a small-signal gain of -1.054 dB and 0.506 dB of compression at 21 dBm, so P1dB lies above 21 dBm at tt, 27 C.
+The spec step's 34 runs took about 2860 CPU-s and the faults' about 600. The switch is therefore 8 minutes over its 50-minute share of the plan below. Dropping the P1dB staircase to six points (the three temperatures at ss and at ff, where both the loss and the compression are worst) would save about 7 CPU minutes; we kept the nine points, because the 15 dBm row is binding at each of them, and spent the modulator's spare instead.
 
-| part of CI | plan | measured at c2311b4 |
+| part of CI | plan | measured at 13391b8 |
 |---|---|---|
-| build, own tests, ring and centroid checks | 8 minutes | 1.4 minutes |
-| primitives sign-off | 5 minutes | 2.2 minutes |
-| switch: reduction, agreement and sign-off | 50 minutes | 12.0 minutes |
+| build, own tests, ring and centroid checks | 8 minutes | 3.5 minutes |
+| agreement and primitives sign-off | 5 minutes | 2.8 minutes |
+| switch: reduction and sign-off | 50 minutes | 58.2 minutes |
 | modulator sign-off | 22 minutes | not built |
 | spare | 5 minutes | |
-| all of CI | 90 minutes | 15.5 minutes |
+| all of CI | 90 minutes | 66.1 minutes |
+
+One five-level P1dB staircase on the reduced netlist of commit c2311b4 (0, 15, 17, 19, 21 dBm, 444 ns, 10 ps step, reltol 1e-4, tt, 27 C, `TAU_NS=26.0 design/sp4t_cost/run.sh top NETLIST`) took 831.1 CPU-s, against 144.8 on the schematic switch and 2037 on Magic's rc arms. Two changes brought a staircase of three levels down to 104 to 164 s: the reduced netlist of 48410d9 takes runs of six fingers as one instance (168 instances in place of 492), and KLU solves it in about half the time of ngspice's own sparse solver with the same figures. The full-form IIP3 (1 MHz spacing, 4 us, tt, 27 C) took 2319 CPU-s and runs outside CI.
 
 ## One transient on the extracted arm
 

@@ -311,48 +311,107 @@ Isolation lost about 3 dB to the routing (24.2 dB on Magic's extraction against 
 
 `signoff/sp4t.toml` simulates our own netlist of the switch (`design/sp4t_arms/reduced.sh`, `make reduced`). It is Magic's rc network of the laid-out switch at the high resistor corner and Magic's maximum wiring capacitance, with the kit junction's small-signal capacitance at ss, 125 C and 1.62 V of reverse bias in place of Magic's island and deep n-well capacitors, reduced by `design/sp4t_arms/reduce.tcl`:
 
-| | Magic's network | reduced |
-|---|---|---|
-| devices | 492 fingers, 80 resistors | the same |
-| wiring resistors | 16815 (typical), 16799 to 16831 (high corner, three temperatures) | 820, each with tc1 and tc2 |
-| capacitors | 2009 | 5396 |
-| wiring capacitance | 4542 fF (typical) | 6595 fF, 2053 fF of it the wells' junctions |
-| `sp` at ss, 1.62 V, 125 C | 19.5 to 20.4 CPU-s on the converted network | 6.5 to 7.9 CPU-s |
+| | Magic's network | reduced at commit c2311b4 | reduced since 48410d9 |
+|---|---|---|---|
+| transistors | 492 fingers | the same 492 | 168 instances of up to three fingers |
+| wiring resistors | 16815 (typical), 16799 to 16831 (high corner, three temperatures) | 820, each with tc1 and tc2 | 481, each with tc1 and tc2 |
+| capacitors | 2009 | 5396 | 3328 |
+| wiring capacitance | 4542 fF (typical) | 6595 fF, 2809 fF of it the wells' junctions (Magic's linear wells: 1613 fF) | the same |
+| `sp` at ss, 1.62 V, 125 C | 14 to 16 CPU-s on the converted network with KLU | 5.8 CPU-s | 2.5 CPU-s with KLU |
+| largest agreement gap over the nine points | | 0.013 dB | 0.027 dB |
 
-Each transistor stays a finger, as Magic extracts it. The fingers of one device share one node on its drain, source and gate nets, every finger keeps its own body node, and the well junctions keep their nodes. Everything else on a net is eliminated exactly, so what is left of the RF and VSS nets is a few resistors among the port and the devices' merged terminals (10 on RFC), each gate net is one resistor to its gate resistor's pin, and each body net keeps its chain of 36 finger nodes (about 113 ohm between neighbours). The resistors' own pins hang on one resistor each. We tried coarser forms first, on Magic's network at ss, 1.62 V, 125 C with the reduced netlist's physics and the biased bench. One node for each device's body (as one instance of 36 fingers would have) moved |S11| by 0.167 dB and isolation by 0.08 dB, and joining only pairs of neighbouring bodies still moved |S11| by 0.061 dB, because the p-well's 113 ohm between fingers sits in series with the junctions of every finger. Joining the fingers on the drain and source nets moved isolation by 0.010 dB and the loss by 0.004 dB, and on the gate nets by 0.001 dB. A star of the VSS net round its pin, which drops the resistance that the grounded throws share, read isolation 1.2 dB high at tt, 27 C in a run before the bench was biased.
+The fingers of one device share one node on its drain, source and gate nets. Up to six neighbouring fingers, found along the chain that their body nodes form in the p-well (about 113 ohm between neighbours), make one run; the run is one instance for each way round that Magic wrote its fingers, with the fingers' mean junction areas and its body on the run's middle finger. Those bodies, the ports and the well junctions' nodes stay, and everything else on a net is eliminated exactly, so what is left of RFC is six resistors among its pin and the four arms' merged drains, each gate net is one resistor to its gate resistor's pin, and each body net is the chain between the runs' bodies and the junctions' nodes. The resistors' own pins hang on one resistor each. A capacitor on an eliminated node moves to the node's neighbours in proportion to their conductance, leaving out neighbours of under 5% of it.
 
-The netlist holds plain numbers, as signoff needs. Each resistor's value at 27 C and its tc1 and tc2 come from three extractions at -40, 27 and 125 C, each with Magic's technology scaled to the kit's high corner and temperature law layer by layer, so at those three temperatures the netlist gives exactly the reduction of that temperature's network. Between them the fit is quadratic, where the kit's law for each layer is quadratic too. Magic numbers the eliminated nodes afresh in each extraction, and resistors' pins too, so each resistor pin is named by its device and pin (`VSS__X12_2`) before the three are matched. The capacitors are placed by the 27 C network. The three netlists' devices, terminals and edges must agree, or the reduction stops.
+We tried coarser and finer forms on Magic's network at ss, 1.62 V, 125 C with the reduced netlist's physics and the biased bench, with scripts that were not kept. One node for each device's body (as one instance of 36 fingers would have) moved |S11| by 0.167 dB and isolation by 0.08 dB, and joining the bodies of neighbouring pairs still moved |S11| by 0.061 dB, because the p-well's 113 ohm between fingers sits in series with the junctions of every finger. With each finger an instance and its own body (commit c2311b4) every gap stayed within 0.014 dB, but a P1dB staircase cost 831 CPU-s. Runs of six with the body on the middle finger cut the transients by about three (with KLU) and stay within 0.027 dB. Joining the fingers on the drain and source nets moved isolation by 0.010 dB and the loss by 0.004 dB, and on the gate nets by 0.001 dB. A star of the VSS net round its pin, which drops the resistance that the grounded throws share, read isolation 1.2 dB high at tt, 27 C in a run before the bench was biased.
+
+The netlist holds plain numbers, as signoff needs. Each resistor's value at 27 C and its tc1 and tc2 come from three extractions at -40, 27 and 125 C, each with Magic's technology scaled to the kit's high corner and temperature law layer by layer, so at those three temperatures the netlist gives exactly the reduction of that temperature's network. Between them the fit is quadratic, where the kit's law for each layer is quadratic too. Magic numbers the eliminated nodes afresh in each extraction, and resistors' pins and deep n-well nodes too, so each resistor pin is named by its device and pin (`VSS__X12_2`) and each deep n-well junction node by the bodies and VSS across its junctions (`NET__j1`) before the three are matched; two nodes with the same junctions stop the reduction. The capacitors are placed by the 27 C network. The three netlists' devices, terminals and edges must agree, or the reduction stops. One node of each net bears the net's name, as in signoff's own extractions, so that a bench probes `xdut.xseries2.n1` on the schematic and on this netlist alike.
 
 Every point carries the slow, hot junction and the high-corner wiring, so the netlist is exact only at ss, 125 C, where every worst figure falls, and pessimistic elsewhere. The capacitance is Magic's maximum corner (the `hrhc` variant of its technology), not a factor: at that corner met1's area term rises from 25.78 to 35.7 aF/um2 and its sidewall term falls from 44 to 37.6 aF/um.
 
 ### Agreement with Magic's network
 
-The reduction is checked against the network it came from, converted with the same physics: Magic's network of the same temperature with the same resistor values, the same capacitors and the same junction capacitors on the same nodes, and the kit's bias resistors as ngspice simulates them. `make agreement` runs the sp bench on both at ss, 1.62 V, 125 C in CI and compares each device's drain-source capacitance with Magic's before any corner factor; `design/sp4t_arms/agreement.sh` runs the same at the nine points. On the sources of commit c2311b4:
+The reduction is checked against the network it came from, converted with the same physics: Magic's network of the same temperature with the same resistor values, the same capacitors and the same junction capacitors on the same nodes, and the kit's bias resistors as ngspice simulates them. `make agreement` runs the sp bench on both at ss, 1.62 V, 125 C in CI and compares each device's drain-source capacitance with Magic's before any corner factor; `design/sp4t_arms/agreement.sh` runs the same at the nine points. On the sources of commit 48410d9:
 
 | point | loss reduced | loss Magic | gap | isolation reduced | isolation Magic | gap | S11 reduced | S11 Magic | gap |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 1.023 | 1.033 | -0.0093 | 24.53 | 24.51 | +0.0128 | -12.44 | -12.44 | +0.0081 |
-| tt, 1.8 V, 27 C | 1.136 | 1.145 | -0.0088 | 23.93 | 23.92 | +0.0120 | -12.29 | -12.29 | +0.0052 |
-| tt, 1.8 V, 125 C | 1.285 | 1.294 | -0.0086 | 23.22 | 23.21 | +0.0090 | -12.01 | -12.00 | -0.0047 |
-| ss, 1.62 V, -40 C | 1.095 | 1.104 | -0.0092 | 24.01 | 24.00 | +0.0132 | -12.15 | -12.16 | +0.0086 |
-| ss, 1.62 V, 27 C | 1.211 | 1.220 | -0.0087 | 23.43 | 23.41 | +0.0124 | -11.98 | -11.99 | +0.0055 |
-| ss, 1.62 V, 125 C | 1.383 | 1.392 | -0.0085 | 22.67 | 22.67 | +0.0096 | -11.65 | -11.65 | -0.0039 |
-| ff, 1.98 V, -40 C | 0.940 | 0.949 | -0.0093 | 25.15 | 25.14 | +0.0124 | -12.77 | -12.78 | +0.0076 |
-| ff, 1.98 V, 27 C | 1.096 | 1.105 | -0.0089 | 24.45 | 24.44 | +0.0111 | -12.60 | -12.60 | +0.0050 |
-| ff, 1.98 V, 125 C | 1.258 | 1.266 | -0.0087 | 23.74 | 23.73 | +0.0075 | -12.33 | -12.33 | -0.0054 |
+| tt, 1.8 V, -40 C | 1.035 | 1.033 | +0.0025 | 24.54 | 24.51 | +0.0253 | -12.45 | -12.44 | -0.0075 |
+| tt, 1.8 V, 27 C | 1.148 | 1.145 | +0.0033 | 23.94 | 23.92 | +0.0250 | -12.30 | -12.29 | -0.0123 |
+| tt, 1.8 V, 125 C | 1.298 | 1.294 | +0.0040 | 23.23 | 23.21 | +0.0229 | -12.03 | -12.00 | -0.0244 |
+| ss, 1.62 V, -40 C | 1.108 | 1.104 | +0.0037 | 24.02 | 24.00 | +0.0266 | -12.17 | -12.16 | -0.0085 |
+| ss, 1.62 V, 27 C | 1.225 | 1.220 | +0.0045 | 23.44 | 23.41 | +0.0263 | -12.00 | -11.99 | -0.0135 |
+| ss, 1.62 V, 125 C | 1.397 | 1.392 | +0.0053 | 22.69 | 22.66 | +0.0247 | -11.67 | -11.65 | -0.0253 |
+| ff, 1.98 V, -40 C | 0.950 | 0.949 | +0.0011 | 25.17 | 25.14 | +0.0239 | -12.79 | -12.78 | -0.0064 |
+| ff, 1.98 V, 27 C | 1.107 | 1.105 | +0.0019 | 24.46 | 24.44 | +0.0229 | -12.61 | -12.60 | -0.0115 |
+| ff, 1.98 V, 125 C | 1.269 | 1.266 | +0.0025 | 23.75 | 23.73 | +0.0202 | -12.35 | -12.33 | -0.0243 |
 
-All in dB. Every gap is within 0.014 dB of the 0.05 dB limit's zero, and the reduced netlist reads about 0.009 dB less loss than Magic's at every point, which is the joined fingers. Each of the 24 devices keeps 100.0% of Magic's drain-source capacitance, 173 fF across each series device and 24 to 25 fF across each shunt device.
+All in dB. Every gap is within 0.027 dB, about half the 0.05 dB limit; the runs of fingers read slightly more loss and isolation than Magic's network, and a little more |S11|. At commit c2311b4, with each finger apart, the largest gap was 0.013 dB and the loss read 0.009 dB low. Each of the 24 devices keeps 100.0% of Magic's drain-source capacitance, 173 fF across each series device and 24 to 25 fF across each shunt device.
 
-Beside the honest run of the previous section, the reduced netlist reads 1.383 against 1.380 dB of loss at ss, 1.62 V, 125 C, and 22.67 against 23.51 dB of isolation and -11.65 against -12.06 dB of |S11|, where the honest view keeps Magic's typical wiring capacitance and the bias resistors follow their temperature law. So signoff's figure is now the honest one or worse at the worst point. The reduced netlist leaves out the junctions' dependence on the RF swing and the bias resistors' temperature law.
+Beside the honest run of the previous section, the reduced netlist reads 1.397 against 1.380 dB of loss at ss, 1.62 V, 125 C, and 22.69 against 23.51 dB of isolation and -11.67 against -12.06 dB of |S11|, where the honest view keeps Magic's typical wiring capacitance and the bias resistors follow their temperature law. So signoff's figure is the honest one or worse at the worst point. The reduced netlist leaves out the junctions' dependence on the RF swing and the bias resistors' temperature law.
 
 ### Rounding at zero drain-source voltage
 
 While the reduction was being checked, the sp figures of both netlists moved by up to 0.007 dB of loss, 0.05 dB of isolation and 0.03 dB of |S11| when any group of resistors was scaled by 1.0001, and not at all when the same netlist was run again. The cause is the kit's nfet_01v8 at exactly zero drain-source voltage, where every device of the bench sat: it takes its source from the sign of a rounding residue near 1e-21 V, and the drain admittance of an off finger at 2 GHz is 12% larger one way than the other (`-1.656e-4` against `-1.463e-4` S imaginary at ss, 125 C). The schematic, whose devices see no residue, did not move. The sp bench now holds RFC 2 mV and each throw 1 mV above VSS, so every device has a definite sign, and with it the figures moved by under 0.0001 dB on the same perturbations. The figures that signoff judged on Magic's network before this change carry that rounding, a few hundredths of a dB.
 
+## Transient rows
+
+The three transient benches run on the reduced netlist at every point that signoff gives them, throw 1 selected, with signoff's reltol 1e-4 and KLU.
+
+`benches/sp4t_p1db.sp` measures the bias poles first, where it runs: an AC current into each floating node of an off and an on series arm and an off shunt arm (gates, bodies and the first middle node, all of which a stack of two has too), and the frequency where each node's impedance has fallen 3 dB. The largest gives the time constant. It then runs one staircase at 1.9 GHz with a 10 ps step: the first level, 0 dBm of available power, lasts two time constants and a window of five cycles, and every later level three time constants and the window, each with two cycles more. The gain of each level is 20 log(2 |V(RF1, f0)| / A) from ngspice `fourier` over its last five whole cycles, which end a cycle before the level does, and the level counts only where that gain lies within 0.05 dB of the same window two time constants earlier. P1dB is interpolated where the gain first falls 1 dB below the first level's, or the top level is printed as a lower bound. A level that does not settle, a pole that is not found or a transient that stops short leaves the figure out. Holding later levels for two time constants only, the step from 0 to 17 dBm drifted by 0.099 dB at ff, 1.98 V, 125 C, so they hold three. A window that ended on the next level's step once read 143 dB, from the cubic interpolation of ngspice's fourier grid across the tiny steps round the step of the source, so the windows stop a cycle short.
+
+`benches/sp4t_switching.sp` drives a 0 dBm carrier at 925 MHz and steps the controls from throw 2 to throw 1 and back, each transient from the operating point of the state it leaves, with a 100 ps edge 10 ns after the carrier starts and 100 ns after it. RF1's amplitude in each whole cycle comes from a single-bin DFT on a grid of 40 points a cycle filled by cubic interpolation; the on-state amplitude is the mean of the last four cycles before the turn-off edge. The time runs from the edge's middle to where that amplitude crosses 90% (on) or 10% (off), interpolated between cycles, and the slower edge is the figure.
+
+`benches/sp4t_iip3.sp` drives two tones at 1.88 and 1.90 GHz, both whole harmonics of 20 MHz with their products at 1.86 and 1.92 GHz, so one 50 ns window holds each exactly. It steps from 3 to 9 dBm a tone, settling 50 ns before each window, and the intercept is P + (P_tone - P_product) / 2 at the upper level, where the tones rise 1:1 within 0.1 and the products 3:1 within 0.3. At 6 and 12 dBm (18 dBm at the peaks of the envelope) the products rose 6:1 at tt, 27 C, as the floating bodies and gates began to move, and at 0 dBm they sank into the simulation's floor near -90 dBc. 50 and 150 ns of settling gave the same intercept within 0.01 dB.
+
+From `signoff run signoff/sp4t.toml` at commit 48410d9:
+
+| point | bias pole | gain at 0, 15, 17 dBm | P1dB | switching on, off | IIP3 |
+|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 24.4 ns | -0.953, -0.959, -0.989 dB | above 17 dBm | 21.8, 21.7 ns | |
+| tt, 1.8 V, 27 C | 24.6 ns | -1.063, -1.073, -1.132 dB | above 17 dBm | 23.5, 23.5 ns | 46.0 dBm |
+| tt, 1.8 V, 125 C | 25.4 ns | -1.199, -1.225, -1.298 dB | above 17 dBm | 25.7, 26.0 ns | |
+| ss, 1.62 V, -40 C | 30.3 ns | -1.021, -1.028, -1.043 dB | above 17 dBm | 21.9, 21.2 ns | |
+| ss, 1.62 V, 27 C | 30.5 ns | -1.133, -1.143, -1.175 dB | above 17 dBm | 23.6, 23.0 ns | |
+| ss, 1.62 V, 125 C | 30.9 ns | -1.289, -1.305, -1.344 dB | above 17 dBm | 25.8, 25.6 ns | 43.0 dBm |
+| ff, 1.98 V, -40 C | 20.5 ns | -0.874, -0.879, -0.927 dB | above 17 dBm | 21.4, 21.3 ns | 48.1 dBm |
+| ff, 1.98 V, 27 C | 20.4 ns | -1.027, -1.043, -1.126 dB | above 17 dBm | 22.5, 22.7 ns | |
+| ff, 1.98 V, 125 C | 20.4 ns | -1.180, -1.225, -1.334 dB | above 17 dBm | 24.5, 24.9 ns | |
+
+Every level settled within 0.026 dB. The small-signal gain at 1.9 GHz is the sp bench's loss at that frequency: on the schematic at tt, 27 C, -0.49524 against 0.49500 dB (test `p1db_gain_is_insertion_loss`).
+
+### Our P1dB target and the stack fault
+
+A stack of two still meets the 15 dBm row, so the fault `stack_two` is judged by our own row `p1db_target`: at least 20.5 dBm at ff, 1.98 V, 125 C, from levels of 0, 17, 19, 21 and 23 dBm. Full staircases on the reduced netlists of both, with scripts that were not kept, put the three-stack at 22.93 dBm at tt, 27 C, 22.14 dBm at ff, 125 C and above 23 dBm at ss, 125 C (0.83 dB at 23 dBm), and the two-stack at 20.03, 19.27 and 20.90 dBm; both compress first at ff, 125 C. signoff's own runs at commit 48410d9 read 22.14 dBm for the switch and 19.27 dBm for the copy with stacks of two, so the row sits 1.6 dB under the switch and 1.2 dB over the fault. The two-stack layout needed one change to the switch's drawing: with an even stack the shunt arm's drain bus does not line up with the series arm's source bus, so met4 now spans both where they differ in height (the three-stack `sp4t.mag` came out identical). The two-stack switch is clean in LVS but fails met5.2 in DRC, which the fault does not run; the switch itself is only drawn with stacks of three.
+
+### The junction
+
+The reduced netlist carries the junction's capacitance, not its non-linearity. `design/sp4t_arms/junction_p1db.sh` runs the same P1dB bench on the honest view of the laid-out switch, with the kit's diodes on every island node and deep n-well and the bias resistors' temperature law, at the nine points (4559 CPU-s, four at a time):
+
+| point | bias pole | small-signal gain | gain at 17 dBm | P1dB |
+|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 27.0 ns | -0.773 dB | -0.799 dB | above 17 dBm |
+| tt, 1.8 V, 27 C | 23.4 ns | -0.903 dB | -0.957 dB | above 17 dBm |
+| tt, 1.8 V, 125 C | 18.9 ns | -1.063 dB | -1.147 dB | above 17 dBm |
+| ss, 1.62 V, -40 C | 34.8 ns | -0.970 dB | -0.996 dB | above 17 dBm |
+| ss, 1.62 V, 27 C | 29.9 ns | -1.101 dB | -1.148 dB | above 17 dBm |
+| ss, 1.62 V, 125 C | 23.5 ns | -1.284 dB | -1.344 dB | above 17 dBm |
+| ff, 1.98 V, -40 C | 22.8 ns | -0.608 dB | -0.630 dB | above 17 dBm |
+| ff, 1.98 V, 27 C | 19.5 ns | -0.772 dB | -0.829 dB | above 17 dBm |
+| ff, 1.98 V, 125 C | 15.4 ns | -0.947 dB | -1.062 dB | above 17 dBm |
+
+With levels to 23 dBm (`LEVELS="levels=5 dbm1=17 dbm2=19 dbm3=21 dbm4=23"`), the honest view compressed 1 dB at 22.32 dBm at ff, 125 C, against 22.14 dBm on the reduced netlist, and 0.82 dB at 23 dBm at ss, 125 C, against 0.83 dB. Its run at tt, 27 C stopped at 275 ns ("tran simulation(s) aborted") and gives no figure. So the junction costs no P1dB measurable here on this drawing, and no `honest:p1db` row stands. The honest bias poles are largest when cold (34.8 ns at ss, -40 C), because the bias resistors follow their temperature law there; the reduced netlist, which ngspice simulates without that law, puts the largest at 125 C (30.9 ns), so signoff's guard at -40 C looks back about 15% less far than the honest one would.
+
+### Second methods
+
+- Small-signal gain: the sp bench's loss at 1.9 GHz, within 0.0002 dB (above).
+- Switching time: by hand, the on arm's gate charges through its 25 kohm with the pole that the P1dB bench measures at its node (26.6 ns at ss, 125 C), and throw 1 passes 90% of its on-state amplitude at 925 MHz with its gate near 0.92 V of 1.62 V (an AC sweep of the gate on the reduced netlist), so 26.6 ln(1.62 / 0.70) = 22.3 ns against 25.8 ns simulated. Turning off, 10% is reached near 0.49 V, 31.8 ns by the same hand rule against 25.6 ns, because throw 2's turning on pulls RF1 down too.
+- IIP3: the usual rule of P1dB + 9.6 dB does not hold for this switch: it would give about 32 dBm at ff, 125 C, where the two tones give 43 to 48 dBm. The switch barely bends at small signals; it compresses when the floating bodies and gates move, as the products' 6:1 rise at 12 dBm a tone shows. The full form outside CI put the tones 1 MHz apart, at 1.899 and 1.900 GHz, at 3 and 9 dBm a tone, on a copy of the bench with that spacing, on the reduced netlist at tt, 1.8 V, 27 C (2319 CPU-s, 4 us of simulated time): the fundamentals rose 0.999 dB a dB but the products 3.74 dB a dB, outside the bench's 3 +/- 0.3, so the bench gives no figure there. The intercepts that each level would give are 44.5 dBm (3 dBm) and 42.3 dBm (9 dBm), against 46.0 dBm from the short form at 20 MHz at the same point. We read this as the floating gates and bodies, whose bias poles lie near 6 MHz, following the 1 MHz beat of the two tones and not the 20 MHz one; we did not run a spacing between them to show it. Both forms lie far above the 24 dBm stretch row, but the short form's figure is an upper estimate for tones closer than the bias poles. Only two levels were run; the plan's full form with more levels was not.
+
 ## Open points
 
 - The arms' honest figure meets 1.30 dB by 0.01 dB, and the switch's routing took 0.077 dB of its 0.10 dB.
 - The routing costs about 3 dB of isolation, most of it in the VSS wiring that the shunt arms return through; not yet mended.
+- The P1dB row is met by a lower bound of 17 dBm at every point; the 1 dB point itself is known only where the target row and the full staircases measured it.
+- The switch is drawn only with stacks of three; a stack of two is clean in LVS and not in DRC.
 - The sizing program leaves out the p-well's resistance and the bias resistors' temperature law, and reads 0.04 dB optimistic on the kept drawing. Its wiring column is the earlier drawing's, 1.5% above the kept one.
 - The honest view keeps Magic's wiring capacitance at typical values at every corner. The substrate is one ideal node in every netlist here, so its resistance is in none of them.
 - Magic's island capacitance runs 4 to 21% above its 0.12 fF/um2 of drawn area (more on the small shunt islands). We did not trace the extra, which is replaced by the kit's junction in the honest view.
