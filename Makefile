@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIME = /usr/bin/time -f "time: $@ wall %e s, cpu %U+%S s"
-CONFIGS = signoff/primitives.toml signoff/sp4t.toml
+CONFIGS = signoff/primitives.toml signoff/sp4t.toml signoff/dsm.toml
 # xschem in batch; a HOME of its own, because xschem can exit without a netlist where HOME
 # has no .xschem
 XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -17,7 +17,7 @@ layout:
 	rm -rf build/mag build/gds build/netlist
 	mkdir -p build
 	$(TIME) $(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
-	$(MAGIC) layout/blocks/write_gds.tcl sp4t < /dev/null >> build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
+	$(MAGIC) layout/blocks/write_gds.tcl sp4t dsm_ota < /dev/null >> build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep "^build:\|^time:" build/layout.out
 
 # one cell with chosen parameters: make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"
@@ -26,13 +26,17 @@ cell:
 	$(MAGIC) layout/cell.tcl $(ARGS) < /dev/null > build/cell.out 2>&1; \
 		status=$$?; grep -a "^cell:" build/cell.out; exit $$status
 
-# the SP4T's schematic netlist: xschem's export with the arm subcircuits that layout emits
+# the blocks' schematic netlists: xschem's export with the subcircuits that layout emits
+SCHEMATICS = sp4t dsm_ota
 schematic: layout
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem
-	$(XSCHEM) -l build/xschem/sp4t.log -o build/xschem --netlist_filename sp4t.spice xschem/sp4t.sch \
-		> build/xschem/sp4t.out 2>&1 || { cat build/xschem/sp4t.out build/xschem/sp4t.log; exit 1; }
-	tclsh tools/schematic_netlist.tcl build/xschem/sp4t.spice build/netlist build/netlist/sp4t.spice
+	@for cell in $(SCHEMATICS); do \
+		echo "schematic: $$cell"; \
+		$(XSCHEM) -l build/xschem/$$cell.log -o build/xschem --netlist_filename $$cell.spice xschem/$$cell.sch \
+			> build/xschem/$$cell.out 2>&1 || { cat build/xschem/$$cell.out build/xschem/$$cell.log; exit 1; }; \
+		tclsh tools/schematic_netlist.tcl build/xschem/$$cell.spice build/netlist build/netlist/$$cell.spice || exit 1; \
+	done
 
 # a picture of the switch's layout, build/sp4t.png
 picture: layout
@@ -72,6 +76,7 @@ signoff: layout schematic reduced
 worst-corner:
 	tclsh tools/worst_corner.tcl build/signoff/sp4t/spec/values.csv signoff/sp4t.toml
 	tclsh tools/worst_corner.tcl build/signoff/primitives/spec/values.csv signoff/primitives.toml
+	tclsh tools/worst_corner.tcl build/signoff/dsm/spec/values.csv signoff/dsm.toml
 
 tests: layout schematic reduced
 	$(TIME) tclsh tests/run.tcl

@@ -101,12 +101,17 @@ not covered here.
        at the slow, cold crossing.
      - medium
      - Every switch is sized at ss, -40 C, 1.62 V.
-     - Comes with the modulator (step 6) and ``doc/crossings.md`` (step 7).
+     - The OTA at ss, -40 C, 1.62 V (``signoff sim signoff/dsm.toml ota --corner ss --at
+       temp=-40``): 65.89 dB and 9.96 ns, faster than at ss, 125 C (``doc/dsm.md``). The switches
+       come with the loop, and ``doc/crossings.md`` with step 7.
    * - R10
      - With integrator gains of 0.5 the first integrator swings to within 0.19 V of a 1.62 V supply.
      - medium
      - Gains of 0.25 and 0.5/0.25; swings 0.64 to 1.16 V and 0.72 to 1.08 V.
-     - Comes with the sndr bench (step 6), which prints each integrator's peak.
+     - ``design/dsm_sizing.tcl`` runs the ideal loop: 0.626 to 1.174 V and 0.689 to 1.111 V at
+       -6 dBFS, the second 8 to 17% over the plan's. The OTA's output keeps 50 dB of gain from
+       0.212 to 1.394 V at ss, 1.62 V, 125 C. The sndr bench, which prints each integrator's peak,
+       comes with the loop.
    * - R11
      - With 32 fF an off arm and under 2 ohm of wiring, a hand check passes a factor of 2 in
        insertion loss.
@@ -125,7 +130,10 @@ not covered here.
      - kT/C 10 dB under quantisation noise asks for 13 pF and a 100 MHz OTA.
      - low
      - Capacitors sized from the 66 dB row: 1 pF sampling.
-     - Comes with the OTA bench and the sndr run (step 6).
+     - ``design/dsm_sizing.tcl``: kT/C of 1 pF is 84.94 dB under a -6 dBFS sine at 27 C and
+       83.71 dB at 125 C (the plan's 83.7 dB is the hot figure), tested against 2kT/C by hand. The
+       OTA bench prints the unity-gain frequency and output range at every corner (104.6 MHz and
+       0.212 to 1.394 V at ss). The sndr run comes with the loop.
    * - R13
      - Claim: a negative ``s11_db`` meets its negative max only by being negative, so it fails.
      - medium
@@ -372,6 +380,15 @@ not covered here.
        beside the reduced netlist. The coupling is compared within that extraction, before any
        factor. The honest view stays outside CI.
      - ``make agreement`` and ``design/sp4t_arms/agreement.sh`` (R14).
+   * - R26
+     - A binding row whose bench holds a cell without a layout fails with "has no layout yet", so
+       the modulator's rows could not pass on a schematic top.
+     - high
+     - The OTA is drawn whole from the primitives and listed with its layout and schematic in
+       ``signoff/dsm.toml``; its bench holds only drawn cells (``dsm_ota`` and
+       ``dsm_int1_caps``). The loop lives in its testbench later.
+     - ``signoff run signoff/dsm.toml``: both OTA rows met at the three corners on the extracted
+       cells, DRC and LVS clean; the preamp comes with the comparator's issue.
    * - R27
      - A stack fault that remakes layout, extraction and reduction but not the schematic meets a
        three-device schematic, so signoff refuses the two-device netlist and the row errors, which
@@ -386,9 +403,11 @@ not covered here.
        extraction for the reduction and the coupling fault.
      - high
      - CI is planned to 90 CPU minutes and every run for the switch is counted in one table.
-     - ``doc/ci_time.md`` (The switch's runs in CI): the clean-clone run at commit c2311b4 took
-       15.5 CPU minutes and 9.2 minutes of wall on two cores, the switch 12 of those minutes. The
-       P1dB staircase is over its target (R22).
+     - ``doc/ci_time.md`` (The switch's runs in CI): the clean-clone run at commit 13391b8, with
+       the transient rows, took 66.1 CPU minutes and 36.0 minutes of wall on two cores, the switch
+       58.2 of those minutes, 8 over its share. The OTA's 100-period integrator transient is timed
+       there (77.4 CPU-s at tt on the extracted cells), and the SNDR record is left to the loop's
+       issue.
    * - S12
      - Magic extracts the p-well to deep n-well junction as 0.12 fF/um2 of area and the deep
        n-well to substrate likewise, with no sidewall and no bias. At 1.62 V reverse, ss,
@@ -586,3 +605,35 @@ not covered here.
      - Written down, not changed: the short form's intercept is an upper estimate for tones closer
        than the bias poles (near 6 MHz), and both lie far above the 24 dBm stretch row.
      - ``doc/sp4t_sizing.md`` (Second methods).
+   * - S33
+     - The OTA's first sizing (sink 1:20, second stage of 24 fingers, a 15.6 um Miller unit)
+       settled in 17.44 ns on the falling step at ss, 1.62 V, 125 C on its extraction, over the 17 ns
+       row, with the gain row met by 15.6 dB.
+     - high
+     - A second pole too near the first. More second-stage current (1:24, 29 fingers) and a larger
+       Miller unit (17 um) moved it up; a smaller Miller capacitor or more tail current made the
+       settling worse.
+     - ``signoff run signoff/dsm.toml``: 12.18 ns at ss, 125 C, 54.4 degrees of phase margin on
+       the phase-2 load (``doc/dsm.md``).
+   * - S34
+     - The OTA bench's open-loop servo of 1e9 H and 1e9 F sits in the same deck as the settling
+       transient, and under ngspice's default solver it stopped that transient at its first step.
+     - medium
+     - The transients set the servo to 1 H and 1 F; the gain runs keep 1e9.
+     - Test ``dsm_ota_trial_cell`` and the stopped-transient case of the OTA tests.
+   * - S35
+     - On signoff's extraction of the drawn OTA, one transistor a finger, a 100-period transient of
+       the first integrator took 77.4 CPU-s at tt against 16.6 on the schematic cells, so the plan's
+       SNDR record of 4096 periods after 256, with two OTAs, would take about 100 CPU minutes a
+       corner.
+     - high
+     - Written down for the loop's issue, which must shorten the record, join the fingers in the
+       netlist it simulates, or both, before it fixes the SNDR bench.
+     - ``doc/ci_time.md`` and ``doc/dsm.md`` (Cost).
+   * - S36
+     - The second integrator's feedback factor is 0.54 against the first's 0.79, so its OTA settles
+       more slowly (13.4 against 9.3 ns by the single-pole estimate), and the settling row names
+       only the first.
+     - medium
+     - Written down; the loop's bench will show it.
+     - ``design/dsm_sizing.tcl`` prints both.

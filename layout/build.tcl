@@ -1,4 +1,5 @@
-# Batch build of every named parameter set and of the SP4T's arms, and the list of cells that hold a ring:
+# Batch build of every named parameter set, the SP4T and its arms, the modulator's OTA and arrays,
+# and the list of cells that hold a ring:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 
 source [file join [file dirname [info script]] pontoon.tcl]
@@ -28,6 +29,20 @@ if {[catch {pontoon::sp4t_build} message]} {
     }
     puts "build: $message"
     lappend ringed build/mag/$message.mag
+}
+
+# the modulator's OTA and arrays
+source [file join [file dirname [info script]] blocks dsm.tcl]
+if {[catch {pontoon::dsm_build} message]} {
+    puts stderr "build: dsm: $message"
+    set status 1
+} else {
+    foreach cell $pontoon::dsm_cells {
+        puts "build: $cell"
+    }
+    foreach cell $message {
+        lappend ringed build/mag/$cell.mag
+    }
 }
 
 set handle [open build/ring_cells w]

@@ -72,7 +72,13 @@ namespace eval pontoon {
         capm.2b       1.2
         capm.3        0.14
         capm.4        0.14
+        via3.1        0.2
         via3.4        0.06
+        via3.5        0.09
+        met3.1        0.3
+        met3.6        0.24
+        met4.1        0.3
+        met4.2        0.3
         met4.3        0.065
     }
 

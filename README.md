@@ -2,7 +2,7 @@
 
 pontoon-cells is a library of parameterised layout primitives for the SKY130 1.8 V devices, written as Magic Tcl procs. One call of a primitive draws a cell and writes its SPICE subcircuit from the same parameters, so LVS compares two descriptions that were made apart. The library is proved by two receiver blocks drawn from it: an SP4T receive switch (925 to 2170 MHz) and a second-order switched-capacitor delta-sigma modulator.
 
-All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The SP4T switch is drawn from them, clean in DRC and LVS, and meets every row of its specification (insertion loss, isolation, return loss, P1dB, switching time and area) on our own reduced netlist of its layout; the modulator follows. What is still open is listed, one item a row, in `signoff/pending`.
+All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The SP4T switch is drawn from them, clean in DRC and LVS, and meets every row of its specification (insertion loss, isolation, return loss, P1dB, switching time and area) on our own reduced netlist of its layout. The modulator's integrator OTA and capacitor arrays are drawn from them too and meet the OTA's gain and settling rows; its loop is not built yet. What is still open is listed, one item a row, in `signoff/pending`.
 
 ## Commands
 
@@ -15,7 +15,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
-| `make schematic` | the SP4T's schematic netlist, `build/netlist/sp4t.spice` |
+| `make schematic` | the blocks' schematic netlists, `build/netlist/sp4t.spice` and `build/netlist/dsm_ota.spice` |
 | `make reduced` | the SP4T's reduced netlist, `build/netlist/sp4t_reduced.spice`, from three rc extractions (about 2 minutes) |
 | `make agreement` | the reduced netlist against Magic's network: each device's coupling, and the sp bench at ss, 1.62 V, 125 C |
 | `make picture` | a PNG of the SP4T's layout, `build/sp4t.png` |
@@ -317,6 +317,44 @@ P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/s
 
 `make agreement` makes this comparison in CI and fails past either limit (`tools/agreement.tcl`), and `design/sp4t_arms/agreement.sh` makes it at the nine points, where the largest gap is 0.027 dB (`doc/sp4t_sizing.md`). The planted fault `coupling_dropped` leaves the coupling capacitors out of the reduction, and the coupling comparison catches it without a simulation.
 
+## Delta-sigma modulator
+
+The modulator is a second-order, single-bit, discrete-time switched-capacitor loop for the 200 kHz GSM channel: 26 MHz clock, OSR 130, VCM 0.9 V, references 0.9 V plus and minus 0.4 V, integrator gains 0.25 (input and feedback) and 0.5 and 0.25. This release draws its integrator OTA, `dsm_ota`, and both integrators' capacitor arrays, `dsm_int1_caps` and `dsm_int2_caps`, and signs the OTA off for its gain and settling rows in `signoff/dsm.toml`. The loop, its comparator and its SNDR bench are not built yet, so the integrators' swing row stands in `signoff/pending`. The hand analysis, the sizes and every figure below are in `doc/dsm.md`.
+
+### Integrator OTA
+
+A two-stage Miller OTA, single-ended, with an NMOS input pair (`matched_pair`), a PMOS mirror load and NMOS tail and sink mirrors (`current_mirror`), a PMOS second stage of 29 x 4/0.3 um that `layout/blocks/dsm.tcl` draws as one row of its own, and a 0.59 pF Miller capacitor (`mim_array`, one 17 um unit). It is 100.0 x 77.5 um inside its p-tap guard ring, and draws about 0.6 mA from VDD with its 40 uA of bias. `xschem/dsm_ota.sch` and its symbol hold the same cells.
+
+| pin | use |
+|---|---|
+| INP | non-inverting input, at VCM in the integrator |
+| INN | inverting input, the integrator's summing node |
+| OUT | output |
+| IBIAS | bias input, sinks 40 uA from a reference (the two mirrors' diodes share it) |
+| VDD | 1.8 V supply |
+| VSS | ground, guard ring and substrate |
+
+Results of `signoff run signoff/dsm.toml` at the commit that added the OTA, on signoff's extraction of the drawn cells, with the schematic's figure beside each (`signoff sim signoff/dsm.toml ota --corner CORNER --schematic`):
+
+| corner | DC gain, extracted | schematic | settling to 0.1%, extracted | schematic | output range (gain above 50 dB), extracted |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 68.33 dB | 68.33 dB | 11.99 ns | 9.59 ns | 0.160 to 1.611 V |
+| ss, 1.62 V, 125 C | 65.59 dB | 65.59 dB | 12.18 ns | 10.04 ns | 0.212 to 1.394 V |
+| ff, 1.98 V, -40 C | 69.55 dB | 69.55 dB | 9.94 ns | 8.24 ns | 0.129 to 1.814 V |
+| ss, 1.62 V, -40 C (outside CI) | 65.89 dB | | 9.96 ns | | 0.147 to 1.433 V |
+| row | at least 50 dB | | at most 17 ns | | covers 0.63 to 1.17 V, the first integrator's swing |
+
+The bench also prints the unity-gain frequency and phase margin with 1.1 pF on OUT, the first integrator's phase-2 load at ss, which no row judges: 140.1 MHz and 50.2 degrees at tt, 104.6 MHz and 54.4 degrees at ss, 178.2 MHz and 46.8 degrees at ff. `benches/dsm_ota.sp` measures the gain at 10 Hz with a DC servo round the OTA, the output range by moving the servo's DC point until that gain falls to 50 dB, and the settling with the extracted first array round the OTA (Ci1 from OUT to INN, Cs1 from INN to a source that steps 0.8 V each way, so OUT moves 0.2 V), from the edge's 50% point, the slower of the two steps. The extracted figures include the wiring's capacitance as Magic extracts it, typical at every corner, and the MiM capacitors at each corner's capacitor corner, but not the wiring's resistance, because signoff extracts the OTA with "c"; the longest line, OUT's met3 of about 75 um, is some 7 ohm. The hand gain from the operating point is within 0.5 dB of the bench at every corner, and a single pole at the OTA's measured unity-gain frequency predicts 13.4 ns of settling at ss, 125 C against 12.18 ns.
+
+### Capacitor arrays
+
+| array | groups of 11 um units (about 0.25 pF) | size |
+|---|---|---|
+| `dsm_int1_caps` | S 4 (Cs1, 1 pF), I 16 (Ci1, 4 pF) | 90.3 x 101.6 um |
+| `dsm_int2_caps` | S 2 (Cs2), D 1 (Cd2), I 4 (Ci2) | 66.9 x 90.6 um |
+
+Both are signed off for DRC and LVS in `signoff/dsm.toml`. The first array is the settling bench's load. No bench measures the second yet.
+
 ## Own checks
 
 | check | command | fails on |
@@ -328,6 +366,8 @@ P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/s
 | reduced netlist | `make reduced` (`design/sp4t_arms/reduce.tcl`) | an input whose first line is not Magic's extraction, a resistor or capacitor value it cannot read, extractions whose devices, terminals or edges disagree, a missing or garbled junction file, and every failure of the honest view's well capacitors below |
 | transient figures | `benches/sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, run by signoff; tests `p1db_*`, `switching_*`, `iip3_*` on made-up switches | a level whose last window is more than 0.05 dB from the window two bias poles earlier, a bias pole not found, a transient that stops short, an edge that never crosses its level in the window, tones whose products do not rise 3:1 within 0.3 or whose fundamentals do not rise 1:1 within 0.1; each gives no figure |
 | agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is under 95% of Magic's; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference that is not Magic's network converted, a missing netlist, a figure missing, printed twice or not a number |
+| OTA figures | `benches/dsm_ota.sp`, run by signoff; tests `dsm_ota_*` on made-up OTAs | a settling step that is off its 0.2 V by more than 20%, an output still moving in the window's last 10 ns, a transient that stops short, a gain that never falls to 50 dB within the sweep on a side; each gives no figure |
+| modulator hand analysis | `tclsh design/dsm_sizing.tcl ?-op FILE?`; tests `dsm_sizing_*` | settling over 17 ns, a swing over 0.40 V or a hand gain under 50 dB (exit 1); a missing, garbled or incomplete operating-point file (exit 2) |
 | honest view | `design/sp4t_arms/honest.tcl`, run by `table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
 
 A ring with one side missing passes DRC and LVS, because the device inside keeps its body through the other sides, so the ring check is the only check that sees it (planted fault `ring_segment_deleted`).
@@ -340,7 +380,7 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | netgen | LVS (through signoff) |
 | KLayout with the kit's DRC deck | DRC (through signoff) |
 | ngspice 45 | benches and the resistor test |
-| xschem 3.4 | the SP4T's schematic and symbol; `make schematic` netlists it in batch |
+| xschem 3.4 | the SP4T's and the OTA's schematics and symbols; `make schematic` netlists them in batch |
 | tclsh 8.6 | the test runner and the own checks |
 | tcllib | JSON reading in `tools/random_sets.tcl` (not used by CI) |
 | SKY130 kit (`sky130A` under `$PDK_ROOT`) | rules, models, Magic technology |
@@ -353,10 +393,10 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 |---|---|
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
 | `layout/check/` | the ring check and the centroid check |
-| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout) and `write_gds.tcl` |
-| `xschem/` | the SP4T's schematic and symbols, and the xschemrc that reads the kit's |
+| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout), `dsm.tcl` (the modulator's OTA, its second-stage device row and the integrators' arrays) and `write_gds.tcl` |
+| `xschem/` | the SP4T's and the OTA's schematics and symbols, and the xschemrc that reads the kit's |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
-| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp` |
-| `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model |
+| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, `dsm_ota.sp` |
+| `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model, the modulator's hand analysis (`dsm_sizing.tcl`) and the OTA's hand gain and integrator timing (`dsm_ota/`) |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |

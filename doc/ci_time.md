@@ -53,11 +53,25 @@ The spec step's 34 runs took about 2860 CPU-s and the faults' about 600. The swi
 | build, own tests, ring and centroid checks | 8 minutes | 3.5 minutes |
 | agreement and primitives sign-off | 5 minutes | 2.8 minutes |
 | switch: reduction and sign-off | 50 minutes | 58.2 minutes |
-| modulator sign-off | 22 minutes | not built |
+| modulator sign-off | 22 minutes | about 3.5 minutes (OTA only), not yet run in a clean clone |
 | spare | 5 minutes | |
 | all of CI | 90 minutes | 66.1 minutes |
 
 One five-level P1dB staircase on the reduced netlist of commit c2311b4 (0, 15, 17, 19, 21 dBm, 444 ns, 10 ps step, reltol 1e-4, tt, 27 C, `TAU_NS=26.0 design/sp4t_cost/run.sh top NETLIST`) took 831.1 CPU-s, against 144.8 on the schematic switch and 2037 on Magic's rc arms. Two changes brought a staircase of three levels down to 104 to 164 s: the reduced netlist of 48410d9 takes runs of six fingers as one instance (168 instances in place of 492), and KLU solves it in about half the time of ngspice's own sparse solver with the same figures. The full-form IIP3 (1 MHz spacing, 4 us, tt, 27 C) took 2319 CPU-s and runs outside CI.
+
+## The modulator's runs
+
+`signoff run signoff/dsm.toml` with the integrator OTA: DRC, LVS and the "c" extraction of three cells in about 16 s, and one run of `benches/dsm_ota.sp` at each corner, which took 59, 48 and 76 CPU-s at tt, ss and ff timed alone on one core (the settling transient each way, the gain, the unity-gain sweep and the output-range sweep of up to 180 one-point AC runs). The whole run took 87 s of wall and 3.6 CPU minutes on the eight-core machine.
+
+The loop's SNDR bench is planned from one 100-period transient of the first integrator, `design/dsm_ota/integrator.sh CORNER NETLIST...` (the OTA, the first array, kit-device switches, ideal clocks and comparator, 50 ps maximum step, one thread):
+
+| netlist | corner | CPU for 100 periods |
+|---|---|---|
+| schematic cells (`build/netlist/dsm_ota.spice`, `dsm_int1_caps.spice`) | tt, 1.8 V, 27 C | 16.6 s |
+| signoff's extraction of the drawn cells (`signoff extract`) | tt, 1.8 V, 27 C | 77.4 s |
+| the same | ss, 1.62 V, 125 C | 62.9 s |
+
+Magic's extraction writes one transistor a finger, 4.7 times the schematic's cost. At 0.7 CPU-s a period for one integrator, the plan's record of 4096 periods after 256 with two OTAs would take about 100 CPU minutes a corner, against the modulator's 22-minute share for everything, so the loop's issue has to cut the record or the netlist's cost first (design review S35).
 
 ## One transient on the extracted arm
 

@@ -1,0 +1,99 @@
+# Delta-sigma modulator
+
+The modulator is a second-order, single-bit, discrete-time switched-capacitor loop (Boser-Wooley, both integrators delaying) for the 200 kHz GSM channel. It is single-ended, clocked at 26 MHz with an oversampling ratio of 130, and works round VCM = 0.9 V with references of 0.9 V plus and minus 0.4 V. This release draws its integrator OTA and both integrators' capacitor arrays and signs the OTA off for its two rows. The comparator and the loop with its SNDR bench come next.
+
+## Loop and capacitors
+
+Each integrator samples on phase 1 and integrates on phase 2. The first integrator's sampling capacitor Cs1 samples the input on phase 1, and on phase 2 its bottom plate goes to VREFP or VREFN as the last decision says, so one capacitor gives the input and the feedback the same gain of 0.25. The second integrator samples the first one's output on phase 1, while the first holds, and has its own feedback capacitor, for a gain of 0.5 from the first and 0.25 from the feedback.
+
+Every capacitor is a whole number of 11 x 11 um cap_mim_m3_1 units, 248.6 fF each at the typical corner and 282.0 fF at the high corner of the ss row:
+
+| array | group | units | typical | role |
+|---|---|---|---|---|
+| `dsm_int1_caps` | S | 4 | 0.995 pF | Cs1, samples the input, then feeds the reference back |
+| | I | 16 | 3.978 pF | Ci1 |
+| `dsm_int2_caps` | S | 2 | 0.497 pF | Cs2, samples the first integrator |
+| | D | 1 | 0.249 pF | Cd2, feeds the reference back |
+| | I | 4 | 0.995 pF | Ci2 |
+
+Both arrays are `mim_array` cells with their dummy ring, built by `layout/blocks/dsm.tcl`: `dsm_int1_caps` is 90.3 x 101.6 um and `dsm_int2_caps` 66.9 x 90.6 um. The top plate of each group goes to the summing node, because the bottom plate carries the larger capacitance to the substrate and is better driven.
+
+## Hand analysis
+
+`tclsh design/dsm_sizing.tcl` checks the plan's loop before anything is sized, and `tests/test_dsm_sizing.tcl` holds it to hand cases (18 tests). Its figures, from the run at this commit:
+
+| figure | value | plan |
+|---|---|---|
+| kT/C of the first integrator (2kT/Cs1 over the OSR), SNR against a -6 dBFS sine | 84.94 dB at 27 C, 83.71 dB at 125 C | 83.7 dB |
+| the second integrator's kT/C referred to the input through the first-order shaping | 0.8 uV against 8.0 uV, so 0.04 dB | |
+| ideal loop's SQNR, mean of eight input bins (one bin alone scatters from 83.2 to 87.6 dB) | 85.19 dB | 84.7 dB |
+| SQNR and kT/C together | 82.0 dB at 27 C, 81.4 dB at 125 C | |
+| first integrator's output, ideal loop at -6 dBFS | 0.626 to 1.174 V | 0.64 to 1.16 V |
+| second integrator's output | 0.689 to 1.111 V | 0.72 to 1.08 V |
+| largest step of the first integrator's output | 0.150 V at -6 dBFS, 0.200 V at full scale | |
+
+The plan's 83.7 dB of kT/C is the 125 C figure, and its second integrator swings 8 to 17% less than the ideal loop does. Both swings stay under the 0.40 V row. The SNDR row asks for 66 dB, so kT/C and quantisation leave about 15 dB for the OTA's noise and distortion, settling and charge injection.
+
+The OTA sees a different network on each phase. On phase 2 of the first integrator its feedback factor is Ci1 / (Ci1 + Cs1 + Cin) and its load is Cout plus Ci1 in series with Cs1 + Cin. On phase 1 it holds, with Ci1 round it and Cs2 of the second integrator on its output. With Cin = 0.1 pF and Cout = 0.15 pF:
+
+| integrator, phase | feedback factor | load, typical | feedback factor, ss | load, ss |
+|---|---|---|---|---|
+| first, 2 (integrating) | 0.784 | 1.008 pF | 0.786 | 1.115 pF |
+| first, 1 (holding) | 0.976 | 0.745 pF | 0.978 | 0.812 pF |
+| second, 2 (integrating) | 0.540 | 0.607 pF | 0.544 | 0.665 pF |
+| second, 1 (holding) | 0.909 | 0.291 pF | 0.919 | 0.292 pF |
+
+Settling to 0.1% in 17 ns needs a closed-loop time constant of 2.46 ns with no slewing, so a feedback factor times unity-gain frequency of 64.7 MHz, and an OTA of at least 82 MHz on the first integrator's phase-2 load at ss. The OTA's DC gain sets the integrator's pole leak, about a1/A, and its gain error, 1/(A beta). The rule of thumb A > OSR/pi asks only 32 dB. At the row's 50 dB the ideal loop keeps 85.4 dB of SQNR, within the scatter above. The second integrator's feedback factor is lower, so it is the slower of the two (13.4 ns by the same estimate against 9.3 ns), but the row and the bench name the first.
+
+## The OTA
+
+The OTA is a two-stage Miller amplifier, single-ended because the plan's ports and loop are. A folded cascode would give its gain in one stage but needs cascode bias lines that no primitive draws, while the two-stage OTA is built from a pair, three mirrors, one device row and a MiM array. Its output also swings further at 1.62 V (0.21 to 1.39 V at ss) than the first integrator needs (0.63 to 1.17 V). The input pair is NMOS because a PMOS pair of the same size at 35 uA a side, with its gates at VCM = 0.9 V, has its sources at 2.09 V at ss, -40 C, above the 1.62 V supply.
+
+| part | cell | devices | current at ss, 125 C | gm/Id at ss, 125 C | gm/Id at tt, 27 C |
+|---|---|---|---|---|---|
+| input pair | `matched_pair -type n -fingers 8 -width 4.0 -length 0.5 -order cc` | 2 x 8 x 4/0.5 um | 35.0 uA each | 15.5 | 18.8 |
+| load | `current_mirror -type p -ratio 1 -fingers 4 -width 4.0 -length 0.5` | 2 x 4 x 4/0.5 um | 35.0 uA each | 8.5 | 10.1 |
+| tail | `current_mirror -type n -ratio 4 -fingers 2 -width 2.0 -length 1.0` | 2 + 8 x 2/1 um | 70 uA | | |
+| second stage | `dsm_device -type p -fingers 29 -width 4.0 -length 0.3` | 29 x 4/0.3 um | 484 uA | 7.8 | 9.4 |
+| sink | `current_mirror -type n -ratio 24 -fingers 2 -width 2.0 -length 1.0` | 2 + 48 x 2/1 um | 484 uA | 7.7 | 9.4 |
+| Miller capacitor | `mim_array -side 17.0 -groups {C 1}` | one 17 x 17 um unit | | 588 fF typical | |
+
+IBIAS takes 40 uA, which the two mirrors' diode inputs share, so the tail carries 70 uA (80 uA by the ratio, less because its output sits lower than its diode) and the second stage 484 uA. The OTA draws about 0.6 mA with its bias. The gm/Id figures come from the operating point with the output held at VCM (`design/dsm_ota/hand_gain.sh`). The Miller capacitor's top plate is on the first stage's output and its bottom plate on OUT, so the bottom plate's capacitance to the substrate loads the low-impedance node.
+
+The first sizing (sink 1:20, second stage of 24 fingers, a 15.6 um Miller unit) passed the gain row by 15.4 dB but settled in 17.44 ns at ss on the falling step, over the 17 ns row, because its second pole left too little phase margin. A smaller Miller capacitor or more tail current made it worse. More current in the second stage and a larger Miller capacitor each moved the second pole up against the first, and together they brought the worst step to 12.2 ns on the extracted cell.
+
+### Layout
+
+`layout/blocks/dsm.tcl` draws `dsm_ota` whole, 100.0 x 77.5 um inside its p-tap guard ring (7792 um2 by signoff's measure). The sink mirror runs along the bottom. Above it, in one column, are the tail mirror, the input pair and the PMOS load beside the second stage, and the Miller array stands to the right. Each part keeps its own ring. The second stage is drawn by `pontoon::dsm_device`, one row of fingers with a dummy at each end in an n-well ring, through the same row drawing as the pair and the mirrors, with the gate bar below the row so that its contact has room for a via. Signals rise from the parts' met2 buses on met3 and cross on met4. Each NMOS part's source bus runs out on met2 across its own ring, which it joins by a via1, to the guard ring (VSS), and both PMOS source buses do the same to the VDD pin. The pins INP, INN, IBIAS and VDD sit on met3 inside the ring's left side, OUT on met3 at the top, VSS on the guard ring. The Miller array's top-plate and bottom-plate lines leave it on met2 and rise to met4 0.8 um to its left, because met3 must keep 1.34 um from the MiM layer (capm.11).
+
+`xschem/dsm_ota.sch` holds the same cells at the same parameters, so LVS matches the OTA cell by cell.
+
+## Results
+
+`signoff run signoff/dsm.toml` on the extracted cells at this commit, with the first integrator's own extracted array in the settling bench, and `signoff sim signoff/dsm.toml ota --corner ss --at temp=-40` for the slow, cold crossing:
+
+| corner | DC gain | settling to 0.1%, up and down | output range (gain above 50 dB) | unity-gain frequency and phase margin, 1.1 pF load |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 68.33 dB | 9.53 and 11.99 ns | 0.160 to 1.611 V | 140.1 MHz, 50.2 degrees |
+| ss, 1.62 V, 125 C | 65.59 dB | 11.62 and 12.18 ns | 0.212 to 1.394 V | 104.6 MHz, 54.4 degrees |
+| ff, 1.98 V, -40 C | 69.55 dB | 9.66 and 9.94 ns | 0.129 to 1.814 V | 178.2 MHz, 46.8 degrees |
+| ss, 1.62 V, -40 C | 65.89 dB | 9.96 and 9.92 ns | 0.147 to 1.433 V | 139.2 MHz, 52.8 degrees |
+
+The rows are at least 50 dB and at most 17 ns, so the worst margins are 15.6 dB and 4.8 ns, both at ss, 125 C. `benches/dsm_ota.sp` measures the gain at 10 Hz on the OTA with a DC servo (a huge inductor from OUT to INN and a huge capacitor to ground), the unity-gain frequency and phase margin with the first integrator's phase-2 load at ss (1.1 pF) on OUT, and the output range by moving the servo's DC point in 10 mV steps until that gain falls to 50 dB. Only the gain and the settling are rows. The settling bench puts the extracted `dsm_int1_caps` round the OTA (Ci1 from OUT to INN, Cs1 from INN to a source) and steps the source by 0.8 V each way, so OUT moves 0.2 V, the first integrator's full-scale step. The time runs from the edge's 50% point to the last time OUT is more than 0.1% of the step from its value at the end of a 60 ns window. Halving the transient's step moved the figure by under 0.3 ps. The extraction holds the wiring's capacitance as Magic gives it, typical at every corner, and no wiring resistance (signoff's "c"); the longest line, OUT's met3 of about 75 um, is some 7 ohm, not simulated. The bench loads OUT only with the first integrator's own capacitors, as phase 2 does, and leaves out the summing node's switch and the wiring of the loop that does not exist yet.
+
+### Second methods
+
+- DC gain: by hand from the operating point of the schematic cell, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), 65.46 dB at ss, 125 C (61.4 and 30.5 V/V), 68.39 dB at tt, 70.00 dB at ff, -40 C and 65.79 dB at ss, -40 C, against 65.59, 68.33, 69.55 and 65.89 dB from the bench (`design/dsm_ota/hand_gain.sh CORNER VDD TEMP`, which feeds `design/dsm_sizing.tcl -op`).
+- Settling: the open-loop unity-gain frequency of the extracted OTA with the phase-2 load of 1.115 pF is 104.3 MHz at ss, 125 C (phase -125.7 degrees there, from a run apart from the bench, which reads 104.6 MHz with 1.1 pF). A single pole at that frequency with the feedback factor of 0.786 gives a time constant of 1.94 ns and 0.1% in 13.4 ns, against 12.18 ns simulated. The sizing program's estimate from gm1/Cc with slewing, 9.3 ns, leaves the second pole out and reads low by 24%.
+
+## Cost
+
+One run of the OTA bench (settling both ways, the gain and the range sweep) on the extracted cells took 59, 48 and 76 CPU-s at tt, ss and ff, timed alone, so the modulator's sign-off costs about 3.5 CPU minutes with its DRC, LVS and extraction. A 100-period transient of the first integrator (`design/dsm_ota/integrator.sh CORNER NETLIST...`: the OTA, the first array, kit transmission gates with nfet 12/0.15 and pfet 24/0.15 um, ideal two-phase clocks with 1 ns non-overlap and an ideal comparator, 50 ps maximum step) took 16.6 CPU-s at tt on the schematic cells and 77.4 CPU-s at tt and 62.9 CPU-s at ss on signoff's extraction of the drawn cells, whose OTA has one transistor a finger. At that rate the plan's SNDR record of 4096 periods after 256, with two OTAs, would take about 100 CPU minutes a corner, so the loop's bench needs a shorter record, a netlist with the fingers joined, or both; `doc/ci_time.md` keeps the count.
+
+## Open points
+
+- The loop, its SNDR bench and the integrators' swing row are not built; `dsm:spec:integrator_swing` stands in the pending list.
+- The comparator's preamp is not drawn yet.
+- The settling row is met on the first integrator. The second integrator's lower feedback factor makes its OTA slower, which only the loop's bench will show.
+- The OTA's noise is not in the analysis above.
+- `dsm_device` is a block-level generator, not one of the six primitives, so the random draws do not reach it. It is checked only at the set that the OTA uses.
