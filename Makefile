@@ -17,7 +17,7 @@ layout:
 	rm -rf build/mag build/gds build/netlist
 	mkdir -p build
 	$(TIME) $(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
-	$(MAGIC) layout/blocks/write_gds.tcl sp4t dsm_ota < /dev/null >> build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
+	$(MAGIC) layout/blocks/write_gds.tcl sp4t dsm_ota dsm_preamp < /dev/null >> build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep "^build:\|^time:" build/layout.out
 
 # one cell with chosen parameters: make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"
@@ -27,7 +27,7 @@ cell:
 		status=$$?; grep -a "^cell:" build/cell.out; exit $$status
 
 # the blocks' schematic netlists: xschem's export with the subcircuits that layout emits
-SCHEMATICS = sp4t dsm_ota
+SCHEMATICS = sp4t dsm_ota dsm_preamp
 schematic: layout
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem

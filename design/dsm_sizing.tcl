@@ -22,6 +22,9 @@ namespace eval dsm {
     variable warmup 256
     variable signal_bins {5 7 11 13 17 23 31 47}
 
+    # Comparator dead zones to try, volts at the second integrator's output
+    variable dead_zones {0.001 0.003 0.01}
+
     # Capacitors in 11 um cap_mim_m3_1 units. Kit model ca x (side + dw)^2 with sw_cap_mim_ca
     # (fF/um2) and sw_cap_mim_dw (um) from libs.tech/combined/continuous/parameters_cap_*.spice.
     variable side 11.0
@@ -125,9 +128,11 @@ namespace eval dsm {
             d2 [expr {$Cd2 / $second}]
     }
 
-    # Runs the loop on amplitude x sin(2 pi bin n / length) + offset, volts from VCM. Returns the
-    # kept bits, each integrator's extremes and its largest step in one period.
-    proc run_loop {coefficients amplitude bin {offset 0.0}} {
+    # Runs the loop on amplitude x sin(2 pi bin n / length) + offset, volts from VCM. A
+    # comparator that has not decided by the latch keeps its last decision, so inputs within
+    # dead of zero repeat the previous bit. Returns the kept bits, each integrator's extremes
+    # and its largest step in one period.
+    proc run_loop {coefficients amplitude bin {offset 0.0} {dead 0.0}} {
         variable length
         variable warmup
         variable reference
@@ -136,6 +141,7 @@ namespace eval dsm {
         set y1 0.0
         set y2 0.0
         set bits {}
+        set v $reference
         set high1 0.0
         set low1 0.0
         set high2 0.0
@@ -144,7 +150,9 @@ namespace eval dsm {
         set step2 0.0
         for {set n -$warmup} {$n < $length} {incr n} {
             set u [expr {$offset + $amplitude * sin(2 * $pi * $bin * $n / $length)}]
-            set v [expr {$y2 >= 0 ? $reference : -$reference}]
+            if {abs($y2) >= $dead} {
+                set v [expr {$y2 >= 0 ? $reference : -$reference}]
+            }
             set next1 [expr {$p1 * $y1 + $g1 * ($u - $v)}]
             set next2 [expr {$p2 * $y2 + $g2 * $y1 - $d2 * $v}]
             if {$n >= 0} {
@@ -177,10 +185,10 @@ namespace eval dsm {
         expr {-10 * log10([mean [lmap value $values {expr {10 ** (-$value / 10.0)}}]])}
     }
 
-    proc loop_sqnr {coefficients amplitude bins osr} {
+    proc loop_sqnr {coefficients amplitude bins osr {dead 0.0}} {
         set each {}
         foreach bin $bins {
-            lappend each [band_sndr [dict get [run_loop $coefficients $amplitude $bin] bits] $bin $osr]
+            lappend each [band_sndr [dict get [run_loop $coefficients $amplitude $bin 0.0 $dead] bits] $bin $osr]
         }
         average_db $each
     }
@@ -416,6 +424,7 @@ namespace eval dsm {
         variable settle_window
         variable epsilon
         variable signal_bins
+        variable dead_zones
         variable length
         variable warmup
         variable limits
@@ -495,6 +504,13 @@ namespace eval dsm {
         foreach {label peak} [list first $worst1 second $worst2] {
             puts [format "  %-6s integrator %.3f to %.3f V, %.3f V above ground and %.3f V below VDD" $label \
                 [expr {$vcm - $peak}] [expr {$vcm + $peak}] [expr {$vcm - $peak}] [expr {$vdd - $vcm - $peak}]]
+        }
+
+        # Comparator that keeps its last decision on small inputs
+        puts "\ncomparator dead zone: inputs within it repeat the last decision, same bins"
+        puts [format "%10s %8s" dead_mV sqnr_dB]
+        foreach dead $dead_zones {
+            puts [format "%10.1f %8.2f" [expr {$dead * 1e3}] [loop_sqnr $ideal $amplitude $signal_bins $osr $dead]]
         }
 
         # kT/C

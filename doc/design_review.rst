@@ -102,8 +102,9 @@ not covered here.
      - medium
      - Every switch is sized at ss, -40 C, 1.62 V.
      - The OTA at ss, -40 C, 1.62 V (``signoff sim signoff/dsm.toml ota --corner ss --at
-       temp=-40``): 65.89 dB and 9.96 ns, faster than at ss, 125 C (``doc/dsm.md``). The switches
-       come with the loop, and ``doc/crossings.md`` with step 7.
+       temp=-40``): 65.89 dB and 9.96 ns, faster than at ss, 125 C (``doc/dsm.md``). The preamp's
+       row runs there in every sign-off: 10.60 ns. The switches come with the loop, and
+       ``doc/crossings.md`` with step 7.
    * - R10
      - With integrator gains of 0.5 the first integrator swings to within 0.19 V of a 1.62 V supply.
      - medium
@@ -637,3 +638,29 @@ not covered here.
      - medium
      - Written down; the loop's bench will show it.
      - ``design/dsm_sizing.tcl`` prints both.
+   * - S37
+     - The comparator's first preamp (the OTA's 1:4 tail, a 1:4 sink) decided 3 mV after 200 mV
+       of the other sign in 16.2 ns at ff, 1.98 V, 125 C on its extraction, against a phase 1 of
+       18.2 ns, because its first stage recovers slowly from the rail; the schematic read 12.6 ns.
+     - high
+     - Both mirrors at 1:6: 11.7 ns worst of the nine points. Our own row ``preamp_decision`` (at
+       most 17 ns at the three corners and three temperatures) holds it.
+     - ``signoff run signoff/dsm.toml``; ``doc/dsm.md`` (Comparator).
+   * - S38
+     - The size of input that the comparator must decide was not set by the plan.
+     - medium
+     - ``design/dsm_sizing.tcl`` runs the ideal loop with a comparator that keeps its last
+       decision within a dead zone: 3 mV costs 0.9 dB of SQNR, 10 mV 4.1 dB. The preamp is held
+       to 3 mV.
+     - Test ``dsm_sizing_loop_dead_zone`` (four samples by hand, a zone just at and just past
+       the second integrator's 0.1 V).
+   * - S39
+     - Our primitives' schematic netlists give a device of m fingers one mismatch draw for all of
+       them, with the kit's mult left at 1, so a Monte Carlo on a schematic netlist overstates a
+       device's threshold sigma by the square root of its fingers.
+     - medium
+     - Written down: signoff's Monte Carlo runs on the extraction, where every finger is a device
+       with its own draw (the preamp's 30 samples give 1.92 mV against 2.01 mV by Pelgrom). The
+       schematic netlists are used only where the mismatch does not matter, as in the planted
+       offset test.
+     - ``doc/dsm.md`` (Offset).

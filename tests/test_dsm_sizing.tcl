@@ -149,6 +149,27 @@ test dsm_sizing_loop_hand {
     }
 }
 
+# The same four samples with a dead zone. The second integrator holds 0, -0.1, -0.05 and 0.05
+# before each decision, so a zone of 0.08 keeps the last bit only at the fourth (0.4 -0.4 -0.4
+# -0.4), one of 0.1 still decides at -0.1, and one just over it keeps 0.4 at the second sample,
+# after which the integrators hold -0.2 and -0.25 and the third decides -0.4.
+test dsm_sizing_loop_dead_zone {
+    set saved [list $dsm::length $dsm::warmup]
+    try {
+        set dsm::length 4
+        set dsm::warmup 0
+        foreach dead {0.0 0.08 0.1 0.1001} expected {
+            {0.4 -0.4 -0.4 0.4} {0.4 -0.4 -0.4 -0.4} {0.4 -0.4 -0.4 -0.4} {0.4 0.4 -0.4}
+        } {
+            set bits [dict get [dsm::run_loop [dsm::ideal_coefficients] 0.0 1 0.0 $dead] bits]
+            set bits [lrange $bits 0 [expr {[llength $expected] - 1}]]
+            expect {$bits eq $expected} "dead zone $dead V: bits $bits, worked out above $expected"
+        }
+    } finally {
+        lassign $saved dsm::length dsm::warmup
+    }
+}
+
 # The bit stream's mean follows a DC input to within 1 %
 test dsm_sizing_loop_mean {
     foreach offset {0.1 -0.25 0.3} {

@@ -14,6 +14,16 @@ namespace eval pontoon {
         miller {mim_array -side 17.0 -groups {C 1}}
     }
 
+    # Comparator preamp (doc/dsm.md): the OTA's first stage and a small second stage, with no
+    # Miller capacitor, so that it swings rail to rail in open loop
+    variable dsm_preamp_parts {
+        pair  {matched_pair -type n -fingers 8 -width 4.0 -length 0.5 -order cc}
+        load  {current_mirror -type p -ratio 1 -fingers 4 -width 4.0 -length 0.5}
+        tail  {current_mirror -type n -ratio 6 -fingers 2 -width 2.0 -length 1.0}
+        sink  {current_mirror -type n -ratio 6 -fingers 2 -width 2.0 -length 1.0}
+        stage {dsm_device -type p -fingers 4 -width 4.0 -length 0.3}
+    }
+
     # Unit MiM of about 0.25 pF; S samples, I integrates, D feeds the reference back
     variable dsm_arrays {
         dsm_int1_caps {-side 11.0 -groups {S 4 I 16}}
@@ -101,11 +111,10 @@ namespace eval pontoon {
 
 namespace eval pontoon {
 
-    # Cells of the OTA into OUT; returns role -> cell name
-    proc dsm_ota_cells {out} {
-        variable dsm_ota_parts
+    # The parts of an amplifier into OUT; returns role -> cell name
+    proc dsm_part_cells {parts out} {
         set cells {}
-        foreach {role call} $dsm_ota_parts {
+        foreach {role call} $parts {
             dict set cells $role [[lindex $call 0] -out $out {*}[lrange $call 1 end]]
         }
         return $cells
@@ -204,16 +213,16 @@ namespace eval pontoon {
 
 namespace eval pontoon {
 
-    # The OTA: the sink mirror along the bottom, above it the tail mirror, the input pair and
-    # the PMOS load beside the second stage in one column, the Miller capacitor to the right,
-    # all in one p-tap guard ring. Signals run up on met3 and across on met4; each cell's
-    # source bus runs out on met2 across its own ring, which it joins by a via1, to the guard
-    # ring (VSS) or to the VDD pin. Returns the cell name.
-    proc dsm_ota_draw {out} {
+    # A two-stage amplifier NAME from PARTS: the sink mirror along the bottom, above it the tail
+    # mirror, the input pair and the PMOS load beside the second stage in one column, and the
+    # Miller capacitor, where there is one, to the right, all in one p-tap guard ring. Signals
+    # run up on met3 and across on met4; each cell's source bus runs out on met2 across its own
+    # ring, which it joins by a via1, to the guard ring (VSS) or to the VDD pin. Returns NAME.
+    proc dsm_amplifier_draw {name parts out} {
         variable dsm_plan
-        variable dsm_ota_parts
         array set plan [array get dsm_plan]
-        set cells [dsm_ota_cells $out]
+        set cells [dsm_part_cells $parts $out]
+        set miller [dict exists $cells miller]
         set gap $plan(cell_gap)
         set line $plan(wire)
 
@@ -223,29 +232,35 @@ namespace eval pontoon {
             set box [dict get [dsm_place $out [dict get $cells $role] 0 0] bbox]
             dict set size $role [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
         }
-        new_cell dsm_ota
+        new_cell $name
         lassign [dict get $size sink] sink_w sink_h
         lassign [dict get $size tail] tail_w tail_h
         lassign [dict get $size pair] pair_w pair_h
         lassign [dict get $size load] load_w load_h
         lassign [dict get $size stage] stage_w stage_h
-        lassign [dict get $size miller] miller_w miller_h
         set tail_y [expr {$sink_h + $gap}]
         set pair_y [expr {$tail_y + $tail_h + $gap}]
         set load_y [expr {$pair_y + $pair_h + $gap}]
         set top [expr {$load_y + $load_h}]
         set stage_x [expr {$load_w + $gap}]
-        set miller_x [expr {max($stage_x + $stage_w, $tail_w) + $plan(miller_gap)}]
-        set width [expr {max($sink_w, $miller_x + $miller_w)}]
-        set height [expr {max($top, $tail_y + $miller_h)}]
+        set width [expr {max($sink_w, $stage_x + $stage_w, $tail_w)}]
+        set height $top
+        set spots [list sink 0 0 tail 0 $tail_y pair 0 $pair_y load 0 $load_y \
+            stage $stage_x [expr {$top - $stage_h}]]
+        if {$miller} {
+            lassign [dict get $size miller] miller_w miller_h
+            set miller_x [expr {max($stage_x + $stage_w, $tail_w) + $plan(miller_gap)}]
+            set width [expr {max($width, $miller_x + $miller_w)}]
+            set height [expr {max($top, $tail_y + $miller_h)}]
+            lappend spots miller $miller_x $tail_y
+        }
 
         set place {}
-        foreach {role x y} [list sink 0 0 tail 0 $tail_y pair 0 $pair_y load 0 $load_y \
-                stage $stage_x [expr {$top - $stage_h}] miller $miller_x $tail_y] {
+        foreach {role x y} $spots {
             box values ${x}um ${y}um ${x}um ${y}um
             getcell [dict get $cells $role]
             dict set place $role [dsm_place $out [dict get $cells $role] $x $y]
-            load dsm_ota -silent
+            load $name -silent
         }
 
         # guard ring
@@ -256,7 +271,7 @@ namespace eval pontoon {
         set pin_x [expr {-$plan(ring_gap) / 2.0}]
 
         # the pair's hidden tracks: its lower source bus and the G1 spine between its bars
-        set pair_p [lrange [dict get $dsm_ota_parts pair] 1 end]
+        set pair_p [lrange [dict get $parts pair] 1 end]
         set pair_spans [stack_tracks [dict get [pair_spec $pair_p] tracks] [dict get $pair_p -width] n]
         set pair_dy [dict get $place pair dy]
         set pair_s [dict get $place pair S]
@@ -319,42 +334,58 @@ namespace eval pontoon {
         wire metal3 $x2_x [centre_y $d2] $x2_x $x2_y $line
         via3_at $x2_x $x2_y
         via_up [centre_x $gate] $x2_y 4
-        set top_c [dict get $place miller TOP_C]
-        set stack_x [expr {[lindex [dict get $place miller bbox] 0] - $plan(stack_gap)}]
-        via1_upright [centre_x $top_c] $x2_y
-        wire metal2 $stack_x $x2_y [centre_x $top_c] $x2_y [via1_side]
-        via2_at $stack_x $x2_y
-        via3_at $stack_x $x2_y
-        wire metal4 $x2_x $x2_y $stack_x $x2_y $line
+        wire metal4 $x2_x $x2_y [centre_x $gate] $x2_y $line
+        if {$miller} {
+            set top_c [dict get $place miller TOP_C]
+            set stack_x [expr {[lindex [dict get $place miller bbox] 0] - $plan(stack_gap)}]
+            via1_upright [centre_x $top_c] $x2_y
+            wire metal2 $stack_x $x2_y [centre_x $top_c] $x2_y [via1_side]
+            via2_at $stack_x $x2_y
+            via3_at $stack_x $x2_y
+            wire metal4 $x2_x $x2_y $stack_x $x2_y $line
+        }
 
         # OUT: the second stage's drain down to the sink's output, across on met4 to the Miller
         # capacitor's bottom plate, and up to the pin at the top
         set drain [dict get $place stage D]
         set sink_out [dict get $place sink OUT]
         set out_x [expr {[lindex $drain 0] + 0.5}]
+        set sink_y [centre_y $sink_out]
         via2_at $out_x [centre_y $drain]
-        via2_at $out_x [centre_y $sink_out]
         set pin_top [expr {$height + $plan(ring_gap) / 2.0}]
-        wire metal3 $out_x [centre_y $sink_out] $out_x $pin_top $line
-        set bot_c [dict get $place miller BOT_C]
-        set out_y [expr {$x2_y + 2.5}]
-        via3_at $out_x $out_y
-        via1_upright [centre_x $bot_c] $out_y
-        wire metal2 $stack_x $out_y [centre_x $bot_c] $out_y [via1_side]
-        via2_at $stack_x $out_y
-        via3_at $stack_x $out_y
-        wire metal4 $out_x $out_y $stack_x $out_y $line
+        wire metal3 $out_x $sink_y $out_x $pin_top $line
+        if {$out_x <= [lindex $sink_out 2] - 0.5} {
+            via2_at $out_x $sink_y
+        } else {
+            # the sink's output ends short of the drain: across on met4 along it
+            set end_x [expr {[lindex $sink_out 2] - 0.5}]
+            via3_at $out_x $sink_y
+            wire metal4 $end_x $sink_y $out_x $sink_y $line
+            via3_at $end_x $sink_y
+            via2_at $end_x $sink_y
+        }
         pin OUT metal3 [expr {$out_x - $line / 2.0}] [expr {$pin_top - 1.0}] [expr {$out_x + $line / 2.0}] $pin_top 3
 
-        # DUMMY of the Miller array down to the sink's source bus
-        set dummy [dict get $place miller DUMMY]
-        set sink_s [dict get $place sink S]
-        set dummy_y [expr {[lindex $dummy 1] + 1.0}]
-        via1_upright [centre_x $dummy] $dummy_y
-        wire metal2 $stack_x $dummy_y [centre_x $dummy] $dummy_y [via1_side]
-        via2_at $stack_x $dummy_y
-        via2_at $stack_x [centre_y $sink_s]
-        wire metal3 $stack_x $dummy_y $stack_x [centre_y $sink_s] $line
+        if {$miller} {
+            set bot_c [dict get $place miller BOT_C]
+            set out_y [expr {$x2_y + 2.5}]
+            via3_at $out_x $out_y
+            via1_upright [centre_x $bot_c] $out_y
+            wire metal2 $stack_x $out_y [centre_x $bot_c] $out_y [via1_side]
+            via2_at $stack_x $out_y
+            via3_at $stack_x $out_y
+            wire metal4 $out_x $out_y $stack_x $out_y $line
+
+            # DUMMY of the Miller array down to the sink's source bus
+            set dummy [dict get $place miller DUMMY]
+            set sink_s [dict get $place sink S]
+            set dummy_y [expr {[lindex $dummy 1] + 1.0}]
+            via1_upright [centre_x $dummy] $dummy_y
+            wire metal2 $stack_x $dummy_y [centre_x $dummy] $dummy_y [via1_side]
+            via2_at $stack_x $dummy_y
+            via2_at $stack_x [centre_y $sink_s]
+            wire metal3 $stack_x $dummy_y $stack_x [centre_y $sink_s] $line
+        }
 
         # IBIAS: both mirrors' inputs, joined on met4 along the sink's input track and out to
         # the pin on the left
@@ -387,15 +418,16 @@ namespace eval pontoon {
         wire metal4 $pin_x $g2_y [centre_x $g2] $g2_y $line
         via3_at $pin_x $g2_y
         pad_pin INP $pin_x $g2_y $line 1
-        return dsm_ota
+        return $name
     }
 }
 
 namespace eval pontoon {
 
-    # The modulator's drawn cells into OUT: both integrators' arrays and the OTA with its
-    # parts. The OTA's GDS is written by layout/blocks/write_gds.tcl and its netlist is the
-    # schematic's (make schematic). Returns every cell that holds a tap ring.
+    # The modulator's drawn cells into OUT: both integrators' arrays, the OTA and the
+    # comparator's preamp with their parts. The two amplifiers' GDS is written by
+    # layout/blocks/write_gds.tcl and their netlists are the schematics' (make schematic).
+    # Returns every cell that holds a tap ring.
     proc dsm_build {{out build}} {
         variable dsm_arrays
         variable dsm_cells
@@ -403,17 +435,23 @@ namespace eval pontoon {
         foreach {name parameters} $dsm_arrays {
             lappend dsm_cells [mim_array -name $name -out $out {*}$parameters]
         }
+        variable dsm_ota_parts
+        variable dsm_preamp_parts
         set ringed {}
-        foreach {role cell} [dsm_ota_cells $out] {
-            lappend dsm_cells $cell
-            if {$role ne "miller"} {
-                lappend ringed $cell
+        foreach {name parts} [list dsm_ota $dsm_ota_parts dsm_preamp $dsm_preamp_parts] {
+            foreach {role cell} [dsm_part_cells $parts $out] {
+                if {$cell ni $dsm_cells} {
+                    lappend dsm_cells $cell
+                    if {$role ne "miller"} {
+                        lappend ringed $cell
+                    }
+                }
             }
+            dsm_amplifier_draw $name $parts $out
+            save_cell $name $out
+            lappend dsm_cells $name
+            lappend ringed $name
         }
-        set name [dsm_ota_draw $out]
-        save_cell $name $out
-        lappend dsm_cells $name
-        lappend ringed $name
         return $ringed
     }
 }

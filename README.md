@@ -2,7 +2,7 @@
 
 pontoon-cells is a library of parameterised layout primitives for the SKY130 1.8 V devices, written as Magic Tcl procs. One call of a primitive draws a cell and writes its SPICE subcircuit from the same parameters, so LVS compares two descriptions that were made apart. The library is proved by two receiver blocks drawn from it: an SP4T receive switch (925 to 2170 MHz) and a second-order switched-capacitor delta-sigma modulator.
 
-All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The SP4T switch is drawn from them, clean in DRC and LVS, and meets every row of its specification (insertion loss, isolation, return loss, P1dB, switching time and area) on our own reduced netlist of its layout. The modulator's integrator OTA and capacitor arrays are drawn from them too and meet the OTA's gain and settling rows; its loop is not built yet. What is still open is listed, one item a row, in `signoff/pending`.
+All six primitives are built and signed off: `pontoon::switch_stack`, the stacked deep n-well switch that each arm of the SP4T is made of, the two rings that every device sits in, `pontoon::ptap_ring` and `pontoon::dnw_ring`, and the modulator's analog core and capacitors, `pontoon::matched_pair`, `pontoon::current_mirror` and `pontoon::mim_array`. The SP4T switch is drawn from them, clean in DRC and LVS, and meets every row of its specification (insertion loss, isolation, return loss, P1dB, switching time and area) on our own reduced netlist of its layout. The modulator's integrator OTA, comparator preamp and capacitor arrays are drawn from them too, and meet the OTA's gain and settling rows and our own decision-time row; its loop is not built yet. What is still open is listed, one item a row, in `signoff/pending`.
 
 ## Commands
 
@@ -15,7 +15,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
-| `make schematic` | the blocks' schematic netlists, `build/netlist/sp4t.spice` and `build/netlist/dsm_ota.spice` |
+| `make schematic` | the blocks' schematic netlists, `build/netlist/sp4t.spice`, `dsm_ota.spice` and `dsm_preamp.spice` |
 | `make reduced` | the SP4T's reduced netlist, `build/netlist/sp4t_reduced.spice`, from three rc extractions (about 2 minutes) |
 | `make agreement` | the reduced netlist against Magic's network: each device's coupling, and the sp bench at ss, 1.62 V, 125 C |
 | `make picture` | a PNG of the SP4T's layout, `build/sp4t.png` |
@@ -319,7 +319,7 @@ P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/s
 
 ## Delta-sigma modulator
 
-The modulator is a second-order, single-bit, discrete-time switched-capacitor loop for the 200 kHz GSM channel: 26 MHz clock, OSR 130, VCM 0.9 V, references 0.9 V plus and minus 0.4 V, integrator gains 0.25 (input and feedback) and 0.5 and 0.25. This release draws its integrator OTA, `dsm_ota`, and both integrators' capacitor arrays, `dsm_int1_caps` and `dsm_int2_caps`, and signs the OTA off for its gain and settling rows in `signoff/dsm.toml`. The loop, its comparator and its SNDR bench are not built yet, so the integrators' swing row stands in `signoff/pending`. The hand analysis, the sizes and every figure below are in `doc/dsm.md`.
+The modulator is a second-order, single-bit, discrete-time switched-capacitor loop for the 200 kHz GSM channel: 26 MHz clock, OSR 130, VCM 0.9 V, references 0.9 V plus and minus 0.4 V, integrator gains 0.25 (input and feedback) and 0.5 and 0.25. This release draws its integrator OTA, `dsm_ota`, the comparator's preamp, `dsm_preamp`, and both integrators' capacitor arrays, `dsm_int1_caps` and `dsm_int2_caps`. `signoff/dsm.toml` signs the OTA off for its gain and settling rows and the preamp for our own decision-time row, and measures the comparator's offset with XSPICE models of the latch and the register. The loop and its SNDR bench are not built yet, so the integrators' swing row stands in `signoff/pending`. The hand analysis, the sizes and every figure below are in `doc/dsm.md`.
 
 ### Integrator OTA
 
@@ -346,6 +346,18 @@ Results of `signoff run signoff/dsm.toml` at the commit that added the OTA, on s
 
 The bench also prints the unity-gain frequency and phase margin with 1.1 pF on OUT, the first integrator's phase-2 load at ss, which no row judges: 140.1 MHz and 50.2 degrees at tt, 104.6 MHz and 54.4 degrees at ss, 178.2 MHz and 46.8 degrees at ff. `benches/dsm_ota.sp` measures the gain at 10 Hz with a DC servo round the OTA, the output range by moving the servo's DC point until that gain falls to 50 dB, and the settling with the extracted first array round the OTA (Ci1 from OUT to INN, Cs1 from INN to a source that steps 0.8 V each way, so OUT moves 0.2 V), from the edge's 50% point, the slower of the two steps. The extracted figures include the wiring's capacitance as Magic extracts it, typical at every corner, and the MiM capacitors at each corner's capacitor corner, but not the wiring's resistance, because signoff extracts the OTA with "c"; the longest line, OUT's met3 of about 75 um, is some 7 ohm. The hand gain from the operating point is within 0.5 dB of the bench at every corner, and a single pole at the OTA's measured unity-gain frequency predicts 13.4 ns of settling at ss, 125 C against 12.18 ns.
 
+### Comparator
+
+The preamp is the OTA's first stage (the same pair and load) with 1:6 tail and sink mirrors and a PMOS second stage of 4 x 4/0.3 um, with no Miller capacitor, 28.5 x 47.6 um inside its guard ring, 264 uA with its bias, and the OTA's pins. In the benches its output goes through an adc_bridge that decides within 0.5 mV of VDD/2 to an XSPICE d_dlatch, open through phase 1, and a d_dff register clocked at the start of phase 2, from an XSPICE two-phase generator at 26 MHz with 1 ns between the phases. Every bridge has rise and fall delays of 10 ps.
+
+| figure | tt, 27 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | worst of the nine points | row |
+|---|---|---|---|---|---|
+| gain at the latch's threshold | 66.12 dB | 62.74 dB | 67.80 dB | 61.56 dB (ss, -40 C) | |
+| decision, 3 mV after 200 mV of the other sign | 10.44 ns | 11.74 ns | 9.02 ns | 11.74 ns (ss, 125 C) | at most 17 ns, our own |
+| offset sigma, 30 Monte Carlo samples | 1.92 mV | | | | stretch, no limit |
+
+These are from `signoff run signoff/dsm.toml` on the extracted preamp (`benches/dsm_preamp.sp` at the three corners and -40, 27 and 125 C, `benches/dsm_offset.sp` at tt). The 3 mV input is the dead zone that the ideal loop tolerates for 0.9 dB of SQNR (`design/dsm_sizing.tcl`), and phase 1 lasts 18.2 ns. The offset's Pelgrom estimate for the drawn pair and load is 2.01 mV, and the planted bug `offset_5mv` (5 mV in series with INP) moves every sample by -5.000 mV (`doc/dsm.md`).
+
 ### Capacitor arrays
 
 | array | groups of 11 um units (about 0.25 pF) | size |
@@ -366,6 +378,7 @@ Both are signed off for DRC and LVS in `signoff/dsm.toml`. The first array is th
 | reduced netlist | `make reduced` (`design/sp4t_arms/reduce.tcl`) | an input whose first line is not Magic's extraction, a resistor or capacitor value it cannot read, extractions whose devices, terminals or edges disagree, a missing or garbled junction file, and every failure of the honest view's well capacitors below |
 | transient figures | `benches/sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, run by signoff; tests `p1db_*`, `switching_*`, `iip3_*` on made-up switches | a level whose last window is more than 0.05 dB from the window two bias poles earlier, a bias pole not found, a transient that stops short, an edge that never crosses its level in the window, tones whose products do not rise 3:1 within 0.3 or whose fundamentals do not rise 1:1 within 0.1; each gives no figure |
 | agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is under 95% of Magic's; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference that is not Magic's network converted, a missing netlist, a figure missing, printed twice or not a number |
+| comparator figures | `benches/dsm_preamp.sp` and `benches/dsm_offset.sp`, run by signoff; tests `dsm_comparator_*` on made-up preamps, `dsm_offset_planted_5mv` | a register that does not turn from 0 to 1 across the offset search's 20 mV each way, a latch bridge or register that does not follow the decision step, a transient that stops short, a gain that never falls 3 dB; each gives no figure |
 | OTA figures | `benches/dsm_ota.sp`, run by signoff; tests `dsm_ota_*` on made-up OTAs | a settling step that is off its 0.2 V by more than 20%, an output still moving in the window's last 10 ns, a transient that stops short, a gain that never falls to 50 dB within the sweep on a side; each gives no figure |
 | modulator hand analysis | `tclsh design/dsm_sizing.tcl ?-op FILE?`; tests `dsm_sizing_*` | settling over 17 ns, a swing over 0.40 V or a hand gain under 50 dB (exit 1); a missing, garbled or incomplete operating-point file (exit 2) |
 | honest view | `design/sp4t_arms/honest.tcl`, run by `table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
@@ -379,8 +392,8 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | Magic 8.3 | drawing, GDS, extraction (through signoff), the ring check |
 | netgen | LVS (through signoff) |
 | KLayout with the kit's DRC deck | DRC (through signoff) |
-| ngspice 45 | benches and the resistor test |
-| xschem 3.4 | the SP4T's and the OTA's schematics and symbols; `make schematic` netlists them in batch |
+| ngspice 45 with XSPICE | benches and the resistor test; the comparator's latch, register and phases are XSPICE digital models |
+| xschem 3.4 | the SP4T's, the OTA's and the preamp's schematics and symbols; `make schematic` netlists them in batch |
 | tclsh 8.6 | the test runner and the own checks |
 | tcllib | JSON reading in `tools/random_sets.tcl` (not used by CI) |
 | SKY130 kit (`sky130A` under `$PDK_ROOT`) | rules, models, Magic technology |
@@ -393,10 +406,10 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 |---|---|
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
 | `layout/check/` | the ring check and the centroid check |
-| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout), `dsm.tcl` (the modulator's OTA, its second-stage device row and the integrators' arrays) and `write_gds.tcl` |
-| `xschem/` | the SP4T's and the OTA's schematics and symbols, and the xschemrc that reads the kit's |
+| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout), `dsm.tcl` (the modulator's OTA and preamp, their second-stage device rows and the integrators' arrays) and `write_gds.tcl` |
+| `xschem/` | the SP4T's, the OTA's and the preamp's schematics and symbols, and the xschemrc that reads the kit's |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
-| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, `dsm_ota.sp` |
+| `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, `dsm_ota.sp`, `dsm_preamp.sp`, `dsm_offset.sp` |
 | `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model, the modulator's hand analysis (`dsm_sizing.tcl`) and the OTA's hand gain and integrator timing (`dsm_ota/`) |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |

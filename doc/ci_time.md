@@ -53,7 +53,7 @@ The spec step's 34 runs took about 2860 CPU-s and the faults' about 600. The swi
 | build, own tests, ring and centroid checks | 8 minutes | 3.5 minutes |
 | agreement and primitives sign-off | 5 minutes | 2.8 minutes |
 | switch: reduction and sign-off | 50 minutes | 58.2 minutes |
-| modulator sign-off | 22 minutes | about 3.5 minutes (OTA only), not yet run in a clean clone |
+| modulator sign-off | 22 minutes | 6.1 to 7.6 minutes (OTA, preamp, offset), not yet run in a clean clone |
 | spare | 5 minutes | |
 | all of CI | 90 minutes | 66.1 minutes |
 
@@ -62,6 +62,8 @@ One five-level P1dB staircase on the reduced netlist of commit c2311b4 (0, 15, 1
 ## The modulator's runs
 
 `signoff run signoff/dsm.toml` with the integrator OTA: DRC, LVS and the "c" extraction of three cells in about 16 s, and one run of `benches/dsm_ota.sp` at each corner, which took 59, 48 and 76 CPU-s at tt, ss and ff timed alone on one core (the settling transient each way, the gain, the unity-gain sweep and the output-range sweep of up to 180 one-point AC runs). The whole run took 87 s of wall and 3.6 CPU minutes on the eight-core machine.
+
+With the comparator the run adds `benches/dsm_preamp.sp` at the three corners and three temperatures (9.0 CPU-s a run at ss, 125 C) and `benches/dsm_offset.sp` as 30 Monte Carlo samples at tt (6.3 CPU-s a sample, twelve short transients each), about 4.5 CPU minutes more. The whole `signoff run signoff/dsm.toml` then took 125 s of wall and 6.1 CPU minutes on six cores of the eight-core machine. The tests add `dsm_offset_planted_5mv` (six samples on the preamp's schematic netlist, 10 s) and the made-up preamps of `tests/test_dsm_comparator.tcl`.
 
 The loop's SNDR bench is planned from one 100-period transient of the first integrator, `design/dsm_ota/integrator.sh CORNER NETLIST...` (the OTA, the first array, kit-device switches, ideal clocks and comparator, 50 ps maximum step, one thread):
 

@@ -1,6 +1,6 @@
 # Delta-sigma modulator
 
-The modulator is a second-order, single-bit, discrete-time switched-capacitor loop (Boser-Wooley, both integrators delaying) for the 200 kHz GSM channel. It is single-ended, clocked at 26 MHz with an oversampling ratio of 130, and works round VCM = 0.9 V with references of 0.9 V plus and minus 0.4 V. This release draws its integrator OTA and both integrators' capacitor arrays and signs the OTA off for its two rows. The comparator and the loop with its SNDR bench come next.
+The modulator is a second-order, single-bit, discrete-time switched-capacitor loop (Boser-Wooley, both integrators delaying) for the 200 kHz GSM channel. It is single-ended, clocked at 26 MHz with an oversampling ratio of 130, and works round VCM = 0.9 V with references of 0.9 V plus and minus 0.4 V. This release draws its integrator OTA, the comparator's preamp and both integrators' capacitor arrays, signs the OTA off for its two rows, and measures the comparator's offset with an XSPICE latch and register. The loop with its SNDR bench comes next.
 
 ## Loop and capacitors
 
@@ -88,12 +88,71 @@ The rows are at least 50 dB and at most 17 ns, so the worst margins are 15.6 dB 
 
 ## Cost
 
-One run of the OTA bench (settling both ways, the gain and the range sweep) on the extracted cells took 59, 48 and 76 CPU-s at tt, ss and ff, timed alone, so the modulator's sign-off costs about 3.5 CPU minutes with its DRC, LVS and extraction. A 100-period transient of the first integrator (`design/dsm_ota/integrator.sh CORNER NETLIST...`: the OTA, the first array, kit transmission gates with nfet 12/0.15 and pfet 24/0.15 um, ideal two-phase clocks with 1 ns non-overlap and an ideal comparator, 50 ps maximum step) took 16.6 CPU-s at tt on the schematic cells and 77.4 CPU-s at tt and 62.9 CPU-s at ss on signoff's extraction of the drawn cells, whose OTA has one transistor a finger. At that rate the plan's SNDR record of 4096 periods after 256, with two OTAs, would take about 100 CPU minutes a corner, so the loop's bench needs a shorter record, a netlist with the fingers joined, or both; `doc/ci_time.md` keeps the count.
+One run of the OTA bench (settling both ways, the gain and the range sweep) on the extracted cells took 59, 48 and 76 CPU-s at tt, ss and ff, timed alone. A run of the preamp bench took 9.0 CPU-s (ss, 125 C) and a Monte Carlo sample of the offset bench 6.3 CPU-s, so with 9 preamp runs and 30 samples the runs add up to 7.6 CPU minutes timed alone. The whole `signoff run signoff/dsm.toml`, with its DRC, LVS and extraction, took 6.1 CPU minutes under `time`. A 100-period transient of the first integrator (`design/dsm_ota/integrator.sh CORNER NETLIST...`: the OTA, the first array, kit transmission gates with nfet 12/0.15 and pfet 24/0.15 um, ideal two-phase clocks with 1 ns non-overlap and an ideal comparator, 50 ps maximum step) took 16.6 CPU-s at tt on the schematic cells and 77.4 CPU-s at tt and 62.9 CPU-s at ss on signoff's extraction of the drawn cells, whose OTA has one transistor a finger. At that rate the plan's SNDR record of 4096 periods after 256, with two OTAs, would take about 100 CPU minutes a corner, so the loop's bench needs a shorter record, a netlist with the fingers joined, or both; `doc/ci_time.md` keeps the count.
+
+## Comparator
+
+The quantiser is the preamp `dsm_preamp`, drawn in transistors, followed by a latch and an output register that are XSPICE digital models in the benches. The preamp compares the second integrator's output with VCM. Through phase 1 the latch follows the preamp's bridge and it holds through phase 2; the register takes the decision at the start of phase 2 and holds the loop's bit for a whole period.
+
+### How small an input must be decided
+
+A decision that the preamp has not made by the end of phase 1 leaves the latch on the previous bit, because the preamp's output starts from the rail of that bit. The loop then behaves as if its comparator kept the last decision for inputs within a dead zone. `design/dsm_sizing.tcl` runs the ideal loop with such a comparator (same eight input bins): 84.88 dB of SQNR with 1 mV, 84.26 dB with 3 mV and 81.08 dB with 10 mV, against 85.19 dB with none. We set the preamp to decide 3 mV, which costs 0.9 dB of SQNR and leaves the SNDR row 18 dB of room, within phase 1, after an input of 200 mV of the other sign (the second integrator's largest excursion is 0.21 V).
+
+### The preamp
+
+The preamp is the OTA's first stage with a small second stage and no Miller capacitor, so that it swings between the rails in open loop. Its parts, all drawn as in the OTA:
+
+| part | cell | devices | current at tt, 27 C |
+|---|---|---|---|
+| input pair | `matched_pair -type n -fingers 8 -width 4.0 -length 0.5 -order cc` (the OTA's) | 2 x 8 x 4/0.5 um | 51.6 uA each, gm/Id 17.5 |
+| load | `current_mirror -type p -ratio 1 -fingers 4 -width 4.0 -length 0.5` (the OTA's) | 2 x 4 x 4/0.5 um | 51.6 uA each |
+| tail | `current_mirror -type n -ratio 6 -fingers 2 -width 2.0 -length 1.0` | 2 + 12 x 2/1 um | 103 uA |
+| second stage | `dsm_device -type p -fingers 4 -width 4.0 -length 0.3` | 4 x 4/0.3 um | 121 uA |
+| sink | the tail's cell | 2 + 12 x 2/1 um | 121 uA |
+
+It draws 264 uA with its 40 uA of bias and is 28.5 x 47.6 um inside its guard ring (1378 um2 by signoff's measure), with the OTA's pins. `xschem/dsm_preamp.sch` holds the same cells.
+
+The first sizing shared the OTA's tail ratio (1:4) and had a 1:4 sink. It decided 3 mV in 15.1 ns at ss, 125 C and 16.2 ns at ff, 1.98 V, 125 C on its extraction, too near phase 1's 18.2 ns, because the first stage's output recovers slowly from the rail. Ratios of 1:6 for both mirrors bring the worst to 11.7 ns.
+
+The latch's bridge (an adc_bridge) decides within 0.5 mV of VDD/2. With a gain of at least 61.6 dB at that point, the bridge's window is under 0.42 uV at the input, against an offset sigma of 1.9 mV. Every bridge in the benches has rise and fall delays of 10 ps, written in their models, where ngspice's default is 1 ns, a tenth of a half period.
+
+### Results
+
+`benches/dsm_preamp.sp`, run by `signoff run signoff/dsm.toml` on the extracted preamp at the three corners and at -40, 27 and 125 C each. The gain and its 3 dB bandwidth are taken open loop with OUT held by a DC servo at VDD/2, less the preamp's offset. The decision time runs from the 50% point of an input step, from 200 mV on one side to 3 mV on the other at the start of phase 1, to the latch bridge's output, and the register must hold the new bit after phase 1. The row `preamp_decision` (at most 17 ns) is our own.
+
+| corner | gain | bandwidth | decision, up and down |
+|---|---|---|---|
+| tt, 1.8 V, -40 C | 66.71 dB | 17.4 MHz | 9.92 and 5.62 ns |
+| tt, 1.8 V, 27 C | 66.12 dB | 16.1 MHz | 10.44 and 6.94 ns |
+| tt, 1.8 V, 125 C | 65.05 dB | 14.9 MHz | 10.86 and 9.20 ns |
+| ss, 1.62 V, -40 C | 61.56 dB | 26.4 MHz | 10.60 and 2.82 ns |
+| ss, 1.62 V, 27 C | 62.49 dB | 21.4 MHz | 11.14 and 4.06 ns |
+| ss, 1.62 V, 125 C | 62.74 dB | 17.4 MHz | 11.74 and 6.34 ns |
+| ff, 1.98 V, -40 C | 67.80 dB | 16.5 MHz | 9.02 and 7.48 ns |
+| ff, 1.98 V, 27 C | 67.06 dB | 15.5 MHz | 9.50 and 8.90 ns |
+| ff, 1.98 V, 125 C | 65.78 dB | 14.7 MHz | 9.86 and 11.16 ns |
+
+### Offset
+
+`benches/dsm_offset.sp` holds the preamp's input still from the operating point, lets the latch and register take the decision through phase 1, and halves a search window of plus and minus 20 mV twelve times, about 10 uV a step, keeping the sample's mismatch through every step. A register that does not go from 0 to 1 across the window gives no figure, which fails the run. Where the preamp's output lies within the bridge's 1 mV window the bridge reads unknown and the search counts it as 0, so a preamp of gain A reads up to 0.5 mV / A high: 0.4 uV for the drawn one, 50 uV for a made-up preamp of gain 10. signoff runs it as 30 fixed-seed Monte Carlo samples at tt on the extracted preamp, whose fingers each carry their own mismatch:
+
+| figure | value |
+|---|---|
+| sigma of 30 samples | 1.92 mV |
+| mean | 0.03 mV |
+| least and greatest | -3.71 and 3.72 mV |
+| samples in each mV from -4 to 4 | 2, 3, 5, 4, 5, 8, 1, 2 |
+| without mismatch | 0.04 mV |
+
+By Pelgrom's law with the kit's mismatch parameters, one 4/0.5 um nfet finger has a threshold sigma of 3.356 mV um / sqrt(2 um2) times the model's size factor of 1.180, 2.80 mV, so each 8-finger input device has 0.99 mV and the pair 1.40 mV. A 4/0.5 um pfet finger of the load has 5.856 mV um / sqrt(2 um2) = 4.14 mV, each 4-finger device 2.07 mV and the pair 2.93 mV, which the input sees times gm3/gm1 = 0.445/0.902, as 1.45 mV. Together that is 2.01 mV, against 1.92 mV from the 30 samples (whose own sigma is about 13%). The kit varies only the threshold, so the estimate and the samples both leave out the devices' current factor.
+
+The planted bug `tests/faults/offset_5mv.patch` puts 5 mV in series with the preamp's INP in a copy of the bench. On three samples of the preamp's schematic netlist, each offset moved by -5.000 mV (`tests/test_dsm_offset.tcl`, which allows 0.3 mV). That netlist gives each device a single mismatch draw for all its fingers, so its samples (5.2 to 10.2 mV) are larger than the extracted cell's.
 
 ## Open points
 
 - The loop, its SNDR bench and the integrators' swing row are not built; `dsm:spec:integrator_swing` stands in the pending list.
-- The comparator's preamp is not drawn yet.
+- The comparator is checked at 3 mV against a dead zone that the ideal loop tolerates; its noise is not simulated, and the loop's bench will show its decisions in place.
+- The phase generator is written into each bench; the loop's bench will need the same one.
 - The settling row is met on the first integrator. The second integrator's lower feedback factor makes its OTA slower, which only the loop's bench will show.
 - The OTA's noise is not in the analysis above.
 - `dsm_device` is a block-level generator, not one of the six primitives, so the random draws do not reach it. It is checked only at the set that the OTA uses.
