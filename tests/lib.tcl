@@ -50,6 +50,27 @@ proc run_command {args} {
     return [list $code $output]
 }
 
+# Writes LINES as FOLDER/deck.sp beside a .spiceinit of INIT and runs ngspice on it in batch;
+# returns ngspice's exit code and its log
+proc run_deck {folder lines {init "set num_threads=1\n"}} {
+    file mkdir $folder
+    write_file [file join $folder deck.sp] [join $lines \n]\n
+    write_file [file join $folder .spiceinit] $init
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b deck.sp > log 2>@1}]
+    cd $here
+    return [list $code [read_file [file join $folder log]]]
+}
+
+# The value printed as "NAME = VALUE", or "" where the log has none
+proc printed {log name} {
+    if {[regexp -line "^$name = (\\S+)\\s*$" $log -> value]} {
+        return $value
+    }
+    return ""
+}
+
 # Runs a Magic Tcl script with the library loaded, in batch; returns what it printed
 proc run_magic {folder script} {
     global project env

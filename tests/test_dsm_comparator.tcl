@@ -19,13 +19,7 @@ proc run_comparator_bench {folder bench netlists {parameters ""} {vdd 1.8}} {
         lappend lines ".param $parameters"
     }
     lappend lines .end
-    write_file [file join $folder deck.sp] [join $lines \n]\n
-    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b deck.sp > log 2>@1}]
-    cd $here
-    return [list $code [read_file [file join $folder log]]]
+    return [run_deck $folder $lines "set num_threads=1\nset ngbehavior=hsa\n"]
 }
 
 proc run_offset_bench {name cell {parameters ""} {vdd 1.8}} {
@@ -38,22 +32,14 @@ proc run_preamp_bench {name cell {parameters ""} {vdd 1.8}} {
     return [lindex [run_comparator_bench $folder dsm_preamp.sp [list [comparator_case $cell]] $parameters $vdd] 1]
 }
 
-# The value printed as "NAME = VALUE", or "" where the log has none
-proc comparator_figure {log name} {
-    if {[regexp -line "^$name = (\\S+)\\s*$" $log -> value]} {
-        return $value
-    }
-    return ""
-}
-
-proc expect_comparator_figure {log name expected tolerance} {
-    set found [comparator_figure $log $name]
+proc expect_printed {log name expected tolerance} {
+    set found [printed $log $name]
     expect {$found ne ""} "no $name: [lrange [split $log \n] end-8 end]"
     expect {abs($found - $expected) <= $tolerance} "$name $found, by hand $expected"
 }
 
 proc expect_no_figure {log name} {
-    expect {[comparator_figure $log $name] eq ""} "$name [comparator_figure $log $name] where none is due"
+    expect {[printed $log $name] eq ""} "$name [printed $log $name] where none is due"
     expect {[string match "*$name: no figure*" $log]} "no reason for $name: [lrange [split $log \n] end-8 end]"
 }
 
@@ -77,7 +63,7 @@ proc decision_by_hand {lag gain {vdd 1.8}} {
 test dsm_comparator_offset_found {
     foreach vos {1.234 -2.5 19.9 -19.9} {
         set log [run_offset_bench offset_$vos comparator.spice "vos=${vos}m"]
-        expect_comparator_figure $log vos_mv $vos [expr {40.0 / 2**13 + 1e-4}]
+        expect_printed $log vos_mv $vos [expr {40.0 / 2**13 + 1e-4}]
     }
 }
 
@@ -118,10 +104,10 @@ test dsm_comparator_decision_slower_direction {
     set fast [decision_by_hand 2e-9 1e4]
     foreach {up down slower faster} {4n 2n decision_up_ns decision_down_ns 2n 4n decision_down_ns decision_up_ns} {
         set log [run_preamp_bench lag_$up$down lag.spice "up_lag=$up down_lag=$down"]
-        expect_comparator_figure $log $slower $slow [expr {0.03 * $slow}]
-        expect_comparator_figure $log $faster $fast [expr {0.03 * $fast}]
-        expect {[comparator_figure $log decision_ns] == [comparator_figure $log $slower]} \
-            "up $up, down $down: decision_ns [comparator_figure $log decision_ns] is not $slower"
+        expect_printed $log $slower $slow [expr {0.03 * $slow}]
+        expect_printed $log $faster $fast [expr {0.03 * $fast}]
+        expect {[printed $log decision_ns] == [printed $log $slower]} \
+            "up $up, down $down: decision_ns [printed $log decision_ns] is not $slower"
     }
 }
 
@@ -133,7 +119,7 @@ test dsm_comparator_decision_too_slow {
         set log [run_preamp_bench slow_$up$down lag.spice "up_lag=$up down_lag=$down"]
         expect_no_figure $log decision_${slow}_ns
         expect_no_figure $log decision_ns
-        expect_comparator_figure $log decision_${quick}_ns $fast [expr {0.03 * $fast}]
+        expect_printed $log decision_${quick}_ns $fast [expr {0.03 * $fast}]
     }
 }
 
@@ -144,7 +130,7 @@ test dsm_comparator_decision_phase_end {
     set log [run_preamp_bench lag_25n lag.spice "up_lag=25n down_lag=25n"]
     set inside [decision_by_hand 25e-9 1e4]
     foreach figure {decision_up_ns decision_down_ns decision_ns} {
-        expect_comparator_figure $log $figure $inside [expr {0.03 * $inside}]
+        expect_printed $log $figure $inside [expr {0.03 * $inside}]
     }
     set log [run_preamp_bench lag_26.5n lag.spice "up_lag=26.5n down_lag=26.5n"]
     foreach figure {decision_up_ns decision_down_ns decision_ns} {
@@ -159,12 +145,12 @@ test dsm_comparator_decision_phase_end {
 test dsm_comparator_gain_bandwidth {
     foreach {gain pole} {30 50 40 100} {
         set log [run_preamp_bench pole_$gain single_pole.spice "gain_db=$gain pole=${pole}meg"]
-        expect_comparator_figure $log gain_db $gain 0.1
-        expect_comparator_figure $log bandwidth_mhz $pole [expr {0.02 * $pole}]
+        expect_printed $log gain_db $gain 0.1
+        expect_printed $log bandwidth_mhz $pole [expr {0.02 * $pole}]
         set lag [expr {1 / (2 * acos(-1) * $pole * 1e6)}]
         set hand [decision_by_hand $lag [expr {10 ** ($gain / 20.0)}]]
         foreach figure {decision_up_ns decision_down_ns decision_ns} {
-            expect_comparator_figure $log $figure $hand [expr {0.03 * $hand}]
+            expect_printed $log $figure $hand [expr {0.03 * $hand}]
         }
     }
 }
@@ -174,21 +160,21 @@ test dsm_comparator_gain_bandwidth {
 test dsm_comparator_supplies {
     foreach vdd {1.62 1.98} {
         set log [run_preamp_bench pole_vdd_$vdd single_pole.spice "" $vdd]
-        expect_comparator_figure $log gain_db 30 0.1
-        expect_comparator_figure $log bandwidth_mhz 50 1
+        expect_printed $log gain_db 30 0.1
+        expect_printed $log bandwidth_mhz 50 1
         set hand [decision_by_hand [expr {1 / (2 * acos(-1) * 50e6)}] [expr {10 ** 1.5}] $vdd]
         foreach figure {decision_up_ns decision_down_ns} {
-            expect_comparator_figure $log $figure $hand [expr {0.03 * $hand}]
+            expect_printed $log $figure $hand [expr {0.03 * $hand}]
         }
         set log [run_offset_bench offset_vdd_$vdd comparator.spice "vos=1.234m" $vdd]
-        expect_comparator_figure $log vos_mv 1.234 [expr {40.0 / 2**13 + 1e-4}]
+        expect_printed $log vos_mv 1.234 [expr {40.0 / 2**13 + 1e-4}]
     }
 }
 
 # The ideal comparator has 100 dB and no pole, so its gain never falls 3 dB below 10 GHz
 test dsm_comparator_no_pole {
     set log [run_preamp_bench no_pole comparator.spice]
-    expect_comparator_figure $log gain_db 100 0.1
+    expect_printed $log gain_db 100 0.1
     expect_no_figure $log bandwidth_mhz
 }
 

@@ -24,15 +24,9 @@ proc run_offset_sample {folder bench seed} {
     set body [split [read_file $bench] \n]
     set lines [list "* [file tail $bench], sample $seed" {*}[offset_header $seed] \
         ".include [file join $project build netlist dsm_preamp.spice]" {*}[lrange $body 1 end]]
-    file mkdir $folder
-    write_file [file join $folder deck.sp] [join $lines \n]\n
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b deck.sp > log 2>@1}
-    cd $here
-    set log [read_file [file join $folder log]]
-    if {![regexp -line {^vos_mv = (\S+)\s*$} $log -> value]} {
+    set log [lindex [run_deck $folder $lines] 1]
+    set value [printed $log vos_mv]
+    if {$value eq ""} {
         error "sample $seed of [file tail $bench] printed no vos_mv: [lrange [split $log \n] end-6 end]"
     }
     return $value

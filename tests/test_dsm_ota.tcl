@@ -20,29 +20,15 @@ proc run_ota_bench {folder netlists {parameters ""} {head {".param vdd=1.8"}}} {
         lappend lines ".param $parameters"
     }
     lappend lines .end
-    write_file [file join $folder deck.sp] [join $lines \n]\n
-    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b deck.sp > log 2>@1}
-    cd $here
-    return [read_file [file join $folder log]]
+    return [lindex [run_deck $folder $lines "set num_threads=1\nset ngbehavior=hsa\n"] 1]
 }
 
 proc run_made_up {name ota {parameters ""}} {
     return [run_ota_bench [scratch dsm_ota_$name] [list [ota_case caps.spice] [ota_case $ota]] $parameters]
 }
 
-# The value printed as "NAME = VALUE", or "" where the log has none
-proc ota_figure {log name} {
-    if {[regexp -line "^$name = (\\S+)\\s*$" $log -> value]} {
-        return $value
-    }
-    return ""
-}
-
 proc expect_figure {log name expected tolerance} {
-    set found [ota_figure $log $name]
+    set found [printed $log $name]
     expect {$found ne ""} "no $name: [lrange [split $log \n] end-8 end]"
     expect {abs($found - $expected) <= $tolerance} "$name $found, by hand $expected"
 }
@@ -82,7 +68,7 @@ test dsm_ota_unity_gain {
 # With a DC gain under unity the gain never crosses it, and the bench says so
 test dsm_ota_unity_never_crossed {
     set log [run_made_up unity_never single_pole.spice "gain_db=-6 fu=100meg"]
-    expect {[ota_figure $log ugf_mhz] eq ""} "a gain of -6 dB printed a unity-gain frequency"
+    expect {[printed $log ugf_mhz] eq ""} "a gain of -6 dB printed a unity-gain frequency"
     expect {[string match "*ugf_mhz: no figure*" $log]} "no reason given: [lrange [split $log \n] end-8 end]"
 }
 
@@ -107,7 +93,7 @@ test dsm_ota_output_range_each_side {
 # A limit of 5 V keeps the gain above 77 dB up to VDD, so only the lower side has a figure
 test dsm_ota_gain_never_falls {
     set log [run_made_up never_falls saturating.spice "high_limit=5"]
-    expect {[ota_figure $log out_high_v] eq ""} "out_high_v [ota_figure $log out_high_v] from a gain that never falls"
+    expect {[printed $log out_high_v] eq ""} "out_high_v [printed $log out_high_v] from a gain that never falls"
     expect {[string match "*out_high_v: no figure*" $log]} "no message for out_high_v"
     expect_figure $log out_low_v [expr {0.9 - [saturation_edge 0.5]}] 0.01
 }
@@ -124,8 +110,8 @@ test dsm_ota_settle_slower_direction {
         set faster [expr {$slower eq "settle_up_ns" ? "settle_down_ns" : "settle_up_ns"}]
         expect_figure $log $slower $slow [expr {0.03 * $slow}]
         expect_figure $log $faster $fast [expr {0.03 * $fast}]
-        expect {[ota_figure $log settle_ns] == [ota_figure $log $slower]} \
-            "up $up, down $down: settle_ns [ota_figure $log settle_ns] is not $slower"
+        expect {[printed $log settle_ns] == [printed $log $slower]} \
+            "up $up, down $down: settle_ns [printed $log settle_ns] is not $slower"
     }
 }
 
@@ -144,7 +130,7 @@ test dsm_ota_unsettled {
     foreach {name ota parameters} {slow_pole single_pole.spice fu=10meg ringing ringing.spice ""} {
         set log [run_made_up $name $ota $parameters]
         foreach figure {settle_ns settle_up_ns settle_down_ns} {
-            expect {[ota_figure $log $figure] eq ""} "$name gave $figure [ota_figure $log $figure]"
+            expect {[printed $log $figure] eq ""} "$name gave $figure [printed $log $figure]"
         }
         expect {[string match "*OUT is still*" $log]} "$name: no message"
     }
@@ -154,14 +140,14 @@ test dsm_ota_unsettled {
 test dsm_ota_stuck_output {
     set log [run_made_up stuck stuck.spice]
     foreach figure {settle_ns settle_up_ns settle_down_ns step_v out_high_v out_low_v} {
-        expect {[ota_figure $log $figure] eq ""} "a stuck output gave $figure [ota_figure $log $figure]"
+        expect {[printed $log $figure] eq ""} "a stuck output gave $figure [printed $log $figure]"
     }
     expect {[string match "*the step is*" $log]} "no message"
 }
 
 test dsm_ota_stopped_short {
     set log [run_made_up breaking breaking.spice]
-    expect {[ota_figure $log settle_ns] eq ""} "settle_ns [ota_figure $log settle_ns] after stopping short"
+    expect {[printed $log settle_ns] eq ""} "settle_ns [printed $log settle_ns] after stopping short"
     expect {[string match "*the transient stopped at 30 ns*" $log]} "no message"
 }
 
@@ -181,7 +167,7 @@ test dsm_ota_trial_cell {
     set head [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" ".param vdd=1.8"]
     set log [run_ota_bench [scratch dsm_ota_trial] [list [ota_case trial.spice]] "" $head]
     foreach figure {dc_gain_db out_high_v out_low_v settle_up_ns settle_down_ns settle_ns} {
-        expect {[ota_figure $log $figure] ne ""} "no $figure: [lrange [split $log \n] end-8 end]"
+        expect {[printed $log $figure] ne ""} "no $figure: [lrange [split $log \n] end-8 end]"
     }
     expect_figure $log step_v 0.2 0.004
 }

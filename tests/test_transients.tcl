@@ -21,21 +21,7 @@ proc run_bench_case {folder bench switch {parameters ""} {arms 1}} {
         lappend lines ".param $parameters"
     }
     lappend lines .end
-    write_file [file join $folder deck.sp] [join $lines \n]\n
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b deck.sp > log 2>@1}
-    cd $here
-    return [read_file [file join $folder log]]
-}
-
-# The value printed as "NAME = VALUE", or "" where the log has none
-proc printed {log name} {
-    if {[regexp -line "^$name = (\\S+)\\s*$" $log -> value]} {
-        return $value
-    }
-    return ""
+    return [lindex [run_deck $folder $lines] 1]
 }
 
 proc dbm_of {volts} {

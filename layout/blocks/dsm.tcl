@@ -185,6 +185,17 @@ namespace eval pontoon {
         rect metal2 [expr {$x1 - $more}] $y1 [expr {$x2 + $more}] $y2
     }
 
+    # From a MiM array's met1 plate line at x_line y across on met2 to x_stack, and up there to
+    # metal TOP (3 or 4), where met3 keeps capm.11 from the array
+    proc plate_stack {x_line x_stack y top} {
+        via1_upright $x_line $y
+        wire metal2 $x_stack $y $x_line $y [via1_side]
+        via2_at $x_stack $y
+        if {$top >= 4} {
+            via3_at $x_stack $y
+        }
+    }
+
     # A pin on a met3 pad of its own
     proc pad_pin {name x y half index} {
         set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
@@ -338,10 +349,7 @@ namespace eval pontoon {
         if {$miller} {
             set top_c [dict get $place miller TOP_C]
             set stack_x [expr {[lindex [dict get $place miller bbox] 0] - $plan(stack_gap)}]
-            via1_upright [centre_x $top_c] $x2_y
-            wire metal2 $stack_x $x2_y [centre_x $top_c] $x2_y [via1_side]
-            via2_at $stack_x $x2_y
-            via3_at $stack_x $x2_y
+            plate_stack [centre_x $top_c] $stack_x $x2_y 4
             wire metal4 $x2_x $x2_y $stack_x $x2_y $line
         }
 
@@ -370,19 +378,14 @@ namespace eval pontoon {
             set bot_c [dict get $place miller BOT_C]
             set out_y [expr {$x2_y + 2.5}]
             via3_at $out_x $out_y
-            via1_upright [centre_x $bot_c] $out_y
-            wire metal2 $stack_x $out_y [centre_x $bot_c] $out_y [via1_side]
-            via2_at $stack_x $out_y
-            via3_at $stack_x $out_y
+            plate_stack [centre_x $bot_c] $stack_x $out_y 4
             wire metal4 $out_x $out_y $stack_x $out_y $line
 
             # DUMMY of the Miller array down to the sink's source bus
             set dummy [dict get $place miller DUMMY]
             set sink_s [dict get $place sink S]
             set dummy_y [expr {[lindex $dummy 1] + 1.0}]
-            via1_upright [centre_x $dummy] $dummy_y
-            wire metal2 $stack_x $dummy_y [centre_x $dummy] $dummy_y [via1_side]
-            via2_at $stack_x $dummy_y
+            plate_stack [centre_x $dummy] $stack_x $dummy_y 3
             via2_at $stack_x [centre_y $sink_s]
             wire metal3 $stack_x $dummy_y $stack_x [centre_y $sink_s] $line
         }
