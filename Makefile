@@ -43,20 +43,20 @@ picture: layout
 	klayout -zz -rd gds=build/gds/sp4t.gds -rd png=build/sp4t.png -r tools/layout_png.py
 
 # the switch's reduced netlist, which signoff/sp4t.toml simulates: three rc extractions of the
-# laid-out switch through design/sp4t_arms/switch.toml, then design/sp4t_arms/reduce.tcl
+# laid-out switch through signoff/sp4t_magic.toml, then tools/reduce.tcl
 reduced: layout schematic
-	$(TIME) design/sp4t_arms/reduced.sh
+	$(TIME) tools/reduced.sh
 
 # the reduction alone, again from the last extractions
 reduce:
-	REDUCE_ONLY=1 design/sp4t_arms/reduced.sh
+	REDUCE_ONLY=1 tools/reduced.sh
 
 # the reduced netlist against Magic's network: each device's coupling, and the sp bench at
 # ss, 1.62 V, 125 C on both with the same physics
 agreement: reduced
 	tclsh tools/agreement.tcl coupling build/netlist/sp4t_reduced.spice build/reduce/magic/27/sp4t.spice
 	mkdir -p build/agreement
-	bash -c 'source design/sp4t_arms/common.sh && out=$(CURDIR)/build/agreement write_models ss high' > build/agreement/models.txt
+	bash -c 'source tools/kit.sh && out=$(CURDIR)/build/agreement write_models ss high' > build/agreement/models.txt
 	$(TIME) tclsh tools/agreement.tcl sp $$(cat build/agreement/models.txt) build/netlist/sp4t_reduced.spice \
 		build/reduce/reference/sp4t_125.spice 125 1.62 build/agreement/ss_125
 

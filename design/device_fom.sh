@@ -13,7 +13,7 @@ kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 export OMP_NUM_THREADS=1
 
 # Island and deep n-well area and perimeter per um of device (um2/um, um/um), as
-# design/sp4t_arms/wells.tcl reads them off a built arm; the deep n-well is shared by the
+# tools/wells.tcl reads them off a built arm; the deep n-well is shared by the
 # three devices of the arm.
 #   big: switch_stack_big of the first drawings, islands of 390 um2 and 116 um for 320 um, a
 #     deep n-well of 1417 um2 and 158.8 um (doc/junction_p1db.md)

@@ -352,7 +352,7 @@ not covered here.
        p-well's loss as if they were independent, where the junction seen through the p-well's
        resistance might cost up to 0.43 dB and put the arms near 1.9 dB.
      - high
-     - Measured instead of estimated: the honest view (``design/sp4t_arms/honest.tcl``) puts the
+     - Measured instead of estimated: the honest view (``tools/honest.tcl``) puts the
        kit's junctions on the island nodes of Magic's p-well network. The first drawing reads
        1.603 dB at ss, 1.62 V, 125 C, of which the p-well's resistance is 0.198 dB (against
        0.141 dB with Magic's linear well). The second drawing reads 1.290 dB, the p-well's part
@@ -364,7 +364,7 @@ not covered here.
        on it copies that file, so the reduction would feed on its own output, and on a clean clone
        the build would fail.
      - high
-     - Magic's network comes from ``design/sp4t_arms/switch.toml``, the same layout and schematic
+     - Magic's network comes from ``signoff/sp4t_magic.toml``, the same layout and schematic
        with ``parasitics = "rc"`` and no ``extracted``. The reduction, ``layout.sh``, the
        agreement check and the fault builds extract through it.
      - ``reduce.tcl`` stops on an input whose first line is not Magic's extraction and the
@@ -664,3 +664,29 @@ not covered here.
        schematic netlists are used only where the mismatch does not matter, as in the planted
        offset test.
      - ``doc/dsm.md`` (Offset).
+   * - S40
+     - The agreement check's ``sp`` took any reference whose first line held "Magic's rc
+       network". The reduced netlist's own first line holds that text too, so the reduced
+       netlist handed as its own reference passed with a gap of 0.0000 dB; a build step that
+       hands the check the wrong file would pass unseen (R24 in another form). Found at review
+       on a clean clone of e13214d.
+     - high
+     - ``sp`` now asks of the reference exactly the first line that ``tools/reduce.tcl`` writes
+       on Magic's network converted at the run's temperature (one procedure writes it and
+       ``tools/agreement.tcl`` asks for it), of the reduced netlist the reduction's own first
+       line, and refuses two inputs with the same text, before any simulation.
+     - Tests ``agreement_sp_reduced_twice`` (the review's case), ``agreement_sp_refused`` (the
+       reduced netlist as reference, a reference whose first line was changed, one of another
+       temperature, the same file twice, a copy of the same text) and ``agreement_sp_inputs``
+       (the pair the reduction writes is accepted).
+   * - S41
+     - The coupling comparison failed a device only below 95% of Magic's drain-source
+       capacitance, so a reduced netlist with twice or twenty times Magic's coupling printed
+       "200.0% pass". An elimination step that counts a capacitor twice makes exactly that
+       error. Found at review on a clean clone of e13214d.
+     - high
+     - Two-sided: each device's share of Magic's must lie from 95% to 105% (the reduction
+       keeps 100.0% on every one of the switch's devices).
+     - Test ``agreement_coupling_limit`` (96%, 104% pass; 94%, 106%, 200% fail) and
+       ``agreement_coupling_refused`` (one file twice); the planted fault ``coupling_dropped``
+       still fails on the low side.

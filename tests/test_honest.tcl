@@ -1,7 +1,7 @@
 # design/sp4t_arms: well geometry from the layout, the honest view's junctions, and the
 # junction capacitance against a hand calculation
 
-source [file join $project design sp4t_arms honest.tcl]
+source [file join $project tools honest.tcl]
 
 proc wells_case {name} {
     global project
@@ -131,7 +131,7 @@ test honest_junction_hand {
     set relative [file join build tests honest_junction]
     lassign [run_command signoff extract -j 1 --out [file join $relative extract] \
         --to [file join $relative nets] [file join $relative arm.toml]] code output
-    lassign [run_command bash -c {source design/sp4t_arms/common.sh && write_models ss high && write_honest_models}] \
+    lassign [run_command bash -c {source tools/kit.sh && out=$root/build/sp4t_arms && write_models ss high && write_honest_models}] \
         models_code models_output
     cd $here
     expect {$code == 0} "extraction failed: [lindex [split $output \n] end]"

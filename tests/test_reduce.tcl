@@ -1,7 +1,7 @@
-# design/sp4t_arms/reduce.tcl: the reduced netlist of a made-up extraction against a hand
+# tools/reduce.tcl: the reduced netlist of a made-up extraction against a hand
 # reduction, the tc fit, the junctions and the inputs it must refuse
 
-source [file join $project design sp4t_arms reduce.tcl]
+source [file join $project tools reduce.tcl]
 
 proc reduce_case {name} {
     global project

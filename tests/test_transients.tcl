@@ -132,7 +132,7 @@ test p1db_gain_is_insertion_loss {
     global project
     set netlist [file join $project build netlist sp4t.spice]
     expect {[file readable $netlist]} "$netlist is missing; run make schematic first"
-    lassign [run_command bash -c "source [file join $project design sp4t_arms common.sh] && out=[file join $project build tests models] write_models tt typical"] code models
+    lassign [run_command bash -c "source [file join $project tools kit.sh] && out=[file join $project build tests models] write_models tt typical"] code models
     expect {$code == 0} "models: $models"
     set folder [scratch p1db_gain]
     set head [list "* the switch at tt, 27 C" ".include $models" ".temp 27" ".param vdd=1.8" ".option reltol=1e-4" ".include $netlist"]

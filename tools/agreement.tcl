@@ -3,12 +3,16 @@
 #   tclsh tools/agreement.tcl coupling REDUCED.spice MAGIC.spice
 #   tclsh tools/agreement.tcl sp MODELS.spice REDUCED.spice REFERENCE.spice TEMP VDD FOLDER
 # coupling: each device's capacitance between its drain and source nets, in the reduced netlist
-# against Magic's, at least 95%. sp: benches/sp4t_sp.sp on both netlists at one point, worst
-# insertion loss, isolation and |S11| each within 0.05 dB.
+# against Magic's, from 95% to 105%. sp: benches/sp4t_sp.sp on both netlists at one point, worst
+# insertion loss, isolation and |S11| each within 0.05 dB. Each input must bear the first line
+# that its maker writes, and the two inputs must differ.
+
+source [file join [file dirname [file normalize [info script]]] reduce.tcl]
 
 namespace eval agreement {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable least_share 0.95
+    variable most_share 1.05
     variable largest_gap_db 0.05
     variable figures {il_db iso_db s11_db}
 
@@ -68,10 +72,42 @@ namespace eval agreement {
         return [list $devices $between]
     }
 
+    # Two inputs with the same text are one netlist handed twice
+    proc differ {one other} {
+        if {[read_text $one] eq [read_text $other]} {
+            fail "$one and $other hold the same text, so one of them is not what it is named"
+        }
+    }
+
+    proc first_line {path} {
+        return [lindex [split [read_text $path] \n] 0]
+    }
+
+    # The first line that tools/reduce.tcl writes on the reduced netlist of sp4t, at any
+    # temperatures
+    proc is_reduced_header {line} {
+        lassign [split [reduce::reduced_header sp4t @] @] before after
+        if {![string match "$before*" $line] || [string range $line end-[expr {[string length $after] - 1}] end] ne $after} {
+            return 0
+        }
+        set middle [string range $line [string length $before] end-[string length $after]]
+        if {[string trim $middle] eq ""} {
+            return 0
+        }
+        foreach temperature [split $middle ,] {
+            if {![string is double -strict [string trim $temperature]]} {
+                return 0
+            }
+        }
+        return 1
+    }
+
     # Each device of Magic's netlist: drain to source capacitance in both, and the share kept
     proc coupling {reduced magic} {
         variable least_share
-        set first [lindex [split [read_text $magic] \n] 0]
+        variable most_share
+        differ $reduced $magic
+        set first [first_line $magic]
         if {![regexp {, extracted by Magic$} $first]} {
             fail "$magic is not Magic's extraction: its first line is '$first'"
         }
@@ -95,7 +131,7 @@ namespace eval agreement {
             set kept [value_or_zero $reduced_between $pair]
             set share [expr {$kept / $full}]
             set verdict pass
-            if {$share < $least_share} {
+            if {$share < $least_share || $share > $most_share} {
                 set verdict FAIL
                 incr short
             }
@@ -103,10 +139,11 @@ namespace eval agreement {
                 [join $pair -] [expr {$full * 1e15}] [expr {$kept * 1e15}] [expr {100 * $share}] $verdict]
         }
         set total [dict size $devices]
+        set bounds "[expr {round(100 * $least_share)}]% to [expr {round(100 * $most_share)}]%"
         if {$short} {
-            lappend lines "coupling: FAIL, $short of $total devices keep under [expr {round(100 * $least_share)}]% of Magic's"
+            lappend lines "coupling: FAIL, $short of $total devices keep a share of Magic's outside $bounds"
         } else {
-            lappend lines "coupling: pass, every one of $total devices keeps [expr {round(100 * $least_share)}]% or more of Magic's"
+            lappend lines "coupling: pass, every one of $total devices keeps $bounds of Magic's"
         }
         return [list [expr {$short == 0}] $lines]
     }
@@ -180,15 +217,21 @@ namespace eval agreement {
             ".param vdd=$vdd" ".option [signoff_options]" ".include $netlist" {*}$body ".end"] \n]\n
     }
 
-    proc sp {models reduced reference temperature vdd folder} {
-        set first [lindex [split [read_text $reference] \n] 0]
-        if {[string match "*extracted by the project*" $first] || ![string match "*Magic's rc network*" $first]} {
-            fail "$reference is no conversion of Magic's network: its first line is '$first'"
+    # What sp asks of its two netlists before it simulates them
+    proc sp_inputs {reduced reference temperature} {
+        differ $reduced $reference
+        set first [first_line $reference]
+        if {$first ne [reduce::reference_header sp4t $temperature sp4t.spice]} {
+            fail "$reference is no conversion of Magic's network at $temperature C: its first line is '$first'"
         }
-        set first [lindex [split [read_text $reduced] \n] 0]
-        if {![string match "*reduced from Magic's rc networks*" $first]} {
+        set first [first_line $reduced]
+        if {![is_reduced_header $first]} {
             fail "$reduced is no reduced netlist: its first line is '$first'"
         }
+    }
+
+    proc sp {models reduced reference temperature vdd folder} {
+        sp_inputs $reduced $reference $temperature
         read_text $models
         if {[auto_execok ngspice] eq ""} {
             fail "ngspice is not installed"

@@ -31,7 +31,7 @@ extract_switch() {
   local view=$1 pdk=$kit
   [ "$view" = typ ] || pdk=$out/kits/$view
   (cd "$root" && PDK_ROOT=$pdk timed extract signoff extract -j 1 --out "build/sp4t_arms/extract/layout/$view" \
-    --to "${run#$root/}/nets/$view" design/sp4t_arms/switch.toml sp4t > "$run/extract_$view.log" 2>&1) \
+    --to "${run#$root/}/nets/$view" signoff/sp4t_magic.toml sp4t > "$run/extract_$view.log" 2>&1) \
     || { echo "extraction $view failed, see $run/extract_$view.log" >&2; return 1; }
 }
 for view in typ $points; do
@@ -40,7 +40,7 @@ done
 drain
 for point in $points; do
   mkdir -p "$run/nets/honest_$point"
-  tclsh "$here/honest.tcl" "$run/nets/$point/sp4t.spice" "$run/sp4t_flat.mag" "$run/nets/honest_$point/sp4t.spice" \
+  tclsh "$root/tools/honest.tcl" "$run/nets/$point/sp4t.spice" "$run/sp4t_flat.mag" "$run/nets/honest_$point/sp4t.spice" \
     > "$run/nets/honest_$point/sp4t.txt" || { echo "honest view at $point failed" >&2; exit 1; }
 done
 

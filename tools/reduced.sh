@@ -2,10 +2,11 @@
 # The switch's reduced netlist, build/netlist/sp4t_reduced.spice, from Magic's rc networks of
 # the laid-out switch with the high resistor and capacitor corner at -40, 27 and 125 C, and
 # the same networks converted whole for the agreement check (build/reduce/reference)
-# usage: design/sp4t_arms/reduced.sh   (after make layout schematic); REDUCE_ONLY=1 reuses
+# usage: tools/reduced.sh   (make reduced, after make layout schematic); REDUCE_ONLY=1 reuses
 # the extractions of the last run
 
-source "$(dirname "$0")/common.sh"
+set -euo pipefail
+source "$(dirname "$0")/kit.sh"
 
 out=$root/build/reduce
 run=$out
@@ -27,7 +28,7 @@ extract_at() {
   tag=$(label "$temperature")
   (cd "$root" && PDK_ROOT=$out/kits/high_$tag timed extract signoff extract -j 1 \
     --out "build/reduce/extract/$tag" --to "build/reduce/magic/$tag" \
-    design/sp4t_arms/switch.toml sp4t > "$out/extract_$tag.log" 2>&1) \
+    signoff/sp4t_magic.toml sp4t > "$out/extract_$tag.log" 2>&1) \
     || { echo "extraction at $temperature C failed, see $out/extract_$tag.log" >&2; return 1; }
 }
 
@@ -85,5 +86,5 @@ for temperature in $temperatures; do
   pairs="$pairs $temperature=$out/magic/$(label "$temperature")/sp4t.spice"
 done
 # shellcheck disable=SC2086
-timed reduce tclsh "$here/reduce.tcl" "$out/sp4t_flat.mag" "$out/junction.txt" "$root/build/netlist/sp4t_reduced.spice" \
+timed reduce tclsh "$tools/reduce.tcl" "$out/sp4t_flat.mag" "$out/junction.txt" "$root/build/netlist/sp4t_reduced.spice" \
   "$out/reference" $pairs | tee "$out/reduce.txt"

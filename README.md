@@ -76,7 +76,7 @@ The `arm` set's figures, with wiring at Magic's typical values (tt, 27 C) and th
 |---|---|---|
 | wiring, D to S, three devices (RC extraction less schematic Ron) | 2.42 ohm (3.94 ohm of devices) | `make -C design/wiring SHAPES="3x30x16 3x36x16"` |
 | metal coupling across each device (C-only extraction) | 0.249 fF/um | the same |
-| each p-well island | 289.9 um2, 68.1 um of edge | `tclsh design/sp4t_arms/wells.tcl build/mag/switch_stack_arm.mag` |
+| each p-well island | 289.9 um2, 68.1 um of edge | `tclsh tools/wells.tcl build/mag/switch_stack_arm.mag` |
 | deep n-well with its n-well band | 1508.2 um2, 168.1 um of edge | the same |
 | SP4T of eight such arms (80 um shunt arms), worst insertion loss at ss, 1.62 V, 125 C, honest view | 1.290 dB | `design/sp4t_arms/table.sh`, `doc/sp4t_sizing.md` |
 
@@ -306,14 +306,14 @@ P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/s
 
 ### Reduced netlist
 
-`make reduced` extracts the laid-out switch three times through `design/sp4t_arms/switch.toml` (Magic's rc network at the high resistor corner and maximum capacitance, at -40, 27 and 125 C), and `design/sp4t_arms/reduce.tcl` writes `build/netlist/sp4t_reduced.spice`, which `signoff/sp4t.toml` names as the switch's `extracted`. It joins each device's fingers on its drain, source and gate nets, takes up to six neighbouring fingers as one instance each way round that Magic wrote them, with the body on the run's middle finger, keeps the bodies' chain in the p-well, and eliminates the rest of the wiring exactly: 168 transistor instances for Magic's 492 fingers, 481 resistors with tc1 and tc2 and 3328 capacitors where Magic's network has 16815 resistors, and `sp` at one point in 2.5 CPU-s against about 15. Nothing of it is committed.
+`make reduced` extracts the laid-out switch three times through `signoff/sp4t_magic.toml` (Magic's rc network at the high resistor corner and maximum capacitance, at -40, 27 and 125 C), and `tools/reduce.tcl` writes `build/netlist/sp4t_reduced.spice`, which `signoff/sp4t.toml` names as the switch's `extracted`. It joins each device's fingers on its drain, source and gate nets, takes up to six neighbouring fingers as one instance each way round that Magic wrote them, with the body on the run's middle finger, keeps the bodies' chain in the p-well, and eliminates the rest of the wiring exactly: 168 transistor instances for Magic's 492 fingers, 481 resistors with tc1 and tc2 and 3328 capacitors where Magic's network has 16815 resistors, and `sp` at one point in 2.5 CPU-s against about 15. Nothing of it is committed.
 
 | figure at ss, 1.62 V, 125 C | reduced | Magic's network, same physics | limit |
 |---|---|---|---|
 | worst insertion loss | 1.3968 dB | 1.3916 dB | within 0.05 dB |
 | worst isolation | 22.6897 dB | 22.6650 dB | within 0.05 dB |
 | worst S11 | -11.6743 dB | -11.6490 dB | within 0.05 dB |
-| drain-source capacitance of each of the 24 devices | 100.0% of Magic's | | 95% or more |
+| drain-source capacitance of each of the 24 devices | 100.0% of Magic's | | 95% to 105% |
 
 `make agreement` makes this comparison in CI and fails past either limit (`tools/agreement.tcl`), and `design/sp4t_arms/agreement.sh` makes it at the nine points, where the largest gap is 0.027 dB (`doc/sp4t_sizing.md`). The planted fault `coupling_dropped` leaves the coupling capacitors out of the reduction, and the coupling comparison catches it without a simulation.
 
@@ -375,13 +375,13 @@ Both are signed off for DRC and LVS in `signoff/dsm.toml`. The first array is th
 | common centroid | `make centroid-check` (`tclsh layout/check/centroid.tcl CELL.mag ...`) | a group whose centroid is more than half a unit pitch from the array's middle, a ring place that is not a dummy or holds no unit, a hole inside, a unit without its label, a missing or garbled cell |
 | worst corner | `make worst-corner`, after every `signoff run` (`tclsh tools/worst_corner.tcl VALUES.csv CONFIG.toml`) | a missing or garbled values file, configuration or include, a row that no configuration names, a point missing for a row, a unit that differs; it prints each row's worst value, where it falls and its margin, and a missed row as such |
 | schematic netlist | `make schematic` (`tclsh tools/schematic_netlist.tcl`) | a symbol that xschem did not find, a cell with no subcircuit among the primitives' netlists, a netlist that is not one top cell |
-| reduced netlist | `make reduced` (`design/sp4t_arms/reduce.tcl`) | an input whose first line is not Magic's extraction, a resistor or capacitor value it cannot read, extractions whose devices, terminals or edges disagree, a missing or garbled junction file, and every failure of the honest view's well capacitors below |
+| reduced netlist | `make reduced` (`tools/reduce.tcl`) | an input whose first line is not Magic's extraction, a resistor or capacitor value it cannot read, extractions whose devices, terminals or edges disagree, a missing or garbled junction file, and every failure of the honest view's well capacitors below |
 | transient figures | `benches/sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, run by signoff; tests `p1db_*`, `switching_*`, `iip3_*` on made-up switches | a level whose last window is more than 0.05 dB from the window two bias poles earlier, a bias pole not found, a transient that stops short, an edge that never crosses its level in the window, tones whose products do not rise 3:1 within 0.3 or whose fundamentals do not rise 1:1 within 0.1; each gives no figure |
-| agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is under 95% of Magic's; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference that is not Magic's network converted, a missing netlist, a figure missing, printed twice or not a number |
+| agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is outside 95% to 105% of Magic's, on either side; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference whose first line is not exactly the one that `tools/reduce.tcl` writes on Magic's network converted at the run's temperature (so the reduced netlist is refused as its own reference), a reduced netlist whose first line is not the reduction's, two inputs with the same text, a missing netlist, a figure missing, printed twice or not a number |
 | comparator figures | `benches/dsm_preamp.sp` and `benches/dsm_offset.sp`, run by signoff; tests `dsm_comparator_*` on made-up preamps, `dsm_offset_planted_5mv` | a register that does not turn from 0 to 1 across the offset search's 20 mV each way, a latch bridge or register that does not follow the decision step, a transient that stops short, a gain that never falls 3 dB; each gives no figure |
 | OTA figures | `benches/dsm_ota.sp`, run by signoff; tests `dsm_ota_*` on made-up OTAs | a settling step that is off its 0.2 V by more than 20%, an output still moving in the window's last 10 ns, a transient that stops short, a gain that never falls to 50 dB within the sweep on a side; each gives no figure |
 | modulator hand analysis | `tclsh design/dsm_sizing.tcl ?-op FILE?`; tests `dsm_sizing_*` | settling over 17 ns, a swing over 0.40 V or a hand gain under 50 dB (exit 1); a missing, garbled or incomplete operating-point file (exit 2) |
-| honest view | `design/sp4t_arms/honest.tcl`, run by `table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
+| honest view | `tools/honest.tcl`: its well capacitors run in `make reduced`, the whole view in the studies `design/sp4t_arms/table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
 
 A ring with one side missing passes DRC and LVS, because the device inside keeps its body through the other sides, so the ring check is the only check that sees it (planted fault `ring_segment_deleted`).
 
@@ -408,8 +408,9 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | `layout/check/` | the ring check and the centroid check |
 | `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout), `dsm.tcl` (the modulator's OTA and preamp, their second-stage device rows and the integrators' arrays) and `write_gds.tcl` |
 | `xschem/` | the SP4T's, the OTA's and the preamp's schematics and symbols, and the xschemrc that reads the kit's |
-| `signoff/` | the configurations, the locked limits copies and `pending` |
+| `signoff/` | the configurations, the locked limits copies and `pending`; `sp4t_magic.toml` extracts Magic's own network of the switch for the reduction and is never signed off |
 | `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, `dsm_ota.sp`, `dsm_preamp.sp`, `dsm_offset.sp` |
 | `design/` | the SP4T's device figures (`device_fom.sp`) and sizing program (`sp4t_sizing.tcl`), and studies: the extracted-arm switch at the nine points (`sp4t_arms/`), the P1dB cost (`sp4t_cost/`), the junction P1dB runs, the wiring resistance and coupling runs, the mirror's gm/Id, the MiM unit against the kit's model, the modulator's hand analysis (`dsm_sizing.tcl`) and the OTA's hand gain and integrator timing (`dsm_ota/`) |
+| `tools/` | the flow's own steps: the schematic netlist, the switch's reduced netlist (`reduced.sh` with `kit.sh`, `reduce.tcl`, the wells and honest view it uses, `wiring_tech.tcl`), the agreement check, the worst corner, the random sets and the layout picture |
 | `tests/` | `run.tcl`, the tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | design notes, CI times and the design review table |

@@ -32,7 +32,7 @@ Every run that `signoff` and our own checks make for the switch, at commit 48410
 
 | run | count | CPU each | CPU |
 |---|---|---|---|
-| rc extraction for the reduction (`design/sp4t_arms/switch.toml`, three temperatures) | 3 | about 65 s | 199 s with the reduction (6 s) |
+| rc extraction for the reduction (`signoff/sp4t_magic.toml`, three temperatures) | 3 | about 65 s | 199 s with the reduction (6 s) |
 | DRC, LVS, and Magic's extraction that signoff holds the reduced netlist's capacitance to | 1 each | 37, 18 and 15 s of wall | |
 | sp on the reduced netlist (nine points and the stretch row's three corners) | 12 | about 2.5 s | 30 s |
 | P1dB staircase, 0, 15 and 17 dBm, at the nine points | 9 | 104 to 164 s | about 20 min |

@@ -184,10 +184,10 @@ Two things that the extraction itself leaves out stay outside both netlists. Mag
 
 ## Honest view
 
-The honest view is the scaled extraction of each point with two things put back that neither Magic's netlist nor ngspice holds. `design/sp4t_arms/honest.tcl` builds it from each extracted arm and the arm's layout, and `table.sh` runs it as its first column.
+The honest view is the scaled extraction of each point with two things put back that neither Magic's netlist nor ngspice holds. `tools/honest.tcl` builds it from each extracted arm and the arm's layout, and `table.sh` runs it as its first column.
 
-- Magic writes each p-well island's capacitance to the deep n-well as a few linear capacitors (0.12 fF/um2 of area, no sidewall) on nodes of the island's extracted p-well network, and the deep n-well's capacitance to the substrate likewise on a few NW nodes. Each of those capacitors becomes the kit's junction on the same two nodes, `sky130_fd_pr__model__parasitic__diode_pw2dn` from the island node to NW or `sky130_fd_pr__model__parasitic__diode_ps2dn` from VSS to NW. Each junction carries the capacitor's share of its island's or well's area and perimeter, which `design/sp4t_arms/wells.tcl` measures on the cell's layout (the deep n-well less the n-well for each island, the deep n-well with its n-well band for the well). So the p-well's resistance stays in series with the junction (R23). The diodes' rs is set to zero, as in `design/device_fom.sh`.
-- Every gate, body and drain-source resistor, and the deep n-well feeds, use a copy of the kit's res_xhigh_po whose body carries the kit's temperature law, 1 + tc1 (T - 25) + tc2 (T - 25)^2 with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 (`write_honest_models` in `design/sp4t_arms/common.sh`). The kit's own body ignores its model's tc in ngspice 45, because its value holds v(). A 25 kohm resistor reads 28.88 kohm at ss at every temperature as the kit has it, and 34.08, 28.74 and 22.11 kohm at -40, 27 and 125 C in the copy.
+- Magic writes each p-well island's capacitance to the deep n-well as a few linear capacitors (0.12 fF/um2 of area, no sidewall) on nodes of the island's extracted p-well network, and the deep n-well's capacitance to the substrate likewise on a few NW nodes. Each of those capacitors becomes the kit's junction on the same two nodes, `sky130_fd_pr__model__parasitic__diode_pw2dn` from the island node to NW or `sky130_fd_pr__model__parasitic__diode_ps2dn` from VSS to NW. Each junction carries the capacitor's share of its island's or well's area and perimeter, which `tools/wells.tcl` measures on the cell's layout (the deep n-well less the n-well for each island, the deep n-well with its n-well band for the well). So the p-well's resistance stays in series with the junction (R23). The diodes' rs is set to zero, as in `design/device_fom.sh`.
+- Every gate, body and drain-source resistor, and the deep n-well feeds, use a copy of the kit's res_xhigh_po whose body carries the kit's temperature law, 1 + tc1 (T - 25) + tc2 (T - 25)^2 with tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 (`write_honest_models` in `tools/kit.sh`). The kit's own body ignores its model's tc in ngspice 45, because its value holds v(). A 25 kohm resistor reads 28.88 kohm at ss at every temperature as the kit has it, and 34.08, 28.74 and 22.11 kohm at -40, 27 and 125 C in the copy.
 
 Each honest run also prints its junctions' operating point (`show d : vd`), and `table.sh` prints the largest junction voltage over the nine points, with a warning if it is above zero. In every run here the largest was -1.62 V, at ss, so no junction was forward biased at the operating point. This is a DC check. The junction under a large RF swing is for the P1dB bench (R7).
 
@@ -289,7 +289,7 @@ All in dB; insertion loss is the worst of the band, always at 2170 MHz. Every wo
 
 ## The laid-out switch
 
-`design/sp4t_arms/layout.sh` runs the honest view on the whole switch as `layout/blocks/sp4t.tcl` draws it: the sp bench of `signoff/sp4t.toml` (four states) on the layout's own extraction at each point, with the wiring at the point's corner and temperature, the kit's junctions on all 24 islands and 8 deep n-wells, and every res_xhigh_po with its temperature law, the 8 deep n-well feeds included. Beside it are the scaled extraction alone and Magic's extraction as signoff makes it. It extracts through `design/sp4t_arms/switch.toml`, since `signoff/sp4t.toml` now names our reduced netlist. The run below used the sources of commit c2311b4, whose bench holds the ports a few mV above VSS (next section), at 28 frequencies:
+`design/sp4t_arms/layout.sh` runs the honest view on the whole switch as `layout/blocks/sp4t.tcl` draws it: the sp bench of `signoff/sp4t.toml` (four states) on the layout's own extraction at each point, with the wiring at the point's corner and temperature, the kit's junctions on all 24 islands and 8 deep n-wells, and every res_xhigh_po with its temperature law, the 8 deep n-well feeds included. Beside it are the scaled extraction alone and Magic's extraction as signoff makes it. It extracts through `signoff/sp4t_magic.toml`, since `signoff/sp4t.toml` now names our reduced netlist. The run below used the sources of commit c2311b4, whose bench holds the ports a few mV above VSS (next section), at 28 frequencies:
 
 | point | IL honest | IL scaled | IL extracted | isolation honest | isolation extracted | S11 honest | S11 extracted |
 |---|---|---|---|---|---|---|---|
@@ -309,7 +309,7 @@ Isolation lost about 3 dB to the routing (24.2 dB on Magic's extraction against 
 
 ## The reduced netlist
 
-`signoff/sp4t.toml` simulates our own netlist of the switch (`design/sp4t_arms/reduced.sh`, `make reduced`). It is Magic's rc network of the laid-out switch at the high resistor corner and Magic's maximum wiring capacitance, with the kit junction's small-signal capacitance at ss, 125 C and 1.62 V of reverse bias in place of Magic's island and deep n-well capacitors, reduced by `design/sp4t_arms/reduce.tcl`:
+`signoff/sp4t.toml` simulates our own netlist of the switch (`tools/reduced.sh`, `make reduced`). It is Magic's rc network of the laid-out switch at the high resistor corner and Magic's maximum wiring capacitance, with the kit junction's small-signal capacitance at ss, 125 C and 1.62 V of reverse bias in place of Magic's island and deep n-well capacitors, reduced by `tools/reduce.tcl`:
 
 | | Magic's network | reduced at commit c2311b4 | reduced since 48410d9 |
 |---|---|---|---|
