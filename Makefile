@@ -7,8 +7,10 @@ CONFIGS = signoff/primitives.toml signoff/sp4t.toml signoff/dsm.toml
 # xschem in batch; a HOME of its own, because xschem can exit without a netlist where HOME
 # has no .xschem
 XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+# a testbench is netlisted as a plain deck
+XSCHEM_TB = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 0'
 
-.PHONY: all layout cell schematic picture reduced reduce agreement coupling-check signoff tests ring-check \
+.PHONY: all layout cell schematic deck picture reduced reduce joined agreement coupling-check signoff tests ring-check \
 	centroid-check test random-sets timing clean
 
 all: signoff
@@ -37,6 +39,16 @@ schematic: layout
 			> build/xschem/$$cell.out 2>&1 || { cat build/xschem/$$cell.out build/xschem/$$cell.log; exit 1; }; \
 		tclsh tools/schematic_netlist.tcl build/xschem/$$cell.spice build/netlist build/netlist/$$cell.spice || exit 1; \
 	done
+	@echo "schematic: dsm_tb"
+	@$(XSCHEM_TB) -l build/xschem/dsm_tb.log -o build/xschem --netlist_filename dsm_tb.spice xschem/dsm_tb.sch \
+		> build/xschem/dsm_tb.out 2>&1 || { cat build/xschem/dsm_tb.out build/xschem/dsm_tb.log; exit 1; }
+	mkdir -p build/bench
+	tclsh tools/bench_deck.tcl build/xschem/dsm_tb.spice xschem/dsm_tb.sch \
+		"Modulator loop: SNDR record and the integrators' swing" build/bench/dsm_sndr.sp
+
+# the committed SNDR deck from the testbench schematic; a test holds the two equal
+deck: schematic
+	cp build/bench/dsm_sndr.sp benches/dsm_sndr.sp
 
 # a picture of the switch's layout, build/sp4t.png
 picture: layout
@@ -51,6 +63,17 @@ reduced: layout schematic
 reduce:
 	REDUCE_ONLY=1 tools/reduced.sh
 
+# the modulator's cells as signoff/dsm.toml simulates them: Magic's extraction through
+# signoff/dsm_magic.toml, each device's fingers joined by tools/join_fingers.tcl
+DSM_CELLS = dsm_ota dsm_preamp dsm_int1_caps dsm_int2_caps
+joined: layout schematic
+	rm -rf build/joined
+	$(TIME) signoff extract -j 1 --out build/joined/extract --to build/joined/magic signoff/dsm_magic.toml $(DSM_CELLS) \
+		> build/joined.log 2>&1 || { tail build/joined.log; exit 1; }
+	@for cell in $(DSM_CELLS); do \
+		tclsh tools/join_fingers.tcl build/joined/magic/$$cell.spice build/netlist/$${cell}_joined.spice || exit 1; \
+	done
+
 # the reduced netlist against Magic's network: each device's coupling, and the sp bench at
 # ss, 1.62 V, 125 C on both with the same physics
 agreement: reduced
@@ -64,11 +87,21 @@ agreement: reduced
 coupling-check:
 	tclsh tools/agreement.tcl coupling build/netlist/sp4t_reduced.spice build/reduce/magic/27/sp4t.spice
 
-signoff: layout schematic reduced
-	@for config in $(CONFIGS); do \
+# The modulator's sign-off runs beside the others, because its loop runs are long and share
+# nothing with them; its output is printed after theirs, and any failure fails the target
+signoff: layout schematic reduced joined
+	@mkdir -p build/logs
+	@status=0; \
+	( $(TIME) signoff run signoff/dsm.toml > build/logs/dsm.out 2>&1; echo $$? > build/logs/dsm.status ) & \
+	for config in $(filter-out signoff/dsm.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
-		$(TIME) signoff run $$config || exit 1; \
-	done
+		$(TIME) signoff run $$config || status=1; \
+	done; \
+	wait; \
+	echo "signoff run signoff/dsm.toml"; \
+	cat build/logs/dsm.out; \
+	[ "$$(cat build/logs/dsm.status)" = 0 ] || status=1; \
+	exit $$status
 	@$(MAKE) --no-print-directory worst-corner
 
 # each row's worst value against its limit, from the last sign-off's values.csv
@@ -78,7 +111,7 @@ worst-corner:
 	tclsh tools/worst_corner.tcl build/signoff/primitives/spec/values.csv signoff/primitives.toml
 	tclsh tools/worst_corner.tcl build/signoff/dsm/spec/values.csv signoff/dsm.toml
 
-tests: layout schematic reduced
+tests: layout schematic reduced joined
 	$(TIME) tclsh tests/run.tcl
 
 # every built cell that holds a tap ring, listed by the build
@@ -90,7 +123,15 @@ ring-check: layout
 centroid-check: layout
 	$(TIME) tclsh layout/check/centroid.tcl build/mag/mim_array_*.mag
 
-test: tests ring-check centroid-check agreement signoff
+# the modulator's SNDR at each corner against the ideal loop on the same record (4096 periods
+# after 256, 5 cycles), after signoff run signoff/dsm.toml
+.PHONY: ideal-check
+ideal-check:
+	mkdir -p build/ideal
+	tclsh design/dsm_sizing.tcl -bits build/ideal/bits.txt -periods 4096 -cycles 5 > build/ideal/figures.txt
+	tclsh tools/ideal_check.tcl build/signoff/dsm/spec/values.csv build/ideal/figures.txt
+
+test: tests ring-check centroid-check agreement signoff ideal-check
 
 # a score, not a gate: random legal parameter sets of every primitive through drc and lvs
 SEED ?= 1

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Modulator hand analysis: tclsh design/dsm_sizing.tcl ?-op FILE? ?-cin F? ?-cout F? ?-comparator F?
 #   ?-cc F? ?-tail A? ?-second A? ?-gm_id 1/V?
+# The ideal loop's bit stream: tclsh design/dsm_sizing.tcl -bits FILE ?-periods N? ?-cycles K?
 
 namespace eval dsm {
     variable boltzmann 1.380649e-23
@@ -376,23 +377,68 @@ namespace eval dsm {
 
     proc read_options {arguments} {
         variable ota_defaults
-        set options [dict merge $ota_defaults {-op {}}]
+        set options [dict merge $ota_defaults {-op {} -bits {} -periods 4096 -cycles 5}]
         if {[llength $arguments] % 2} {
             error "dsm_sizing: options come in pairs: $arguments"
         }
+        set given {}
         foreach {key value} $arguments {
             if {![dict exists $options $key]} {
                 error "dsm_sizing: unknown option $key; there are [dict keys $options]"
             }
-            if {$key eq "-op" && $value eq ""} {
-                error "dsm_sizing: -op needs a file name"
+            if {$key in {-op -bits} && $value eq ""} {
+                error "dsm_sizing: $key needs a file name"
             }
-            if {$key ne "-op" && (![string is double -strict $value] || $value <= 0)} {
+            if {$key in {-periods -cycles}} {
+                if {![string is integer -strict $value] || $value <= 0} {
+                    error "dsm_sizing: $key must be a whole number above 0: $value"
+                }
+            } elseif {$key ni {-op -bits} && (![string is double -strict $value] || $value <= 0)} {
                 error "dsm_sizing: $key must be a number above 0, in SI units: $value"
             }
             dict set options $key $value
+            lappend given $key
+        }
+        if {[dict get $options -bits] eq "" && ("-periods" in $given || "-cycles" in $given)} {
+            error "dsm_sizing: -periods and -cycles go with -bits"
+        }
+        if {[dict get $options -bits] ne "" && [dict get $options -op] ne ""} {
+            error "dsm_sizing: -bits and -op are separate runs"
         }
         return $options
+    }
+
+    # The ideal loop's bits at -6 dBFS in the sndr bench's format, one line a period with its
+    # time counted from the start of the run (warmup included), 1 for +VREF and 0 for -VREF
+    proc write_bits {path periods cycles} {
+        variable length
+        variable warmup
+        variable amplitude
+        variable osr
+        variable clock_hz
+        set saved $length
+        set length $periods
+        try {
+            set run [run_loop [ideal_coefficients] $amplitude $cycles]
+        } finally {
+            set length $saved
+        }
+        set sqnr [band_sndr [dict get $run bits] $cycles $osr]
+
+        set lines {}
+        set n $warmup
+        foreach v [dict get $run bits] {
+            lappend lines [format " %.14e  %.15e" [expr {$n / $clock_hz}] [expr {$v > 0 ? 1.0 : 0.0}]]
+            incr n
+        }
+        if {[catch {
+            set handle [open $path w]
+            puts $handle [join $lines \n]
+            close $handle
+        } message]} {
+            error "dsm_sizing: cannot write $path: $message"
+        }
+        dict create ideal_sqnr_db $sqnr ideal_swing1_v [dict get $run peak1] ideal_swing2_v [dict get $run peak2]
     }
 
     proc report_op {path} {
@@ -433,6 +479,16 @@ namespace eval dsm {
         if {[catch {read_options $arguments} options]} {
             puts stderr $options
             return 2
+        }
+        if {[dict get $options -bits] ne ""} {
+            if {[catch {write_bits [dict get $options -bits] [dict get $options -periods] [dict get $options -cycles]} figures]} {
+                puts stderr $figures
+                return 2
+            }
+            dict for {name value} $figures {
+                puts [format "%s = %.4f" $name $value]
+            }
+            return 0
         }
         if {[dict get $options -op] ne ""} {
             if {[catch {report_op [dict get $options -op]} figures]} {

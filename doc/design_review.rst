@@ -690,3 +690,37 @@ not covered here.
      - Test ``agreement_coupling_limit`` (96%, 104% pass; 94%, 106%, 200% fail) and
        ``agreement_coupling_refused`` (one file twice); the planted fault ``coupling_dropped``
        still fails on the low side.
+   * - S42
+     - A transistor-level loop on signoff's extraction, with one transistor a finger, cost about
+       6 ms a time point, so the SNDR record of 4352 periods would take some 100 CPU minutes a
+       corner.
+     - high
+     - ``signoff/dsm.toml`` names our own netlists, Magic's extraction with each device's
+       fingers joined (``tools/join_fingers.tcl``), with m and the kit's mult set to the finger
+       count so that a device's threshold spread is that of its fingers in parallel. They give
+       the OTA's and the preamp's figures to every printed digit, and a time point costs about
+       0.7 ms.
+     - Tests ``join_fingers_*``; ``doc/dsm.md`` (Results, Offset).
+   * - S43
+     - The first drawing of the loop reached 63.1 dB at ss, 125 C, limited by a second harmonic
+       at -67.8 dBc that neither OTA's supply, its bias nor the second integrator's switches
+       moved.
+     - high
+     - The first integrator's VCM switch halved and its input switch tripled, because the VCM
+       switch's charge divides through the input switch's input-dependent resistance: 78.02 dB
+       at ss. The gate edges stay at 100 ps; 200 ps made the harmonic 6 dB worse.
+     - ``signoff sim signoff/dsm.toml sndr``; ``doc/dsm.md`` (Switches).
+   * - S44
+     - The SNDR bench's transient holds no device noise, so its SNDR leaves out the OTAs' and the
+       comparator's noise.
+     - medium
+     - Written down, and the noise budget adds the first OTA's from an ngspice noise analysis:
+       73.0 dB at tt and 72.3 dB at ss with it, against 80.22 and 78.02 dB without.
+     - ``design/dsm_loop/ota_noise.sp``; ``doc/dsm.md`` (Noise budget).
+   * - S45
+     - One SNDR run costs about 525 CPU-s a corner, timed three at once, against the plan's 300,
+       so the modulator takes about 28 of CI's CPU minutes against its 22.
+     - medium
+     - The modulator's sign-off runs beside the switch's in ``make signoff``, so that the two
+       cores stay busy; ``doc/ci_time.md`` counts every run.
+     - The clean-clone CI recorded in ``doc/ci_time.md``.

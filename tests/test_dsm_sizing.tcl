@@ -292,3 +292,49 @@ test dsm_sizing_command_runs {
         expect {[lsearch -glob [split $output \n] $pattern] >= 0} "no line like $pattern"
     }
 }
+
+# The ideal loop's record through benches/fft.py: Goertzel in Tcl and numpy's FFT on one record
+# must agree within 0.1 dB. One input bin scatters by about 2 dB, so the SQNR need only lie
+# within 3 dB of the plan's 84.7 dB.
+test dsm_sizing_bits_fft {
+    global project
+    set path [file join [scratch dsm_sizing_bits_fft] bits.txt]
+    lassign [run_dsm_sizing -bits $path] code output
+    expect {$code == 0} "exit $code: $output"
+    foreach name {ideal_sqnr_db ideal_swing1_v ideal_swing2_v} {
+        set $name [printed $output $name]
+        expect {[string is double -strict [set $name]]} "no $name: $output"
+    }
+    expect {abs($ideal_swing1_v / 0.26 - 1) < 0.1} "first integrator peak $ideal_swing1_v V, not within 10 % of 0.26 V"
+    expect {$ideal_swing2_v > 0.1 && $ideal_swing2_v < 0.40} "second integrator peak $ideal_swing2_v V"
+
+    set lines [split [string trimright [read_file $path] \n] \n]
+    expect {[llength $lines] == 4096} "[llength $lines] lines, not 4096"
+    lassign [lindex $lines 0] time
+    expect {abs($time * 26e6 - 256) < 1e-6} "first time $time s, not 256 periods of 26 MHz"
+    set values [lsort -unique -real [lmap line $lines {expr {[lindex $line 1] + 0.0}}]]
+    expect {$values eq {0.0 1.0}} "values $values"
+
+    lassign [run_command python3 [file join $project benches fft.py] $path --periods 4096 --cycles 5 --osr 130 --bits] code output
+    set sndr [printed $output sndr_db]
+    expect {$code == 0 && [string is double -strict $sndr]} "fft.py: exit $code, $output"
+    expect {abs($sndr - $ideal_sqnr_db) <= 0.1} "fft.py reads $sndr dB, band_sndr $ideal_sqnr_db dB"
+    expect {abs($ideal_sqnr_db - 84.7) <= 3} "ideal loop's SQNR $ideal_sqnr_db dB, not within 3 dB of 84.7 dB"
+}
+
+test dsm_sizing_bits_refused {
+    set folder [scratch dsm_sizing_bits_refused]
+    set path [file join $folder bits.txt]
+    foreach {arguments pattern} [list \
+        {-periods 4096} "*-periods and -cycles go with -bits" \
+        [list -bits $path -cycles 0] "*-cycles must be a whole number above 0: 0" \
+        [list -bits $path -periods 4096.5] "*-periods must be a whole number above 0: 4096.5" \
+        [list -bits $path -cycles 3] "*signal bin 3 is not inside*" \
+        [list -bits $path -op $path] "*-bits and -op are separate runs" \
+        {-bits {}} "*-bits needs a file name" \
+        [list -bits [file join $folder absent bits.txt]] "*cannot write*absent*"] {
+        lassign [run_dsm_sizing {*}$arguments] code output
+        expect {$code == 2 && [string match $pattern $output]} "$arguments: exit $code, $output"
+    }
+    expect {![file exists $path]} "a refused run wrote $path"
+}

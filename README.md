@@ -11,13 +11,17 @@ On a fresh machine with the tools below, from the project's root:
 | command | does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check, the centroid check and the agreement check; this is what CI runs |
+| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check, the centroid check, the agreement check and the ideal-loop check; this is what CI runs |
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
-| `make schematic` | the blocks' schematic netlists, `build/netlist/sp4t.spice`, `dsm_ota.spice` and `dsm_preamp.spice` |
+| `make schematic` | the blocks' schematic netlists, `build/netlist/sp4t.spice`, `dsm_ota.spice` and `dsm_preamp.spice`, and the modulator's SNDR deck from its testbench schematic, `build/bench/dsm_sndr.sp` |
+| `make deck` | copies that deck to `benches/dsm_sndr.sp`, after an edit of `xschem/dsm_tb.sch` |
+| `make joined` | the modulator's cells as `signoff/dsm.toml` simulates them, Magic's extraction with each device's fingers joined, `build/netlist/CELL_joined.spice` |
 | `make reduced` | the SP4T's reduced netlist, `build/netlist/sp4t_reduced.spice`, from three rc extractions (about 2 minutes) |
 | `make agreement` | the reduced netlist against Magic's network: each device's coupling, and the sp bench at ss, 1.62 V, 125 C |
+| `make ideal-check` | after `signoff run signoff/dsm.toml`: the SNDR at each corner against the ideal loop on the same record |
+| `signoff sim signoff/dsm_full.toml sndr --corner tt --at periods=16384 --at cycles=13 --at amplitude=0.2` | the SNDR bench's full form, outside CI |
 | `make picture` | a PNG of the SP4T's layout, `build/sp4t.png` |
 | `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
 | `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
@@ -319,7 +323,29 @@ P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/s
 
 ## Delta-sigma modulator
 
-The modulator is a second-order, single-bit, discrete-time switched-capacitor loop for the 200 kHz GSM channel: 26 MHz clock, OSR 130, VCM 0.9 V, references 0.9 V plus and minus 0.4 V, integrator gains 0.25 (input and feedback) and 0.5 and 0.25. This release draws its integrator OTA, `dsm_ota`, the comparator's preamp, `dsm_preamp`, and both integrators' capacitor arrays, `dsm_int1_caps` and `dsm_int2_caps`. `signoff/dsm.toml` signs the OTA off for its gain and settling rows and the preamp for our own decision-time row, and measures the comparator's offset with XSPICE models of the latch and the register. The loop and its SNDR bench are not built yet, so the integrators' swing row stands in `signoff/pending`. The hand analysis, the sizes and every figure below are in `doc/dsm.md`.
+The modulator is a second-order, single-bit, discrete-time switched-capacitor loop for the 200 kHz GSM channel: 26 MHz clock, OSR 130, VCM 0.9 V, references 0.9 V plus and minus 0.4 V, integrator gains 0.25 (input and feedback) and 0.5 and 0.25. This release draws its integrator OTA, `dsm_ota`, the comparator's preamp, `dsm_preamp`, and both integrators' capacitor arrays, `dsm_int1_caps` and `dsm_int2_caps`, and closes the loop in its testbench, `xschem/dsm_tb.sch`, with low-threshold kit switches and XSPICE clock phases, latch and register. `signoff/dsm.toml` signs the OTA off for its gain and settling rows, the preamp for our own decision-time row and the loop for the integrators' swing, and measures the SNDR and the comparator's offset. It simulates Magic's extraction of each cell with each device's fingers joined into one instance (`make joined`), which keeps every extracted capacitor and each device's mismatch spread. The hand analysis, the sizes and every figure below are in `doc/dsm.md`.
+
+### Modulator datasheet
+
+| figure | tt, 1.8 V, 27 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | row |
+|---|---|---|---|---|
+| SNDR, -6 dBFS at 31.7 kHz, 100 kHz band, 4096 periods | 80.22 dB | 78.02 dB | 75.77 dB | stretch, at least 66 dB |
+| the same with the first OTA's noise added by the noise budget | 73.0 dB | 72.3 dB | | |
+| integrators' swing from VCM (state, end of each phase) | 0.265 V | 0.276 V | 0.281 V | at most 0.40 V |
+| integrators' peak with each phase's kick | 0.318 V | 0.306 V | 0.337 V | |
+| ideal loop on the same record | 81.98 dB, 0.261 V | | | SNDR at or under it (`make ideal-check`) |
+
+The SNDR and swing come from `signoff sim signoff/dsm.toml sndr` at the loop's commit (`benches/dsm_sndr.sp`, netlisted from the testbench schematic, with `benches/fft.py` as its post). The transient holds the kT/C of each sampling capacitor as a trrandom source but no device noise, so its SNDR leaves out the OTAs' and the comparator's noise; the second row adds the first OTA's from an ngspice noise analysis (`design/dsm_loop/ota_noise.sp`). The switches and their wiring are not extracted, because the loop is not a cell in this release.
+
+| testbench pin | use |
+|---|---|
+| in | analog input, about VCM |
+| vcm, vrefp, vrefn | 0.9 V, 1.3 V, 0.5 V |
+| p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b | clock phases and their complements; p1d and p2d fall 0.5 ns after p1 and p2 |
+| high_b, low | reference selects, delayed phase 2 with the bit and its complement |
+| ibias1, ibias2, ibias3 | 40 uA each for the two OTAs and the preamp |
+| out1, out2 | integrator outputs |
+| decide | preamp output, into the latch's bridge |
 
 ### Integrator OTA
 
@@ -334,7 +360,7 @@ A two-stage Miller OTA, single-ended, with an NMOS input pair (`matched_pair`), 
 | VDD | 1.8 V supply |
 | VSS | ground, guard ring and substrate |
 
-Results of `signoff run signoff/dsm.toml` at the commit that added the OTA, on signoff's extraction of the drawn cells, with the schematic's figure beside each (`signoff sim signoff/dsm.toml ota --corner CORNER --schematic`):
+Results of `signoff run signoff/dsm.toml` at the commit that added the OTA, on signoff's extraction of the drawn cells, with the schematic's figure beside each (`signoff sim signoff/dsm.toml ota --corner CORNER --schematic`). The joined netlists give the same figures to every printed digit:
 
 | corner | DC gain, extracted | schematic | settling to 0.1%, extracted | schematic | output range (gain above 50 dB), extracted |
 |---|---|---|---|---|---|
@@ -354,7 +380,7 @@ The preamp is the OTA's first stage (the same pair and load) with 1:6 tail and s
 |---|---|---|---|---|---|
 | gain at the latch's threshold | 66.12 dB | 62.74 dB | 67.80 dB | 61.56 dB (ss, -40 C) | |
 | decision, 3 mV after 200 mV of the other sign | 10.44 ns | 11.74 ns | 9.02 ns | 11.74 ns (ss, 125 C) | at most 17 ns, our own |
-| offset sigma, 30 Monte Carlo samples | 1.92 mV | | | | stretch, no limit |
+| offset sigma, 30 Monte Carlo samples | 2.38 mV (1.92 mV with one transistor a finger) | | | | stretch, no limit |
 
 These are from `signoff run signoff/dsm.toml` on the extracted preamp (`benches/dsm_preamp.sp` at the three corners and -40, 27 and 125 C, `benches/dsm_offset.sp` at tt). The 3 mV input is the dead zone that the ideal loop tolerates for 0.9 dB of SQNR (`design/dsm_sizing.tcl`), and phase 1 lasts 18.2 ns. The offset's Pelgrom estimate for the drawn pair and load is 2.01 mV, and the planted bug `offset_5mv` (5 mV in series with INP) moves every sample by -5.000 mV (`doc/dsm.md`).
 
@@ -365,7 +391,7 @@ These are from `signoff run signoff/dsm.toml` on the extracted preamp (`benches/
 | `dsm_int1_caps` | S 4 (Cs1, 1 pF), I 16 (Ci1, 4 pF) | 90.3 x 101.6 um |
 | `dsm_int2_caps` | S 2 (Cs2), D 1 (Cd2), I 4 (Ci2) | 66.9 x 90.6 um |
 
-Both are signed off for DRC and LVS in `signoff/dsm.toml`. The first array is the settling bench's load. No bench measures the second yet.
+Both are signed off for DRC and LVS in `signoff/dsm.toml`. The first array is the settling bench's load, and both are the loop's.
 
 ## Own checks
 
@@ -380,6 +406,12 @@ Both are signed off for DRC and LVS in `signoff/dsm.toml`. The first array is th
 | agreement | `make agreement` (`tclsh tools/agreement.tcl coupling` and `sp`) | a device whose drain-source capacitance in the reduced netlist is outside 95% to 105% of Magic's, on either side; insertion loss, isolation or S11 more than 0.05 dB from Magic's network at ss, 1.62 V, 125 C; a reference whose first line is not exactly the one that `tools/reduce.tcl` writes on Magic's network converted at the run's temperature (so the reduced netlist is refused as its own reference), a reduced netlist whose first line is not the reduction's, two inputs with the same text, a missing netlist, a figure missing, printed twice or not a number |
 | comparator figures | `benches/dsm_preamp.sp` and `benches/dsm_offset.sp`, run by signoff; tests `dsm_comparator_*` on made-up preamps, `dsm_offset_planted_5mv` | a register that does not turn from 0 to 1 across the offset search's 20 mV each way, a latch bridge or register that does not follow the decision step, a transient that stops short, a gain that never falls 3 dB; each gives no figure |
 | OTA figures | `benches/dsm_ota.sp`, run by signoff; tests `dsm_ota_*` on made-up OTAs | a settling step that is off its 0.2 V by more than 20%, an output still moving in the window's last 10 ns, a transient that stops short, a gain that never falls to 50 dB within the sweep on a side; each gives no figure |
+| modulator SNDR | `benches/fft.py`, the SNDR bench's post; tests `fft_*`, three planted faults (`fft_window_twice`, `fft_band_half`, `fft_signal_as_noise`) | a record of the wrong length, a time column that does not step evenly, a value that is not a bit, a missing file or argument, a strongest in-band bin other than the signal's, a signal leaking more than -50 dBc three bins off; each gives no figure |
+| integrators' swing and bit stream | the SNDR bench's `.control` block; tests `dsm_sndr_*` on made-up outputs | a transient that stops short gives no figure |
+| ideal loop | `make ideal-check` (`tclsh tools/ideal_check.tcl VALUES.csv IDEAL.txt`); tests `ideal_check_*` | an SNDR above the ideal loop's SQNR on the same record, a missing corner or row, a garbled value or figure file |
+| joined netlists | `make joined` (`tclsh tools/join_fingers.tcl`); tests `join_fingers_*` | an input that is not Magic's extraction, a device of another model, a pin count or parameter that does not fit, an unreadable element, no whole subcircuit |
+| testbench deck | `make schematic` (`tclsh tools/bench_deck.tcl`); tests `bench_deck_*` | a netlist with no top level or no `.control` block; a committed deck that differs from the schematic's |
+| kT/C sources and phases | tests `dsm_ktc_*`, `dsm_phases_apart` on the bench's own lines | a sigma more than 5% from sqrt(2kT/C), draws that differ under one seed, phases less than 1 ns apart |
 | modulator hand analysis | `tclsh design/dsm_sizing.tcl ?-op FILE?`; tests `dsm_sizing_*` | settling over 17 ns, a swing over 0.40 V or a hand gain under 50 dB (exit 1); a missing, garbled or incomplete operating-point file (exit 2) |
 | honest view | `tools/honest.tcl`: its well capacitors run in `make reduced`, the whole view in the studies `design/sp4t_arms/table.sh` and `layout.sh` | a device body with no island in the layout, an island or deep n-well whose Magic capacitance is more than 40% from 0.12 fF/um2 of its drawn area, a net that holds islands of two deep n-wells, a missing capacitor |
 
@@ -392,9 +424,10 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | Magic 8.3 | drawing, GDS, extraction (through signoff), the ring check |
 | netgen | LVS (through signoff) |
 | KLayout with the kit's DRC deck | DRC (through signoff) |
-| ngspice 45 with XSPICE | benches and the resistor test; the comparator's latch, register and phases are XSPICE digital models |
-| xschem 3.4 | the SP4T's, the OTA's and the preamp's schematics and symbols; `make schematic` netlists them in batch |
+| ngspice 45 with XSPICE | benches and the resistor test; the comparator's latch and register and the modulator's clock phases are XSPICE digital models |
+| xschem 3.4 | the SP4T's, the OTA's and the preamp's schematics and symbols, and the modulator's testbench; `make schematic` netlists them in batch |
 | tclsh 8.6 | the test runner and the own checks |
+| Python 3 with numpy | `benches/fft.py`, the SNDR bench's FFT, alone |
 | tcllib | JSON reading in `tools/random_sets.tcl` (not used by CI) |
 | SKY130 kit (`sky130A` under `$PDK_ROOT`) | rules, models, Magic technology |
 

@@ -1,6 +1,6 @@
 # Delta-sigma modulator
 
-The modulator is a second-order, single-bit, discrete-time switched-capacitor loop (Boser-Wooley, both integrators delaying) for the 200 kHz GSM channel. It is single-ended, clocked at 26 MHz with an oversampling ratio of 130, and works round VCM = 0.9 V with references of 0.9 V plus and minus 0.4 V. This release draws its integrator OTA, the comparator's preamp and both integrators' capacitor arrays, signs the OTA off for its two rows, and measures the comparator's offset with an XSPICE latch and register. The loop with its SNDR bench comes next.
+The modulator is a second-order, single-bit, discrete-time switched-capacitor loop (Boser-Wooley, both integrators delaying) for the 200 kHz GSM channel. It is single-ended, clocked at 26 MHz with an oversampling ratio of 130, and works round VCM = 0.9 V with references of 0.9 V plus and minus 0.4 V. This release draws its integrator OTA, the comparator's preamp and both integrators' capacitor arrays, signs the OTA off for its two rows, measures the comparator's offset with an XSPICE latch and register, and closes the loop in a testbench that measures its SNDR and the integrators' swing. `signoff/dsm.toml` simulates Magic's extraction of each cell with the fingers of each device joined into one instance (`make joined`, `tools/join_fingers.tcl`), which keeps every extracted capacitor and gives the loop's transient an eighth of the time points' cost.
 
 ## Loop and capacitors
 
@@ -70,7 +70,7 @@ The first sizing (sink 1:20, second stage of 24 fingers, a 15.6 um Miller unit) 
 
 ## Results
 
-`signoff run signoff/dsm.toml` on the extracted cells at this commit, with the first integrator's own extracted array in the settling bench, and `signoff sim signoff/dsm.toml ota --corner ss --at temp=-40` for the slow, cold crossing:
+`signoff run signoff/dsm.toml` on the extracted cells, with the first integrator's own extracted array in the settling bench, and `signoff sim signoff/dsm.toml ota --corner ss --at temp=-40` for the slow, cold crossing:
 
 | corner | DC gain | settling to 0.1%, up and down | output range (gain above 50 dB) | unity-gain frequency and phase margin, 1.1 pF load |
 |---|---|---|---|---|
@@ -78,6 +78,8 @@ The first sizing (sink 1:20, second stage of 24 fingers, a 15.6 um Miller unit) 
 | ss, 1.62 V, 125 C | 65.59 dB | 11.62 and 12.18 ns | 0.212 to 1.394 V | 104.6 MHz, 54.4 degrees |
 | ff, 1.98 V, -40 C | 69.55 dB | 9.66 and 9.94 ns | 0.129 to 1.814 V | 178.2 MHz, 46.8 degrees |
 | ss, 1.62 V, -40 C | 65.89 dB | 9.96 and 9.92 ns | 0.147 to 1.433 V | 139.2 MHz, 52.8 degrees |
+
+These figures came first from signoff's extraction with one transistor a finger. The joined netlists that `signoff/dsm.toml` now names give the same gain, settling, range, unity-gain frequency and phase margin at the three corners to every printed digit, and the same preamp gain and decision times (`signoff run signoff/dsm.toml` at the loop's commit).
 
 The rows are at least 50 dB and at most 17 ns, so the worst margins are 15.6 dB and 4.8 ns, both at ss, 125 C. `benches/dsm_ota.sp` measures the gain at 10 Hz on the OTA with a DC servo (a huge inductor from OUT to INN and a huge capacitor to ground), the unity-gain frequency and phase margin with the first integrator's phase-2 load at ss (1.1 pF) on OUT, and the output range by moving the servo's DC point in 10 mV steps until that gain falls to 50 dB. Only the gain and the settling are rows. The settling bench puts the extracted `dsm_int1_caps` round the OTA (Ci1 from OUT to INN, Cs1 from INN to a source) and steps the source by 0.8 V each way, so OUT moves 0.2 V, the first integrator's full-scale step. The time runs from the edge's 50% point to the last time OUT is more than 0.1% of the step from its value at the end of a 60 ns window. Halving the transient's step moved the figure by under 0.3 ps. The extraction holds the wiring's capacitance as Magic gives it, typical at every corner, and no wiring resistance (signoff's "c"); the longest line, OUT's met3 of about 75 um, is some 7 ohm, not simulated. The bench loads OUT only with the first integrator's own capacitors, as phase 2 does, and leaves out the summing node's switch and the wiring of the loop that does not exist yet.
 
@@ -88,7 +90,7 @@ The rows are at least 50 dB and at most 17 ns, so the worst margins are 15.6 dB 
 
 ## Cost
 
-One run of the OTA bench (settling both ways, the gain and the range sweep) on the extracted cells took 59, 48 and 76 CPU-s at tt, ss and ff, timed alone. A run of the preamp bench took 9.0 CPU-s (ss, 125 C) and a Monte Carlo sample of the offset bench 6.3 CPU-s, so with 9 preamp runs and 30 samples the runs add up to 7.6 CPU minutes timed alone. The whole `signoff run signoff/dsm.toml`, with its DRC, LVS and extraction, took 6.1 CPU minutes under `time`. A 100-period transient of the first integrator (`design/dsm_ota/integrator.sh CORNER NETLIST...`: the OTA, the first array, kit transmission gates with nfet 12/0.15 and pfet 24/0.15 um, ideal two-phase clocks with 1 ns non-overlap and an ideal comparator, 50 ps maximum step) took 16.6 CPU-s at tt on the schematic cells and 77.4 CPU-s at tt and 62.9 CPU-s at ss on signoff's extraction of the drawn cells, whose OTA has one transistor a finger. At that rate the plan's SNDR record of 4096 periods after 256, with two OTAs, would take about 100 CPU minutes a corner, so the loop's bench needs a shorter record, a netlist with the fingers joined, or both; `doc/ci_time.md` keeps the count.
+One run of the OTA bench (settling both ways, the gain and the range sweep) on the extracted cells took 59, 48 and 76 CPU-s at tt, ss and ff, timed alone, with one transistor a finger. A run of the preamp bench took 9.0 CPU-s (ss, 125 C) and a Monte Carlo sample of the offset bench 6.3 CPU-s. On the joined netlists the whole `signoff run signoff/dsm.toml` without the loop took 102 CPU-s, against 6.1 CPU minutes before. A 100-period transient of the first integrator alone (`design/dsm_ota/integrator.sh`) took 16.6 CPU-s at tt on the schematic cells and 77.4 CPU-s on the extraction with one transistor a finger. The loop's cost is under Loop below.
 
 ## Comparator
 
@@ -134,7 +136,7 @@ The latch's bridge (an adc_bridge) decides within 0.5 mV of VDD/2. With a gain o
 
 ### Offset
 
-`benches/dsm_offset.sp` holds the preamp's input still from the operating point, lets the latch and register take the decision through phase 1, and halves a search window of plus and minus 20 mV twelve times, about 10 uV a step, keeping the sample's mismatch through every step. A register that does not go from 0 to 1 across the window gives no figure, which fails the run. Where the preamp's output lies within the bridge's 1 mV window the bridge reads unknown and the search counts it as 0, so a preamp of gain A reads up to 0.5 mV / A high: 0.4 uV for the drawn one, 50 uV for a made-up preamp of gain 10. signoff runs it as 30 fixed-seed Monte Carlo samples at tt on the extracted preamp, whose fingers each carry their own mismatch:
+`benches/dsm_offset.sp` holds the preamp's input still from the operating point, lets the latch and register take the decision through phase 1, and halves a search window of plus and minus 20 mV twelve times, about 10 uV a step, keeping the sample's mismatch through every step. A register that does not go from 0 to 1 across the window gives no figure, which fails the run. Where the preamp's output lies within the bridge's 1 mV window the bridge reads unknown and the search counts it as 0, so a preamp of gain A reads up to 0.5 mV / A high: 0.4 uV for the drawn one, 50 uV for a made-up preamp of gain 10. signoff runs it as 30 fixed-seed Monte Carlo samples at tt. On the extraction with one transistor a finger, each finger carrying its own mismatch:
 
 | figure | value |
 |---|---|
@@ -144,15 +146,86 @@ The latch's bridge (an adc_bridge) decides within 0.5 mV of VDD/2. With a gain o
 | samples in each mV from -4 to 4 | 2, 3, 5, 4, 5, 8, 1, 2 |
 | without mismatch | 0.04 mV |
 
-By Pelgrom's law with the kit's mismatch parameters, one 4/0.5 um nfet finger has a threshold sigma of 3.356 mV um / sqrt(2 um2) times the model's size factor of 1.180, 2.80 mV, so each 8-finger input device has 0.99 mV and the pair 1.40 mV. A 4/0.5 um pfet finger of the load has 5.856 mV um / sqrt(2 um2) = 4.14 mV, each 4-finger device 2.07 mV and the pair 2.93 mV, which the input sees times gm3/gm1 = 0.445/0.902, as 1.45 mV. Together that is 2.01 mV, against 1.92 mV from the 30 samples (whose own sigma is about 13%). The kit varies only the threshold, so the estimate and the samples both leave out the devices' current factor.
+The joined netlist gives each device one draw with the kit's mult set to its fingers, whose threshold spread the kit divides by the square root of mult, as N fingers in parallel have. Its 30 samples are other draws: sigma 2.38 mV, mean 0.37 mV, from -4.90 to 5.11 mV. Both sigmas lie within two of their own standard errors (about 13%) of the estimate below.
+
+By Pelgrom's law with the kit's mismatch parameters, one 4/0.5 um nfet finger has a threshold sigma of 3.356 mV um / sqrt(2 um2) times the model's size factor of 1.180, 2.80 mV, so each 8-finger input device has 0.99 mV and the pair 1.40 mV. A 4/0.5 um pfet finger of the load has 5.856 mV um / sqrt(2 um2) = 4.14 mV, each 4-finger device 2.07 mV and the pair 2.93 mV, which the input sees times gm3/gm1 = 0.445/0.902, as 1.45 mV. Together that is 2.01 mV, against 1.92 mV and 2.38 mV from the two sets of 30 samples. The kit varies only the threshold, so the estimate and the samples both leave out the devices' current factor.
 
 The planted bug `tests/faults/offset_5mv.patch` puts 5 mV in series with the preamp's INP in a copy of the bench. On three samples of the preamp's schematic netlist, each offset moved by -5.000 mV (`tests/test_dsm_offset.tcl`, which allows 0.3 mV). That netlist gives each device a single mismatch draw for all its fingers, so its samples (5.2 to 10.2 mV) are larger than the extracted cell's.
 
+## Loop
+
+The loop lives in its testbench, `xschem/dsm_tb.sch`, which `make schematic` netlists and `tools/bench_deck.tcl` turns into `benches/dsm_sndr.sp` (`make deck` copies it there, and the test `bench_deck_sndr_current` holds the two equal). It places the drawn OTA twice, both drawn arrays and the drawn preamp, with every switch a low-threshold kit transistor. The nets that the bench drives (the input, VCM, the references, the gate drives and the bias currents) are the schematic's input pins and its integrator outputs and the preamp's output its output pins, so the next release can make the same drawing a cell. The bench's own parts are in three code blocks: supplies, references, bias and the input; the XSPICE clock phases, latch and register with their bridges; and the `.control` block.
+
+Each integrator works as in Loop and capacitors above. Cs2 and Cd2 share their top plate and its two switches. The phases come from an XSPICE generator clocked by a 26 MHz source: phase 1 while the clock is low, each delayed phase rising with its phase and falling 0.5 ns after it, and each phase rising only 1 ns after the other's delayed phase falls (test `dsm_phases_apart`: 1.05 and 1.05 ns from a delayed phase's fall to the other phase's rise, 1.55 ns between the phases themselves). The top-plate switches open on the phases and the bottom-plate switches on the delayed phases. The latch follows the preamp through phase 1 and the register takes its decision as delayed phase 1 falls, so the reference selects (delayed phase 2 and the bit, or its complement) are steady before phase 2 rises. Every gate is driven by a dac_bridge through 1 kohm and 100 fF.
+
+### Switches
+
+A minimum transmission gate of regular devices (nfet 5/0.15 and pfet 10/0.15 um) opens at mid-rail at ss, -40 C, 1.62 V, as the plan found (R9). Our run of `design/dsm_loop/switches.sp` reads it worse still: 0.42/0.15 um gates of low-threshold devices measure 85 kohm at 0.84 V there. Every switch is therefore a low-threshold device (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at its least length of 0.35 um), sized at that crossing:
+
+| switch | nfet / pfet, um | worst on-resistance at ss, -40 C, 1.62 V | at ss, 125 C |
+|---|---|---|---|
+| first integrator's input (0.7 to 1.1 V) | 60 / 120 | 191 ohm | 101 ohm |
+| its summing-node switch (VCM) | 20 / 40 | 578 ohm | 305 ohm |
+| its VCM switch, and every transmission gate of the second integrator (VCM, 0.63 to 1.17 V) | 10 / 20 | 1171 ohm | 612 ohm |
+| VREFP, first and second integrator | pfet 20, pfet 10 | 313, 628 ohm | 385, 773 ohm |
+| VREFN, first and second integrator | nfet 10, nfet 5 | 128, 268 ohm | 219, 427 ohm |
+
+With the high corner's capacitors, the first integrator samples through its input and VCM switches with a time constant of 1.54 ns at ss, -40 C (11.5 of them in phase 1), and the second through two of its gates with 1.98 ns. The switch in series with Cs1 on phase 2 adds 1.0 ns to the OTA's own 1.94 ns.
+
+The first drawing had the VCM switch of the first integrator at 20/40 um and its input switch at 20/40 um. It gave 63.1 dB at ss, 125 C, limited by a second harmonic at -67.8 dBc (its centre bin, as every harmonic figure here). Supplying either OTA from 1.8 V, doubling the first OTA's bias, or making the second integrator's switches three times wider moved that harmonic by under 1 dB. Three times the input switch took it to -69.6 dBc, and a 200 ps gate edge in place of 100 ps made it 6 dB worse. We read this as the VCM switch's channel charge, which divides between VCM and the top plate as the switch opens, through the input switch's on-resistance, which follows the input. Halving the VCM switch and tripling the input switch took the harmonic to -79.9 dBc (74.2 dB of SNDR with 200 ps edges) and a quarter-size VCM switch to -91.5 dBc, which would leave only 6.3 time constants of sampling at ss, -40 C. We kept the half size.
+
+### SNDR bench
+
+`benches/dsm_sndr.sp` runs 4096 clock periods after 256 of settling, with a sine of 0.2 V amplitude (-6 dBFS) at 5 cycles in the record (31.7 kHz, so its second and third harmonics fall in the band). It writes the bit in the middle of each phase 1 as one line a period (`bits.txt` in `$SIGNOFF_DIR`), and `benches/fft.py` runs as its post: a periodic Hann window, the signal in bins K-2 to K+2, bins 0 to 2 dropped, and every other bin to the band's top, floor(N / 2 OSR) = 15, as noise and distortion, scaled to the whole band (the rule of `band_sndr` in `design/dsm_sizing.tcl`). It refuses a record of the wrong length, a time column that does not step evenly, a value that is not a bit, a strongest in-band bin other than the signal's, and a signal that leaks more than -50 dBc three bins off.
+
+The bench prints `int_swing_v`, the larger excursion of either integrator's output from VCM in the last 2 ns of each phase, where its OTA has settled: the integrators' state, as the ideal loop counts it. It also prints `int_peak_v`, the excursion at every time point, which adds the kick that each OTA takes as a phase begins; no row judges it, and at every corner it lies within the OTA's output range at its supply.
+
+A transient holds no device noise, so each sampling capacitor's kT/C, sampling and transfer phases together, enters as sqrt(2kT/C) in series with its input: a trrandom gaussian of unit sigma, one value a period, changed in the middle of phase 2, scaled by a B-source at the run's temperature. The test `dsm_ktc_sigma` runs the bench's own lines alone over 2000 periods at 27 and 125 C and finds each sigma within 5% of its intended value (90.6 uV against 91.3 uV for Cs1 at 27 C), and `dsm_ktc_repeats` finds the same draws from the same seed. The values use the typical capacitors, so at the high corner they are 6% high.
+
+The transient's tolerances are ngspice's defaults with ten times the default charge tolerance (chgtol 1e-13 C). On 64 periods that took 28% of the time points away, and on the whole record of the first drawing at ss, 125 C it moved the second harmonic by 0.2 dB.
+
+### Results
+
+`signoff sim signoff/dsm.toml sndr` at the three corners, on the joined extractions of the drawn cells:
+
+| corner | SNDR | swing (state) | peak with the kicks | OTA output range at that corner |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 80.22 dB | 0.265 V | 0.318 V | 0.160 to 1.611 V |
+| ss, 1.62 V, 125 C | 78.02 dB | 0.276 V | 0.306 V | 0.212 to 1.394 V |
+| ff, 1.98 V, -40 C | 75.77 dB | 0.281 V | 0.337 V | 0.129 to 1.814 V |
+| row | stretch, at least 66 dB | at most 0.40 V | | |
+
+### Ideal loop
+
+`design/dsm_sizing.tcl -bits FILE -periods 4096 -cycles 5` runs the ideal loop with the same coefficients on the same record and writes its bits in the bench's format. Through the same `fft.py` it reads 81.98 dB, equal to the sizing program's own Goertzel figure to four decimals, 2.7 dB under the plan's 84.7 dB, which is a mean over input bins (single bins scatter from 81.8 to 92.8 dB at this length). The ideal loop's swings are 0.261 V (first) and 0.188 V (second). `make ideal-check` (`tools/ideal_check.tcl`) holds every corner's SNDR at or under the ideal loop's SQNR and prints each swing against the ideal one: 0.265 to 0.281 V against 0.261 V, 1.01 to 1.07 times.
+
+### Noise budget
+
+| part | SNR against -6 dBFS, tt, 27 C | ss, 125 C | source |
+|---|---|---|---|
+| quantisation, this record | 81.98 dB | 81.98 dB | ideal loop through `fft.py` |
+| kT/C of Cs1, both phases | 84.94 dB | 84.26 dB | `design/dsm_sizing.tcl` (high corner's Cs1 at ss) |
+| both, expected in the transient | 80.20 dB | 79.96 dB | |
+| transient SNDR | 80.22 dB | 78.02 dB | the bench |
+| first OTA's thermal noise, sampled and folded | 77.54 dB | 76.23 dB | `design/dsm_loop/ota_noise.sp` |
+| first OTA's flicker noise, 6 to 100 kHz | 76.42 dB | 76.01 dB | the same |
+| everything | 73.0 dB | 72.3 dB | |
+
+The transient meets its expected floor at tt and sits 1.9 dB under it at ss, where distortion remains. The OTA's noise is outside the transient, so the bench's SNDR leaves it out. The budget puts it in: with it the modulator is expected at 73.0 dB at tt and 72.3 dB at ss, 6 dB over the stretch row. `ota_noise.sp` takes the first OTA in its integrating phase with Cs1, Ci1 and Cs2 round it, and the noise at the summing node as the input's, because Cs1 leaves phase 2 holding the summing node's voltage: 214 uV sampled at tt (249 uV at ss), whose 1/OSR share falls in band, and 21.4 uV (22.4 uV) of flicker noise between 6 and 100 kHz, which stays in band. The second integrator's and the comparator's noise are shaped by the loop and left out.
+
+### Cost
+
+| run | CPU |
+|---|---|
+| the bench at tt, ss and ff, three at once on three cores (`signoff sim`, 553 s of wall) | 1576 CPU-s, about 525 s each |
+
+Two changes brought the loop's time points down by 37% on 64 periods: the delayed phases rise with their phases, which puts two of the eight edge clusters of a period together, and the charge tolerance above. The phase change was not run apart on the whole record. The gates' 1 kohm and 100 fF edges had already taken 28% away against the bridges' bare 100 ps ramps. Most of the remaining points fall within 2 ns of the switches' edges. A run is still close to twice the plan's 300 CPU-s, which `doc/ci_time.md` counts.
+
 ## Open points
 
-- The loop, its SNDR bench and the integrators' swing row are not built; `dsm:spec:integrator_swing` stands in the pending list.
-- The comparator is checked at 3 mV against a dead zone that the ideal loop tolerates; its noise is not simulated, and the loop's bench will show its decisions in place.
-- The phase generator is written into each bench; the loop's bench will need the same one.
-- The settling row is met on the first integrator. The second integrator's lower feedback factor makes its OTA slower, which only the loop's bench will show.
-- The OTA's noise is not in the analysis above.
-- `dsm_device` is a block-level generator, not one of the six primitives, so the random draws do not reach it. It is checked only at the set that the OTA uses.
+- The SNDR row is a stretch row, met at the three corners by the transient, which holds no device noise. The noise budget above puts the first OTA's noise back at 73.0 dB (tt).
+- The loop is not a cell, so it has no layout and no LVS in this release; its switches and their wiring are not extracted.
+- The kT/C sources use the typical capacitors at every corner.
+- The comparator's noise is not simulated; the loop shapes it.
+- `dsm_device` is a block-level generator, not one of the six primitives, so the random draws do not reach it. It is checked only at the sets that the OTA and preamp use.
+- The loop costs about 525 CPU-s a corner, timed three runs at once on three cores, against the plan's target of 300 CPU-s.
