@@ -10,7 +10,7 @@ XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xsc
 # a testbench is netlisted as a plain deck
 XSCHEM_TB = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 0'
 
-.PHONY: all layout cell schematic deck picture reduced reduce joined agreement coupling-check signoff tests ring-check \
+.PHONY: all layout lef cell schematic deck picture reduced reduce joined agreement coupling-check signoff tests ring-check \
 	centroid-check test random-sets timing clean
 
 all: signoff
@@ -21,6 +21,12 @@ layout:
 	$(TIME) $(MAGIC) layout/build.tcl < /dev/null > build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	$(MAGIC) layout/blocks/write_gds.tcl sp4t dsm_ota dsm_preamp < /dev/null >> build/layout.out 2>&1 || { cat build/layout.out; exit 1; }
 	@grep "^build:\|^time:" build/layout.out
+
+# the switch's LEF for placement, build/views/sp4t.lef; views/sp4t.lef is the committed copy,
+# which signoff/sp4t.toml holds equal to this one
+lef: layout
+	$(MAGIC) layout/blocks/write_lef.tcl sp4t < /dev/null > build/lef.out 2>&1 || { cat build/lef.out; exit 1; }
+	@grep "^write_lef" build/lef.out
 
 # one cell with chosen parameters: make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"
 cell:
@@ -89,7 +95,7 @@ coupling-check:
 
 # The modulator's sign-off runs beside the others, because its loop runs are long and share
 # nothing with them; its output is printed after theirs, and any failure fails the target
-signoff: layout schematic reduced joined
+signoff: layout lef schematic reduced joined
 	@mkdir -p build/logs
 	@status=0; \
 	( $(TIME) signoff run signoff/dsm.toml > build/logs/dsm.out 2>&1; echo $$? > build/logs/dsm.status ) & \

@@ -23,6 +23,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make ideal-check` | after `signoff run signoff/dsm.toml`: the SNDR at each corner against the ideal loop on the same record |
 | `signoff sim signoff/dsm_full.toml sndr --corner tt --at periods=16384 --at cycles=13 --at amplitude=0.2` | the SNDR bench's full form, outside CI |
 | `make picture` | a PNG of the SP4T's layout, `build/sp4t.png` |
+| `make lef` | the SP4T's LEF, `build/views/sp4t.lef`, of which `views/sp4t.lef` is the committed copy |
 | `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
 | `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
 | `bash .ci/run` | CI: installs what is missing, runs `make test`, prints the open items |
@@ -274,6 +275,8 @@ The schematic holds the devices and resistors alone. The extracted arms add abou
 | NW | met3 | the left channel |
 | VSS | met1 | the guard ring |
 
+`make lef` writes the switch's LEF, `build/views/sp4t.lef`, with Magic's `lef write -hide` (`layout/blocks/write_lef.tcl`): the 15 pins on their metal and one obstruction a layer over the rest, 183.51 x 110.84 um. `views/sp4t.lef` is the committed copy, which `signoff/sp4t.toml` checks for size, pins and cover and holds equal to the one just built.
+
 From `signoff run signoff/sp4t.toml` on this machine at commit 48410d9: DRC clean in the kit's KLayout deck and Magic's, LVS matches 104 devices and 15 ports, 20386 um2 of bounding box. Every row runs on our own reduced netlist (next section), whose wiring carries the high resistor corner with its temperature law and Magic's maximum capacitance, and whose wells carry the kit junction's capacitance at ss, 125 C and 1.62 V, at every one of the nine points. Worst of the band and the four states, in dB, with Magic's own extraction and the honest view of the same layout beside it (`design/sp4t_arms/layout.sh`, `doc/sp4t_sizing.md`):
 
 | corner | insertion loss | Magic's network | honest view | isolation | honest view | S11 | honest view |
@@ -331,6 +334,8 @@ The modulator is a second-order, single-bit, discrete-time switched-capacitor lo
 |---|---|---|---|---|
 | SNDR, -6 dBFS at 31.7 kHz, 100 kHz band, 4096 periods | 80.22 dB | 78.02 dB | 75.77 dB | stretch, at least 66 dB |
 | the same with the first OTA's noise added by the noise budget | 73.0 dB | 72.3 dB | | |
+| SNDR over 16384 periods at -40, -20, -10, -6 and -3 dBFS (outside CI, `signoff/dsm_full.toml`) | 48.22, 67.98, 76.52, 79.72, 81.18 dB | | | |
+| the same at the crossings ss, 1.62 V, -40 C and ff, 1.62 V, 125 C (4096 periods, `doc/crossings.md`) | | 81.55 dB | 74.91 dB | |
 | integrators' swing from VCM (state, end of each phase) | 0.265 V | 0.276 V | 0.281 V | at most 0.40 V |
 | integrators' peak with each phase's kick | 0.318 V | 0.306 V | 0.337 V | |
 | ideal loop on the same record | 81.98 dB, 0.261 V | | | SNDR at or under it (`make ideal-check`) |
@@ -438,8 +443,9 @@ A ring with one side missing passes DRC and LVS, because the device inside keeps
 | folder | holds |
 |---|---|
 | `layout/` | `rules.tcl` (every rule value once, under the kit's name), drawing helpers, `primitive.tcl` (the steps every primitive shares), the primitives, `params.tcl` (the named sets), `build.tcl`, `cell.tcl` |
+| `views/` | the hand-over views that the build writes and that are committed: the SP4T's LEF |
 | `layout/check/` | the ring check and the centroid check |
-| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout), `dsm.tcl` (the modulator's OTA and preamp, their second-stage device rows and the integrators' arrays) and `write_gds.tcl` |
+| `layout/blocks/` | the blocks drawn from the primitives: `sp4t.tcl` (the SP4T's arm sizes, cells and layout), `dsm.tcl` (the modulator's OTA and preamp, their second-stage device rows and the integrators' arrays), `write_gds.tcl` and `write_lef.tcl` |
 | `xschem/` | the SP4T's, the OTA's and the preamp's schematics and symbols, and the xschemrc that reads the kit's |
 | `signoff/` | the configurations, the locked limits copies and `pending`; `sp4t_magic.toml` extracts Magic's own network of the switch for the reduction and is never signed off |
 | `benches/` | ngspice decks: `pair_offset.sp`, `mirror_ratio.sp`, `mim_ratio.sp`, `sp4t_sp.sp`, `sp4t_p1db.sp`, `sp4t_switching.sp`, `sp4t_iip3.sp`, `dsm_ota.sp`, `dsm_preamp.sp`, `dsm_offset.sp` |

@@ -23,4 +23,18 @@ These figures leave out the OTAs' noise, as the bench does (`doc/dsm.md`, Noise 
 
 ## Switch
 
-The switch's crossings are not run yet; `study:crossings` stays in `signoff/pending` for them.
+Every bench of the switch on the reduced netlist of `signoff/sp4t.toml`, with its `[spice]` options, at the loop's commit. The process corners with the resistors and capacitors at the other extreme are corners of an own configuration that CI does not run (`signoff/sp4t_crossings.toml`), each at -40, 27 and 125 C:
+
+    signoff sim signoff/sp4t_crossings.toml sp p1db switching iip3 --corner ss_low_rc,ff_high_rc
+    signoff sim --out build/signoff/sp4t_cross_cold signoff/sp4t.toml sp p1db switching iip3 --corner ss --at temp=-40
+    signoff sim --out build/signoff/sp4t_cross_hot signoff/sp4t.toml sp p1db switching iip3 --corner ff --at temp=125 --at vdd=1.62
+
+| point | insertion loss | isolation | S11 | P1dB | switching | IIP3 |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, low R and C, -40 / 27 / 125 C | 1.140 / 1.257 / 1.430 dB | 24.07 / 23.49 / 22.74 dB | -12.23 / -12.06 / -11.74 dB | 17 dBm or more | 16.3 / 17.5 / 19.3 ns | 42.9 dBm (125 C) |
+| ff, 1.98 V, high R and C, -40 / 27 / 125 C | 0.919 / 1.076 / 1.237 dB | 25.12 / 24.41 / 23.70 dB | -12.73 / -12.55 / -12.28 dB | 17 dBm or more | 28.6 / 30.4 / 33.4 ns | 48.6 dBm (-40 C) |
+| ss, 1.62 V, high R and C, -40 C | 1.108 dB | 24.02 dB | -12.17 dB | 17 dBm or more | 21.9 ns | not run |
+| ff, 1.62 V, low R and C, 125 C | 1.323 dB | 23.67 dB | -12.29 dB | 17 dBm or more | 20.9 ns | not run |
+| row | at most 1.5 dB | at least 20 dB | at most -10 dB | at least 15 dBm | at most 2 us | stretch, at least 24 dBm |
+
+Every binding row holds at every crossing. The loss is worst at ss with the low resistor corner, 1.430 dB at 125 C against 1.397 dB at CI's ss corner, 0.07 dB from the row: the low corner's bias resistors (res_xhigh_po) load the arms more, as the bias study found (R16). The reduced netlist keeps its wiring at the high resistor corner at every point, so the wiring's own low corner is not in these figures. P1dB prints its top level of 17 dBm as a lower bound everywhere, as in CI. At the two temperature crossings we stopped the runs before IIP3 and our own P1dB target row (levels to 23 dBm) had finished, to free the machine for the CI run; the stretch row's IIP3 was run at the two resistor crossings only. The switching time grows at ff with the high corner, where the bias resistors are larger, to 33.4 ns.

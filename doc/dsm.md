@@ -195,6 +195,20 @@ The transient's tolerances are ngspice's defaults with ten times the default cha
 | ff, 1.98 V, -40 C | 75.77 dB | 0.281 V | 0.337 V | 0.129 to 1.814 V |
 | row | stretch, at least 66 dB | at most 0.40 V | | |
 
+### Full form
+
+`signoff sim signoff/dsm_full.toml sndr --corner tt --at periods=16384 --at cycles=13 --at amplitude=...` ran the same bench outside CI over 16384 periods after 256, with 13 cycles of input (20.6 kHz) and 56 noise bins in the band, one run a level, five at once on five cores:
+
+| input | SNDR | swing (state) | peak with the kicks |
+|---|---|---|---|
+| -40 dBFS (0.004 V) | 48.22 dB | 0.168 V | 0.277 V |
+| -20 dBFS (0.04 V) | 67.98 dB | 0.189 V | 0.290 V |
+| -10 dBFS (0.1265 V) | 76.52 dB | 0.228 V | 0.302 V |
+| -6 dBFS (0.2 V) | 79.72 dB | 0.271 V | 0.327 V |
+| -3 dBFS (0.283 V) | 81.18 dB | 0.303 V | 0.343 V |
+
+From -40 to -10 dBFS the SNDR rises with the input at a floor of about 88 dB under full scale, and it bends over above -10 dBFS. At -6 dBFS it reads 0.5 dB under the 4096-period figure, and the ideal loop on the same record reads 85.17 dB. Each run took about 2025 CPU-s.
+
 ### Ideal loop
 
 `design/dsm_sizing.tcl -bits FILE -periods 4096 -cycles 5` runs the ideal loop with the same coefficients on the same record and writes its bits in the bench's format. Through the same `fft.py` it reads 81.98 dB, equal to the sizing program's own Goertzel figure to four decimals, 2.7 dB under the plan's 84.7 dB, which is a mean over input bins (single bins scatter from 81.8 to 92.8 dB at this length). The ideal loop's swings are 0.261 V (first) and 0.188 V (second). `make ideal-check` (`tools/ideal_check.tcl`) holds every corner's SNDR at or under the ideal loop's SQNR and prints each swing against the ideal one: 0.265 to 0.281 V against 0.261 V, 1.01 to 1.07 times.
