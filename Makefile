@@ -10,7 +10,7 @@ XSCHEM = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xsc
 # a testbench is netlisted as a plain deck
 XSCHEM_TB = HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 0'
 
-.PHONY: all layout lef cell schematic deck picture reduced reduce joined agreement coupling-check signoff tests ring-check \
+.PHONY: all layout lef cell schematic deck picture signoff-dsm signoff-switch reduced reduce joined agreement coupling-check signoff tests ring-check \
 	centroid-check test random-sets timing clean
 
 all: signoff
@@ -93,21 +93,25 @@ agreement: reduced
 coupling-check:
 	tclsh tools/agreement.tcl coupling build/netlist/sp4t_reduced.spice build/reduce/magic/27/sp4t.spice
 
-# The modulator's sign-off runs beside the others, because its loop runs are long and share
-# nothing with them; its output is printed after theirs, and any failure fails the target
-signoff: layout lef schematic reduced joined
+# The modulator's sign-off shares nothing with the switch's, so under make -j2 (as CI runs) it
+# starts once its cells are joined and runs beside the switch's reduction, the tests and the
+# other sign-offs; its output is printed after theirs, and any failure fails the target
+signoff-dsm: layout schematic joined
 	@mkdir -p build/logs
+	@( $(TIME) signoff run signoff/dsm.toml; ) > build/logs/dsm.out 2>&1; echo $$? > build/logs/dsm.status
+
+signoff-switch: layout lef schematic reduced
 	@status=0; \
-	( $(TIME) signoff run signoff/dsm.toml > build/logs/dsm.out 2>&1; echo $$? > build/logs/dsm.status ) & \
 	for config in $(filter-out signoff/dsm.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		$(TIME) signoff run $$config || status=1; \
 	done; \
-	wait; \
-	echo "signoff run signoff/dsm.toml"; \
-	cat build/logs/dsm.out; \
-	[ "$$(cat build/logs/dsm.status)" = 0 ] || status=1; \
 	exit $$status
+
+signoff: signoff-dsm signoff-switch
+	@echo "signoff run signoff/dsm.toml"
+	@cat build/logs/dsm.out
+	@[ "$$(cat build/logs/dsm.status)" = 0 ]
 	@$(MAKE) --no-print-directory worst-corner
 
 # each row's worst value against its limit, from the last sign-off's values.csv
@@ -137,7 +141,8 @@ ideal-check:
 	tclsh design/dsm_sizing.tcl -bits build/ideal/bits.txt -periods 4096 -cycles 5 > build/ideal/figures.txt
 	tclsh tools/ideal_check.tcl build/signoff/dsm/spec/values.csv build/ideal/figures.txt
 
-test: tests ring-check centroid-check agreement signoff ideal-check
+test: tests ring-check centroid-check agreement signoff
+	@$(MAKE) --no-print-directory ideal-check
 
 # a score, not a gate: random legal parameter sets of every primitive through drc and lvs
 SEED ?= 1

@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the project's root:
 | command | does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check, the centroid check, the agreement check and the ideal-loop check; this is what CI runs |
+| `make test` | the same, plus the project's own tests (`tclsh tests/run.tcl`), the ring check, the centroid check, the agreement check and the ideal-loop check; CI runs it as `make -j2 test`, so that the modulator's sign-off runs beside the switch's reduction, the tests and the other sign-offs |
 | `make layout` | only the layouts and netlists of the named sets |
 | `make ring-check` | the ring closure check on every built cell that holds a ring |
 | `make cell ARGS="ptap_ring -width 20 -height 10 -rows 2"` | one cell with chosen parameters, into `build/cell/` |
@@ -26,7 +26,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make lef` | the SP4T's LEF, `build/views/sp4t.lef`, of which `views/sp4t.lef` is the committed copy |
 | `make random-sets SEED=1 COUNT=16` | a score, not a gate: COUNT random legal sets of each primitive through drc and lvs (`tools/random_sets.tcl`) |
 | `tclsh tests/run.tcl -only input_ptap_kit` | one test, or a glob of tests (`-only '*ring*'`); run `make layout` first |
-| `bash .ci/run` | CI: installs what is missing, runs `make test`, prints the open items |
+| `bash .ci/run` | CI: installs what is missing, runs `make -j2 test`, prints the open items |
 
 The build writes `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/netlist/CELL.spice` for each cell. Nothing under `build/` is committed.
 

@@ -65,7 +65,7 @@ One five-level P1dB staircase on the reduced netlist of commit c2311b4 (0, 15, 1
 
 With the comparator the run adds `benches/dsm_preamp.sp` at the three corners and three temperatures (9.0 CPU-s a run at ss, 125 C) and `benches/dsm_offset.sp` as 30 Monte Carlo samples at tt (6.3 CPU-s a sample, twelve short transients each), about 4.5 CPU minutes more. The whole `signoff run signoff/dsm.toml` then took 125 s of wall and 6.1 CPU minutes on six cores of the eight-core machine. The tests add `dsm_offset_planted_5mv` (six samples on the preamp's schematic netlist, 10 s) and the made-up preamps of `tests/test_dsm_comparator.tcl`.
 
-The loop's SNDR bench is planned from one 100-period transient of the first integrator, `design/dsm_ota/integrator.sh CORNER NETLIST...` (the OTA, the first array, kit-device switches, ideal clocks and comparator, 50 ps maximum step, one thread):
+The loop's SNDR bench was first planned from one 100-period transient of the first integrator, `design/dsm_ota/integrator.sh CORNER NETLIST...` (the OTA, the first array, kit-device switches, ideal clocks and comparator, 50 ps maximum step, one thread):
 
 | netlist | corner | CPU for 100 periods |
 |---|---|---|
@@ -73,7 +73,20 @@ The loop's SNDR bench is planned from one 100-period transient of the first inte
 | signoff's extraction of the drawn cells (`signoff extract`) | tt, 1.8 V, 27 C | 77.4 s |
 | the same | ss, 1.62 V, 125 C | 62.9 s |
 
-Magic's extraction writes one transistor a finger, 4.7 times the schematic's cost. At 0.7 CPU-s a period for one integrator, the plan's record of 4096 periods after 256 with two OTAs would take about 100 CPU minutes a corner, against the modulator's 22-minute share for everything, so the loop's issue has to cut the record or the netlist's cost first (design review S35).
+Magic's extraction writes one transistor a finger, 4.7 times the schematic's cost. The loop's issue cut that cost first: `signoff/dsm.toml` now simulates the extraction with each device's fingers joined (`make joined`), which brings a time point of the whole loop (two OTAs, the preamp, 20 switches) from about 6 ms to about 0.7 ms, and the whole `signoff run signoff/dsm.toml` without the loop from 6.1 CPU minutes to 102 CPU-s (55 s of wall on two cores, with other runs of ours on the machine).
+
+### The loop
+
+Every figure below was measured on the eight-core machine of 2026-12-21 (Intel Xeon at 2.0 GHz), which replaced the AMD machine of the earlier figures, with other simulations of ours running beside, so CPU seconds are upper bounds: the switch's sign-off, run beside six of our simulations, took twice its CPU time alone.
+
+| run | CPU each |
+|---|---|
+| SNDR bench, 4096 periods after 256, one corner (three at once on three cores, `signoff sim`) | about 525 s (1576 s for three, 553 s of wall) |
+| the same at a crossing, with six other simulations on the machine | about 470 s |
+| full form, 16384 periods, one level (five at once, with other runs) | about 2025 s |
+| first drawing of the loop, hand deck with bare 100 ps bridge ramps and rising delays, tt and ss | 922 and 965 s (two at once) |
+
+Most of a loop run's time points fall within 2 ns of the switches' edges. On 64 periods the gates' 1 kohm and 100 fF edges took 28% of the points away, the delayed phases rising with their phases and ten times the default charge tolerance 37% more; KLU and a slower bridge ramp saved nothing, and reltol 2e-3 a further 14%, which we did not take. The bench's CPU at the three corners in CI is in the table of CI stages.
 
 ## One transient on the extracted arm
 
