@@ -4,23 +4,25 @@ CI must end within 60 minutes on a two-core machine. We plan its total CPU time 
 
 ## CI stages
 
-Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 13391b8 (the switch's transient rows), with no `build/`, so on two of the eight cores, timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. A full-form IIP3 run of our own shared the machine on a third core.
+Run: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit e55beaf (the loop, its records and the switch's LEF), with no `build/`, on two of the eight cores of the machine of 2026-12-21 (Intel Xeon at 2.0 GHz), timed by the `time:` lines that the Makefile prints and by `/usr/bin/time` around the whole run. Nothing else of ours ran for its first 53 minutes; from then on a second CI run of commit 37717cb ran on two other cores.
 
 | stage | wall | CPU |
 |---|---|---|
-| install (nothing was missing) | under 1 s | under 1 s |
-| `make layout` (34 cells) and its GDS | 1.7 s | 1.7 s |
-| `make schematic` (xschem in batch, the join) | under 1 s | under 1 s |
-| `make reduced`: three rc extractions of the switch, three at a time, and the reduction | 108.2 s | 199.1 s |
-| `tclsh tests/run.tcl` (231 tests) | 99.4 s | 99.3 s |
-| `make ring-check` (27 cells) | 3.9 s | 3.9 s |
-| `make centroid-check` (4 arrays) | 0.1 s | 0.1 s |
-| `make agreement`: coupling, and sp on both netlists at ss, 1.62 V, 125 C | 13.8 s | 13.8 s |
-| `signoff run signoff/primitives.toml` (drc, lvs, pex of 28 cells, three benches, 4 faults) | 87.2 s | 155.2 s |
-| `signoff run signoff/sp4t.toml` (drc 37 s, lvs 18 s, pex 15 s, spec 1448 s, 6 faults 397 s) | 1846.2 s | 3494.4 s |
-| whole `.ci/run` | 2161.2 s | 3968.3 s |
+| `make layout` (43 cells), GDS, LEF, schematics, joined netlists (4.6 s of them) | under 30 s | |
+| `make reduced`: three rc extractions of the switch, three at a time, and the reduction | 152.1 s | 285.2 s |
+| `tclsh tests/run.tcl` (310 tests) | 211.9 s | 211.8 s |
+| `make ring-check`, `make centroid-check`, `make agreement` | 22.8 s | 22.8 s |
+| `signoff run signoff/primitives.toml`, with the modulator's run beside it | 222.3 s | 208.7 s |
+| `signoff run signoff/sp4t.toml` (spec 3797 s, faults 557 s), with the modulator's run beside it for its first 30 minutes | 4355.9 s | 6856.5 s |
+| `signoff run signoff/dsm.toml` (spec 1769 s: three loop runs, the OTA, the preamp and 30 offset samples), beside the other two | 1770.3 s | 1753.0 s |
+| `make worst-corner`, `make ideal-check` | under 5 s | |
+| whole `.ci/run` | 4975.9 s | 9349.1 s |
 
-The run on two cores took 36.0 minutes of wall and 66.1 CPU minutes, of which the switch's sign-off is 58.2. At commit c2311b4, before the transient rows, the same run took 553.6 s and 931.5 CPU-s, with 478.1 CPU-s in the switch's sign-off. Earlier runs on two cores: 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view), 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout), 1771 s for 6d7e207 (the layout on Magic's network), 995 s for 723da68 (the tap rings' contact loops, with other runs of ours on the other cores) and 482.7 s for 219874d.
+The run passed (310 tests, `SIGNOFF PASS` for all three configurations, the ideal-loop check), but took 82.9 minutes of wall and 155.8 CPU minutes: over the 60-minute limit and the 90-minute plan. The switch's sign-off alone took 114.3 CPU minutes, against 61.2 at commit 293840f on the AMD machine of 2026-12-20. The same stages that ran alone here before the sign-offs (the reduction, the tests) took 1.4 times their CPU on the AMD machine, so most of the switch's growth is this machine's speed and the rest the modulator's and the second CI run's company. The modulator adds 29.2 CPU minutes, against its 22.
+
+Commit 37717cb runs `make -j2 test`, so that the modulator's sign-off starts once its cells are joined and runs beside the reduction and the tests, where one core sat idle; its clean-clone run was still going when this was written, beside nothing else from minute 31. Even packed perfectly, 155.8 CPU minutes on two cores is 78 minutes of wall, so CI does not fit in 60 minutes on this machine until the switch or the loop costs less (`misses:ci_time` in `signoff/pending`). The levers we see: the switch's P1dB staircase at nine points (about 20 of the switch's CPU minutes on the AMD machine), the two fault builds that redo three extractions each, and the loop's run at about 580 CPU-s a corner, of which reltol 2e-3 would save about 14%.
+
+Earlier clean-clone runs, all on the AMD machine: 2161.2 s of wall and 66.1 CPU minutes for 13391b8 (the switch's transient rows), 2541.9 s and 74.1 CPU minutes for 293840f (the OTA, with other runs of ours sharing the machine). Before those: 553.6 s and 931.5 CPU-s for c2311b4, 83 s for the 14 cells of d3e1b25, 156 s with the pair and mirror (1ceb6d7), 178 s with the MiM array (8b7b8fa), 180 s for 2d0a39c, 273 s for a7b45a3 (the honest view), 334 s for 31618d8 (the schematic, the sp bench and the worst-corner report, before the layout), 1771 s for 6d7e207 (the layout on Magic's network), 995 s for 723da68 (the tap rings' contact loops, with other runs of ours on the other cores) and 482.7 s for 219874d. A clean-clone run of 1606d8c (the agreement repair) passed on 2026-12-21 in 4905 s with up to eight simulations of ours on the other cores, so its times are not a measure.
 
 The tests are serial. Most of their time is Magic starting for each batch run and ngspice loading the kit's combined library for each deck. Three of them extract with signoff or run ngspice decks of the switch's arm.
 
@@ -53,7 +55,7 @@ The spec step's 34 runs took about 2860 CPU-s and the faults' about 600. The swi
 | build, own tests, ring and centroid checks | 8 minutes | 3.5 minutes |
 | agreement and primitives sign-off | 5 minutes | 2.8 minutes |
 | switch: reduction and sign-off | 50 minutes | 58.2 minutes |
-| modulator sign-off | 22 minutes | 6.1 to 7.6 minutes (OTA, preamp, offset), not yet run in a clean clone |
+| modulator sign-off | 22 minutes | 6.1 to 7.6 minutes (OTA, preamp, offset), not yet run in a clean clone; 29.2 minutes with the loop at e55beaf, on the Xeon machine |
 | spare | 5 minutes | |
 | all of CI | 90 minutes | 66.1 minutes |
 
