@@ -1,5 +1,5 @@
-# tools/join_fingers.tcl: a made-up extraction against its joined netlist written by hand, and
-# the inputs it must refuse
+# tools/join_fingers.tcl: a made-up extraction against its joined netlist, worked out from the
+# fingers' values, and the inputs it must refuse
 
 source [file join $project tools join_fingers.tcl]
 
