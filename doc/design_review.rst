@@ -724,3 +724,8 @@ not covered here.
      - The modulator's sign-off runs beside the switch's in ``make signoff``, so that the two
        cores stay busy; ``doc/ci_time.md`` counts every run.
      - The clean-clone CI recorded in ``doc/ci_time.md``.
+   * - S46
+     - No document gave the RF ports' DC level or named IIP3 as the reduced netlist's.
+     - medium
+     - The pin table sets 0 V DC with its reason, and IIP3 names its netlist.
+     - Documents only, nothing run.

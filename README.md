@@ -229,12 +229,14 @@ The switch connects its common port RFC to one of four throws. Each throw has a 
 
 | pin | use |
 |---|---|
-| RFC | common port, 50 ohm, to the LNA |
-| RF1 to RF4 | throws for EGSM 900, DCS 1800, PCS 1900 and WCDMA |
+| RFC | common port, 50 ohm, at 0 V DC; a biased LNA input is coupled through a capacitor |
+| RF1 to RF4 | throws for EGSM 900, DCS 1800, PCS 1900 and WCDMA, at 0 V DC |
 | C1 to C4 | series arm gates, 1.8 V, one high at a time |
 | C1B to C4B | shunt arm gates, the complements of C1 to C4 |
 | NW | deep n-well bias, tied to VDD outside |
 | VSS | substrate, guard ring and body bias |
+
+The arms hold every RF node at VSS through their 25 kohm drain-source resistors, so a DC level on a port takes gate drive from the selected series arm and raises its loss.
 
 The schematic is `xschem/sp4t.sch`, with its symbol `xschem/sp4t.sym`. Each arm is an instance of `xschem/switch_stack.sym` naming the cell that `layout/blocks/sp4t.tcl` builds from the arm's parameters, so the arms are the primitive's own subcircuits and no cell is a black box. To open it, and to export its netlist:
 
@@ -309,7 +311,7 @@ The transient rows, from the same run, throw 1 selected:
 | ff, 1.98 V, 27 C | above 17 dBm (0.10 dB) | 22.5 and 22.7 ns | 20.4 ns |
 | ff, 1.98 V, 125 C | above 17 dBm (0.15 dB) | 24.5 and 24.9 ns | 20.4 ns |
 
-P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/sp4t_p1db.sp`), whose 1 dB point lies above its top level at every point, so it prints 17 dBm as a lower bound against the 15 dBm row. The compression at 17 dBm is in brackets. Our own row `p1db_target`, at least 20.5 dBm at ff, 1.98 V, 125 C, with levels to 23 dBm, reads 22.14 dBm; a switch of stacks of two reads 19.27 dBm there, and the planted fault `stack_two` is caught by that row. The switching time runs from 50% of a 100 ps control edge to 90% (on) or 10% (off) of RF1's on-state amplitude at 925 MHz (`benches/sp4t_switching.sp`); the row is 2 us. IIP3, a stretch row, from two tones of 3 and 9 dBm 20 MHz apart round 1.9 GHz (`benches/sp4t_iip3.sp`): 46.0 dBm at tt, 27 C, 43.0 dBm at ss, 125 C and 48.1 dBm at ff, -40 C, against 24 dBm. With the tones 1 MHz apart (outside CI, tt, 27 C) the products rose 3.74 dB a dB and the bench gave no figure; each level's intercept was 42.3 to 44.5 dBm, so the 20 MHz figure is an upper estimate for closer tones. With the kit's junction diodes in Magic's network (`design/sp4t_arms/junction_p1db.sh`), every point also compressed less than 0.12 dB at 17 dBm, and P1dB was 22.32 dBm at ff, 1.98 V, 125 C, so no `honest:p1db` row stands (`doc/sp4t_sizing.md`, Transient rows).
+P1dB comes from one staircase of 0, 15 and 17 dBm of available power (`benches/sp4t_p1db.sp`), whose 1 dB point lies above its top level at every point, so it prints 17 dBm as a lower bound against the 15 dBm row. The compression at 17 dBm is in brackets. Our own row `p1db_target`, at least 20.5 dBm at ff, 1.98 V, 125 C, with levels to 23 dBm, reads 22.14 dBm; a switch of stacks of two reads 19.27 dBm there, and the planted fault `stack_two` is caught by that row. The switching time runs from 50% of a 100 ps control edge to 90% (on) or 10% (off) of RF1's on-state amplitude at 925 MHz (`benches/sp4t_switching.sp`); the row is 2 us. IIP3, a stretch row, from two tones of 3 and 9 dBm 20 MHz apart round 1.9 GHz (`benches/sp4t_iip3.sp`): 46.0 dBm at tt, 27 C, 43.0 dBm at ss, 125 C and 48.1 dBm at ff, -40 C, against 24 dBm. These are the reduced netlist's intercepts. The reduction is compared with Magic's network on the sp rows only, and Magic's network gives a lower intercept with the same bench. With the tones 1 MHz apart (outside CI, tt, 27 C) the products rose 3.74 dB a dB and the bench gave no figure; each level's intercept was 42.3 to 44.5 dBm, so the 20 MHz figure is an upper estimate for closer tones. With the kit's junction diodes in Magic's network (`design/sp4t_arms/junction_p1db.sh`), every point also compressed less than 0.12 dB at 17 dBm, and P1dB was 22.32 dBm at ff, 1.98 V, 125 C, so no `honest:p1db` row stands (`doc/sp4t_sizing.md`, Transient rows).
 
 ### Reduced netlist
 

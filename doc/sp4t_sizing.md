@@ -404,7 +404,7 @@ With levels to 23 dBm (`LEVELS="levels=5 dbm1=17 dbm2=19 dbm3=21 dbm4=23"`), the
 
 - Small-signal gain: the sp bench's loss at 1.9 GHz, within 0.0002 dB (above).
 - Switching time: by hand, the on arm's gate charges through its 25 kohm with the pole that the P1dB bench measures at its node (26.6 ns at ss, 125 C), and throw 1 passes 90% of its on-state amplitude at 925 MHz with its gate near 0.92 V of 1.62 V (an AC sweep of the gate on the reduced netlist), so 26.6 ln(1.62 / 0.70) = 22.3 ns against 25.8 ns simulated. Turning off, 10% is reached near 0.49 V, 31.8 ns by the same hand rule against 25.6 ns, because throw 2's turning on pulls RF1 down too.
-- IIP3: the usual rule of P1dB + 9.6 dB does not hold for this switch: it would give about 32 dBm at ff, 125 C, where the two tones give 43 to 48 dBm. The switch barely bends at small signals; it compresses when the floating bodies and gates move, as the products' 6:1 rise at 12 dBm a tone shows. The full form outside CI put the tones 1 MHz apart, at 1.899 and 1.900 GHz, at 3 and 9 dBm a tone, on a copy of the bench with that spacing, on the reduced netlist at tt, 1.8 V, 27 C (2319 CPU-s, 4 us of simulated time): the fundamentals rose 0.999 dB a dB but the products 3.74 dB a dB, outside the bench's 3 +/- 0.3, so the bench gives no figure there. The intercepts that each level would give are 44.5 dBm (3 dBm) and 42.3 dBm (9 dBm), against 46.0 dBm from the short form at 20 MHz at the same point. We read this as the floating gates and bodies, whose bias poles lie near 6 MHz, following the 1 MHz beat of the two tones and not the 20 MHz one; we did not run a spacing between them to show it. Both forms lie far above the 24 dBm stretch row, but the short form's figure is an upper estimate for tones closer than the bias poles. Only two levels were run; the plan's full form with more levels was not.
+- IIP3: the usual rule of P1dB + 9.6 dB does not hold for this switch: it would give about 32 dBm at ff, 125 C, where the two tones on the reduced netlist give 43 to 48 dBm. The switch barely bends at small signals; it compresses when the floating bodies and gates move, as the products' 6:1 rise at 12 dBm a tone shows. The full form outside CI put the tones 1 MHz apart, at 1.899 and 1.900 GHz, at 3 and 9 dBm a tone, on a copy of the bench with that spacing, on the reduced netlist at tt, 1.8 V, 27 C (2319 CPU-s, 4 us of simulated time): the fundamentals rose 0.999 dB a dB but the products 3.74 dB a dB, outside the bench's 3 +/- 0.3, so the bench gives no figure there. The intercepts that each level would give are 44.5 dBm (3 dBm) and 42.3 dBm (9 dBm), against 46.0 dBm from the short form at 20 MHz at the same point. We read this as the floating gates and bodies, whose bias poles lie near 6 MHz, following the 1 MHz beat of the two tones and not the 20 MHz one; we did not run a spacing between them to show it. Both forms lie far above the 24 dBm stretch row, but the short form's figure is an upper estimate for tones closer than the bias poles. Only two levels were run; the plan's full form with more levels was not.
 
 ## Open points
 
